@@ -1,0 +1,55 @@
+SHELL    := /bin/bash
+MAGIC    ?= magic
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF  ?= signoff
+TCLSH    ?= tclsh
+CONFIG   := signoff/olitile.toml
+
+LEAVES := dcts dcts_n clkinv mim2p welltap
+GDS    := $(patsubst %,build/gds/%.gds,$(LEAVES))
+
+.PHONY: all test own-tests signoff drc lvs pex spec extract study mc-long clean
+
+all: $(GDS)
+
+# LEAF GDS
+build/gds/%.gds: mag/%.mag
+	@mkdir -p build/gds
+	cd mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) <<<"load $*; gds write ../build/gds/$*.gds; quit -noprompt" >../build/gds/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# TESTS
+# The last line counts the own tests and the signoff run as one more test.
+test:
+	@mkdir -p build/test
+	@$(TCLSH) tests/all.tcl | tee build/test/own.txt; own=$${PIPESTATUS[0]}; \
+	$(SIGNOFF) run $(CONFIG); verdict=$$?; \
+	echo; echo "OPEN ITEMS (signoff/pending)"; grep -v '^\s*$$' signoff/pending; echo; \
+	passed=$$(sed -n 's/^own tests: \([0-9]*\) passed, \([0-9]*\) failed.*/\1/p' build/test/own.txt); \
+	failed=$$(sed -n 's/^own tests: \([0-9]*\) passed, \([0-9]*\) failed.*/\2/p' build/test/own.txt); \
+	if [ -z "$$passed" ]; then passed=0; failed=1; elif [ $$own -ne 0 ] && [ $$failed -eq 0 ]; then failed=1; fi; \
+	if [ $$verdict -eq 0 ]; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	echo "$$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+own-tests:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+drc lvs pex spec:
+	$(SIGNOFF) run $(CONFIG) --only $@
+
+extract:
+	$(SIGNOFF) extract $(CONFIG)
+
+# STUDIES
+study:
+	$(TCLSH) benches/study/run.tcl
+
+mc-long:
+	@echo "mc-long: the pump and detector benches are not built yet"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,336 @@
+#!/usr/bin/env tclsh
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $here study.tcl]
+
+# ATTEMPTS
+# Sizes in microns. S2_CELL is dcts_n (pass device and start-up device) or
+# dcts_n_pass (pass device only).
+
+set attempts {
+    attempt1 {
+        W_PASS_P 4 L_PASS_P 1.0
+        W_PASS_N 4 L_PASS_N 1.0
+        W_INV_P 1 L_INV_P 2
+        W_INV_N 1 L_INV_N 2
+        W_START 1 L_START 1
+        S2_CELL dcts_n_pass
+    }
+}
+
+# BENCHES
+
+set corners {tt ss ff sf fs}
+set temperatures {-10 27 85}
+
+set benches {
+    load {
+        deck pump_load.spice
+        figures {vout vout_slope}
+        vin 0.45
+        cycles 800
+    }
+    start {
+        deck pump_start.spice
+        figures {crossed vout_end}
+        vin 0.40
+        cycles 500
+        points {{ss -10}}
+    }
+    leak {
+        deck pass_leak.spice
+        figures {ioff_pass_p ioff_pass_n ioff_start ioff_inv_p ioff_inv_n}
+        vin 0.45
+        cycles 0
+        points {{fs 85} {ff 85}}
+    }
+}
+
+set loadLimit 1.95
+set startCycles 500
+set parallel 3
+set maximumStep 0.2u
+
+# COMMAND LINE
+
+proc usage {} {
+    puts stderr "usage: tclsh benches/study/run.tcl ATTEMPT ?-bench load,start,leak? ?-points tt/27,ss/-10? ?-cycles N? ?-tmax STEP? ?-tag NAME?"
+    exit 2
+}
+
+if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
+    usage
+}
+set attempt [lindex $argv 0]
+if {![dict exists $attempts $attempt]} {
+    puts stderr "unknown attempt $attempt, known: [dict keys $attempts]"
+    exit 2
+}
+set options [dict create -bench {load start leak} -points {} -cycles {} -tmax $maximumStep -tag $attempt]
+foreach {option value} [lrange $argv 1 end] {
+    if {![dict exists $options $option]} {
+        usage
+    }
+    if {$option in {-bench -points}} {
+        set value [split $value ,]
+    }
+    dict set options $option $value
+}
+foreach bench [dict get $options -bench] {
+    if {![dict exists $benches $bench]} {
+        puts stderr "unknown bench $bench"
+        exit 2
+    }
+}
+
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "PDK_ROOT is not set"
+    exit 2
+}
+set env(OMP_NUM_THREADS) 1
+
+# JOBS
+
+set runFolder [file join $root build study [dict get $options -tag]]
+file mkdir $runFolder
+set jobs {}
+foreach bench [dict get $options -bench] {
+    set setting [dict get $benches $bench]
+    if {[dict exists $setting points]} {
+        set points [dict get $setting points]
+    } else {
+        set points {}
+        foreach corner $corners {
+            foreach temperature $temperatures {
+                lappend points [list $corner $temperature]
+            }
+        }
+    }
+    if {[llength [dict get $options -points]] > 0} {
+        set chosen {}
+        foreach point [dict get $options -points] {
+            lappend chosen [split $point /]
+        }
+        set points $chosen
+    }
+    set cycles [dict get $setting cycles]
+    if {[dict get $options -cycles] ne "" && $bench ne "leak"} {
+        set cycles [dict get $options -cycles]
+    }
+
+    foreach point $points {
+        lassign $point corner temperature
+        set name "${bench}_${corner}_$temperature"
+        set folder [file join $runFolder $name]
+        file delete -force $folder
+        file mkdir $folder
+
+        set map [dict merge [dict get $attempts $attempt] [dict create \
+            PDK_ROOT $env(PDK_ROOT) CORNER $corner TEMP $temperature \
+            VIN [dict get $setting vin] CYCLES $cycles TMAX [dict get $options -tmax]]]
+        foreach file [list [dict get $setting deck] dickson6.spice] {
+            set channel [open [file join $here $file]]
+            set text [read $channel]
+            close $channel
+            set target [expr {$file eq "dickson6.spice" ? $file : "deck.spice"}]
+            set channel [open [file join $folder $target] w]
+            puts -nonewline $channel [study::substitute $text $map]
+            close $channel
+        }
+
+        # The kit's models expect ngspice in HSPICE compatibility mode, which
+        # must be set before the deck is read.
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+        close $channel
+
+        lappend jobs [dict create name $name bench $bench corner $corner \
+            temperature $temperature folder $folder]
+    }
+}
+
+# RUNS
+# Up to $parallel ngspice processes, one thread each.
+
+set queue $jobs
+set running 0
+set finished {}
+
+proc launch {job} {
+    global running
+    set saved [pwd]
+    cd [dict get $job folder]
+    set channel [open |[list ngspice -b deck.spice 2>@1] r]
+    cd $saved
+    fconfigure $channel -blocking 0
+    dict set job start [clock milliseconds]
+    dict set job log [open [file join [dict get $job folder] ngspice.out] w]
+    fileevent $channel readable [list finish $channel $job]
+    incr running
+}
+
+proc finish {channel job} {
+    global running finished
+    puts -nonewline [dict get $job log] [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close [dict get $job log]
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status "ngspice exited abnormally: [lindex [split $message \n] 0]"
+    }
+    dict set job seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
+    dict set job status $status
+    lappend finished $job
+    incr running -1
+    next
+}
+
+proc next {} {
+    global queue running parallel done
+    while {$running < $parallel && [llength $queue] > 0} {
+        launch [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    if {$running == 0 && [llength $queue] == 0} {
+        set done 1
+    }
+}
+
+next
+if {[llength $jobs] > 0} {
+    vwait done
+}
+
+# FIGURES
+# A crashed run, a garbled line or a missing figure makes the point fail.
+
+set results [dict create]
+foreach job $finished {
+    set name [dict get $job name]
+    set setting [dict get $benches [dict get $job bench]]
+    set figuresFile [file join [dict get $job folder] figures.txt]
+    if {[dict get $job status] ne "ok"} {
+        dict set job error [dict get $job status]
+    } elseif {![file exists $figuresFile]} {
+        dict set job error "no figures written, see [file join [dict get $job folder] ngspice.out]"
+    } else {
+        set channel [open $figuresFile]
+        set text [read $channel]
+        close $channel
+        if {[catch {study::require [study::figures $text] [dict get $setting figures]} figures]} {
+            dict set job error $figures
+        } else {
+            dict set job figures $figures
+        }
+    }
+    dict set results $name $job
+}
+
+proc figure {job name format} {
+    if {[dict exists $job error]} {
+        return failed
+    }
+    if {![dict exists $job figures $name]} {
+        return "-"
+    }
+    return [format $format [dict get $job figures $name]]
+}
+
+# REPORT
+
+set lines [list "# dickson6 switch study, [dict get $options -tag]" ""]
+lappend lines "Attempt $attempt, maximum step [dict get $options -tmax]." ""
+lappend lines "| Size | Value |" "|---|---|"
+dict for {key value} [dict get $attempts $attempt] {
+    lappend lines "| $key | $value |"
+}
+lappend lines ""
+set verdicts {}
+
+set loadPoints [dict create]
+set loadCells [dict create]
+set slopeCells [dict create]
+dict for {name job} $results {
+    if {[dict get $job bench] ne "load"} {
+        continue
+    }
+    set key "[dict get $job corner] [dict get $job temperature]"
+    set value [figure $job vout %.3f]
+    dict set loadPoints "[dict get $job corner] [dict get $job temperature] °C" \
+        [expr {[dict exists $job error] ? "failed" : [dict get $job figures vout]}]
+    dict set loadCells $key $value
+    dict set slopeCells $key [figure $job vout_slope %.1e]
+}
+if {[dict size $loadPoints] > 0} {
+    set verdict [study::judge $loadPoints $loadLimit]
+    lappend lines "## Loaded output" "" "vout (V), VIN 0.45 V, 100 nA, 20 pF" ""
+    lappend lines [study::grid $loadCells $corners $temperatures] ""
+    lappend lines "vout_slope (V per cycle) over the last 10 cycles" ""
+    lappend lines [study::grid $slopeCells $corners $temperatures] ""
+    lappend lines "Worst point [dict get $verdict worst] at [dict get $verdict value],\
+        [expr {[dict get $verdict pass] ? "pass" : "fail"}] against $loadLimit V." ""
+    lappend verdicts [dict get $verdict pass]
+}
+
+dict for {name job} $results {
+    if {[dict get $job bench] ne "start"} {
+        continue
+    }
+    set passed [expr {![dict exists $job error] && [dict get $job figures crossed] == 1
+        && [dict get $job figures cycles_cross] <= $startCycles}]
+    lappend lines "## Start-up" ""
+    lappend lines "| Point | crossed | cycles_cross | t_cross (ms) | vout_end (V) |" "|---|---|---|---|---|"
+    lappend lines "| [dict get $job corner] [dict get $job temperature] °C |\
+        [figure $job crossed %.0f] | [figure $job cycles_cross %.1f] |\
+        [figure $job t_cross %.3f] | [figure $job vout_end %.3f] |" ""
+    lappend lines "[expr {$passed ? "pass" : "fail"}] against 1.2 V within $startCycles cycles." ""
+    lappend verdicts $passed
+}
+
+set leakNames {ioff_pass_p ioff_pass_n ioff_start ioff_inv_p ioff_inv_n}
+set leakRows {}
+dict for {name job} $results {
+    if {[dict get $job bench] ne "leak"} {
+        continue
+    }
+    set row "| [dict get $job corner] [dict get $job temperature] °C |"
+    foreach leakName $leakNames {
+        append row " [figure $job $leakName %.3g] |"
+    }
+    lappend leakRows $row
+}
+if {[llength $leakRows] > 0} {
+    lappend lines "## Off-state leakage (nA), Vgs = 0, |Vds| = 0.9 V" ""
+    lappend lines "| Point | [join $leakNames { | }] |" "|---|---|---|---|---|---|"
+    lappend lines {*}$leakRows ""
+}
+
+lappend lines "## Runs" "" "| Run | Seconds | Result |" "|---|---|---|"
+set slowest 0
+set broken 0
+foreach job [lsort -command {apply {{a b} {string compare [dict get $a name] [dict get $b name]}}} [dict values $results]] {
+    set slowest [expr {max($slowest, [dict get $job seconds])}]
+    if {[dict exists $job error]} {
+        incr broken
+        set result "failed: [dict get $job error]"
+    } else {
+        set result ok
+    }
+    lappend lines "| [dict get $job name] | [format %.1f [dict get $job seconds]] | $result |"
+}
+lappend lines "" "Slowest run [format %.1f $slowest] s."
+
+set report [join $lines \n]
+set channel [open [file join $runFolder results.md] w]
+puts $channel $report
+close $channel
+puts $report
+
+if {$broken > 0} {
+    exit 2
+}
+exit [expr {0 in $verdicts ? 1 : 0}]

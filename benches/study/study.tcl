@@ -1,0 +1,101 @@
+namespace eval study {
+    namespace export substitute figures require judge grid
+}
+
+# TEMPLATES
+
+# Replaces every @KEY@ token of TEXT from MAP (KEY -> value) and stops on a
+# token that MAP does not cover, because ngspice would read it as a node name.
+proc study::substitute {text map} {
+    set pairs {}
+    dict for {key value} $map {
+        lappend pairs "@$key@" $value
+    }
+    set result [string map $pairs $text]
+    if {[regexp {@[A-Za-z0-9_]+@} $result token]} {
+        error "no value for $token"
+    }
+    return $result
+}
+
+# FIGURES
+
+proc study::figures {text} {
+    set result [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value]
+                || [string match -nocase *nan* $value]
+                || [string match -nocase *inf* $value]} {
+            error "line $number does not parse: $line"
+        }
+        if {[dict exists $result $name]} {
+            error "line $number repeats $name"
+        }
+        dict set result $name [expr {double($value)}]
+    }
+    return $result
+}
+
+proc study::require {figures names} {
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "missing figure $name"
+        }
+    }
+    return $figures
+}
+
+# JUDGEMENT
+
+# POINTS maps a point name to its figure. A value that is not a number stands
+# for a failed run and always fails. Returns the worst point, its value and
+# pass (1 or 0).
+proc study::judge {points limit} {
+    if {[dict size $points] == 0} {
+        error "no points to judge"
+    }
+    set worst ""
+    set worstValue ""
+    dict for {point value} $points {
+        if {![string is double -strict $value]} {
+            return [dict create worst $point value $value pass 0]
+        }
+        if {$worst eq "" || $value < $worstValue} {
+            set worst $point
+            set worstValue $value
+        }
+    }
+    return [dict create worst $worst value $worstValue pass [expr {$worstValue >= $limit}]]
+}
+
+# TABLES
+
+# VALUES maps "corner temperature" to the text of one cell.
+proc study::grid {values corners temperatures {unit "°C"}} {
+    set lines {}
+    set header "| Corner |"
+    set rule "|---|"
+    foreach temperature $temperatures {
+        append header " $temperature $unit |"
+        append rule "---|"
+    }
+    lappend lines $header $rule
+    foreach corner $corners {
+        set row "| $corner |"
+        foreach temperature $temperatures {
+            if {[dict exists $values "$corner $temperature"]} {
+                append row " [dict get $values "$corner $temperature"] |"
+            } else {
+                append row " not run |"
+            }
+        }
+        lappend lines $row
+    }
+    return [join $lines \n]
+}

@@ -1,0 +1,128 @@
+namespace eval olitile {}
+
+# MAGIC FROM TCLSH
+
+proc olitile::magic_run {script workdir} {
+    variable root
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file exists $rcfile]} {
+        error "no Magic set-up at $rcfile"
+    }
+    file mkdir $workdir
+    set scriptFile [file join $workdir run.tcl]
+    set handle [open $scriptFile w]
+    puts $handle $script
+    puts $handle "quit -noprompt"
+    close $handle
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $scriptFile 2>@1} output]} {
+        error "magic failed: [lindex [split $output \n] end]"
+    }
+    return $output
+}
+
+# EXTRACTED NODES OF ONE CELL
+# Returns a dict: ports (in the order of the .ext file), substrate, and for each
+# node its area in each resist class, keyed by class name.
+
+proc olitile::extract_nodes {cell magdir workdir} {
+    set magFile [file join $magdir $cell.mag]
+    if {![file exists $magFile]} {
+        error "no layout $magFile"
+    }
+    set magdir [file normalize $magdir]
+    set workdir [file normalize $workdir]
+    file delete -force $workdir
+    set output [olitile::magic_run [join [list \
+        "addpath $magdir" \
+        "load $cell" \
+        "extract path $workdir" \
+        "extract all"] \n] $workdir]
+    set extFile [file join $workdir $cell.ext]
+    if {![file exists $extFile]} {
+        error "magic wrote no extraction of $cell: [lindex [split $output \n] end]"
+    }
+    set result [dict create ports {} substrate "" nodes {} shorts {}]
+    foreach line [split $output \n] {
+        if {[regexp {Ports "([^"]+)" and "([^"]+)" are electrically shorted} $line -> one two]} {
+            dict lappend result shorts [list $one $two]
+        }
+    }
+
+    set handle [open $extFile]
+    set text [read $handle]
+    close $handle
+    set classes {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            resistclasses {
+                set classes [lrange $words 1 end]
+            }
+            port {
+                dict lappend result ports [string trim [lindex $words 1] \"]
+            }
+            node - substrate {
+                set name [string trim [lindex $words 1] \"]
+                set areas [lrange $words 7 end]
+                if {[llength $classes] == 0 || [llength $areas] != 2 * [llength $classes]} {
+                    error "unreadable node line in $extFile: $line"
+                }
+                set area {}
+                foreach {a p} $areas {
+                    lappend area $a
+                }
+                dict set result nodes $name $area
+                if {[lindex $words 0] eq "substrate"} {
+                    dict set result substrate $name
+                }
+            }
+        }
+    }
+    return $result
+}
+
+# TAP CELL CHECK
+# Stands in for LVS on a cell without devices. Every expected port must be its own
+# net, and each must reach the well it taps: the first resist class of the
+# technology is the p-well, the second the deep n-well, the third the n-well.
+
+proc olitile::tap_check {cell magdir workdir expect} {
+    set nodes [olitile::extract_nodes $cell $magdir $workdir]
+    set problems {}
+    foreach pair [dict get $nodes shorts] {
+        lappend problems "ports [join $pair { and }] are shorted"
+    }
+    set classIndex {pwell 0 dnwell 1 nwell 2}
+    dict for {port well} $expect {
+        if {$port ni [dict get $nodes ports]} {
+            lappend problems "port $port is missing"
+            continue
+        }
+        if {$well eq "substrate"} {
+            if {[dict get $nodes substrate] ne $port} {
+                lappend problems "port $port is not the substrate"
+            }
+            continue
+        }
+        if {![dict exists $classIndex $well]} {
+            error "unknown well $well for port $port"
+        }
+        if {![dict exists $nodes nodes $port]} {
+            lappend problems "port $port has no node"
+            continue
+        }
+        set area [lindex [dict get $nodes nodes $port] [dict get $classIndex $well]]
+        if {!([string is double -strict $area] && $area > 0)} {
+            lappend problems "port $port does not reach the $well"
+        }
+    }
+    foreach port [dict get $nodes ports] {
+        if {![dict exists $expect $port]} {
+            lappend problems "unexpected port $port"
+        }
+    }
+    return $problems
+}
