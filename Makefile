@@ -7,15 +7,31 @@ CONFIG   := signoff/olitile.toml
 
 LEAVES := dcts dcts_n clkinv mim2p welltap
 GDS    := $(patsubst %,build/gds/%.gds,$(LEAVES))
+SOURCES := $(wildcard tcl/*.tcl) $(wildcard mag/*.mag) $(wildcard cells/*.spice)
+MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all test own-tests signoff drc lvs pex spec extract study mc-long clean
+PUMP := olitile::dickson -stages 6 -cfly 10p -dcts pmos
 
-all: $(GDS)
+.PHONY: all pump test own-tests signoff drc lvs pex spec extract study mc-long clean
+
+all: $(GDS) pump
+
+pump: build/mag/dickson6.mag build/netlist/dickson6.spice
+
+# PUMP
+build/mag/dickson6.mag: $(SOURCES)
+	@mkdir -p build/mag build/gds
+	rm -f $@
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; $(PUMP); gds write build/gds/dickson6.gds; quit -noprompt" >build/mag/dickson6.log 2>&1
+	@test -s $@ || { tail -5 build/mag/dickson6.log; echo "the tiler wrote no $@"; exit 1; }
+
+build/netlist/dickson6.spice: $(SOURCES)
+	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(PUMP))"
 
 # LEAF GDS
 build/gds/%.gds: mag/%.mag
 	@mkdir -p build/gds
-	cd mag && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) <<<"load $*; gds write ../build/gds/$*.gds; quit -noprompt" >../build/gds/$*.log 2>&1
+	cd mag && $(MAGICRUN) <<<"load $*; gds write ../build/gds/$*.gds; quit -noprompt" >../build/gds/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 # TESTS

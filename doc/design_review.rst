@@ -49,7 +49,7 @@ First review
      - A 33 µm column pitch puts opposite-phase bottom plates 1.10 µm apart (capm.2b wants 1.2 µm, Magic's capm.11 1.34 µm) and leaves no room for the top-plate drop.
      - medium
      - Column pitch of 34.8 µm with the drop pad 1.34 µm from both capm edges.
-     - Planned (pump tiler issue): DRC of ``dickson6`` and row ``pump_area``.
+     - DRC of ``dickson6`` in both decks and row ``pump_area`` in ``signoff run``. The tiler places the drop pad 1.34 µm from both capm edges, and the block measures 41,683 µm² against 50,000 µm².
 
 Second review
 -------------

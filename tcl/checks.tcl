@@ -126,3 +126,48 @@ proc olitile::tap_check {cell magdir workdir expect} {
     }
     return $problems
 }
+
+# NETLIST COMPARISON
+# Compares two netlists of CELL with netgen, each read together with the leaf
+# schematics. Returns 1 when the circuits match and 0 when netgen finds them
+# different; anything else is an error.
+
+proc olitile::netlist_compare {first second cell workdir} {
+    variable root
+    set setup [file join $::env(PDK_ROOT) sky130A libs.tech netgen sky130A_setup.tcl]
+    file delete -force $workdir
+    file mkdir $workdir
+    set leaves [lsort [glob -directory [file join $root cells] *.spice]]
+    set inputs {}
+    foreach path [list $first $second] tag {first second} {
+        if {![file exists $path]} {
+            error "no netlist $path"
+        }
+        set combined [file join $workdir $tag.spice]
+        set out [open $combined w]
+        foreach file [concat $leaves [list $path]] {
+            set handle [open $file]
+            puts $out [read $handle]
+            close $handle
+        }
+        close $out
+        lappend inputs $combined
+    }
+    set report [file join $workdir compare.out]
+    if {[catch {exec netgen -batch lvs "[lindex $inputs 0] $cell" "[lindex $inputs 1] $cell" $setup $report 2>@1} output]} {
+        error "netgen failed: [lindex [split $output \n] end]"
+    }
+    if {![file exists $report]} {
+        error "netgen wrote no report: [lindex [split [string trim $output] \n] end]"
+    }
+    set handle [open $report]
+    set text [read $handle]
+    close $handle
+    if {[regexp {Final result: Circuits match uniquely\.} $text]} {
+        return 1
+    }
+    if {[regexp {Final result: Netlists do not match\.} $text]} {
+        return 0
+    }
+    error "netgen gave no final result in $report"
+}

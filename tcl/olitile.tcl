@@ -3,8 +3,45 @@ package provide olitile 0.1
 
 namespace eval olitile {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable build [file join $root build]
 }
 
-foreach part {checks} {
+# OPTIONS
+# Merges "-key value" pairs into the defaults and stops on an unknown or
+# incomplete option, naming it.
+
+proc olitile::options {command defaults arguments} {
+    set parameters $defaults
+    if {[llength $arguments] % 2 != 0} {
+        set last [lindex $arguments end]
+        if {[string index $last 0] eq "-" && [dict exists $defaults [string range $last 1 end]]} {
+            error "$command: option $last needs a value"
+        }
+        error "$command: option list is not in -option value pairs"
+    }
+    foreach {option value} $arguments {
+        set key [string range $option 1 end]
+        if {[string index $option 0] ne "-" || ![dict exists $defaults $key]} {
+            error "$command: unknown option $option"
+        }
+        dict set parameters $key $value
+    }
+    return $parameters
+}
+
+# CAPACITANCE IN PICOFARADS
+# Accepts "10p", "10pF" or "10e-12" and returns the value in pF.
+
+proc olitile::picofarads {text} {
+    if {[regexp {^([0-9]*\.?[0-9]+)(p|pF)$} $text -> number]} {
+        return [expr {double($number)}]
+    }
+    if {[string is double -strict $text] && $text > 0 && $text < 1e-6} {
+        return [expr {$text * 1e12}]
+    }
+    error "not a capacitance"
+}
+
+foreach part {checks leaf netlist dickson} {
     source [file join $olitile::root tcl $part.tcl]
 }

@@ -55,7 +55,7 @@ set maximumStep 0.2u
 # COMMAND LINE
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/study/run.tcl ATTEMPT ?-bench load,start,leak? ?-points tt/27,ss/-10? ?-cycles N? ?-tmax STEP? ?-tag NAME?"
+    puts stderr "usage: tclsh benches/study/run.tcl ATTEMPT ?-bench load,start,leak? ?-points tt/27,ss/-10? ?-set W_PASS_P=8,L_PASS_P=2? ?-cycles N? ?-tmax STEP? ?-tag NAME?"
     exit 2
 }
 
@@ -67,12 +67,12 @@ if {![dict exists $attempts $attempt]} {
     puts stderr "unknown attempt $attempt, known: [dict keys $attempts]"
     exit 2
 }
-set options [dict create -bench {load start leak} -points {} -cycles {} -tmax $maximumStep -tag $attempt]
+set options [dict create -bench {load start leak} -points {} -set {} -cycles {} -tmax $maximumStep -tag $attempt]
 foreach {option value} [lrange $argv 1 end] {
     if {![dict exists $options $option]} {
         usage
     }
-    if {$option in {-bench -points}} {
+    if {$option in {-bench -points -set}} {
         set value [split $value ,]
     }
     dict set options $option $value
@@ -82,6 +82,16 @@ foreach bench [dict get $options -bench] {
         puts stderr "unknown bench $bench"
         exit 2
     }
+}
+
+# Sizes given with -set override the attempt, for exploratory runs.
+set sizes [dict get $attempts $attempt]
+foreach setting [dict get $options -set] {
+    if {![regexp {^([A-Z0-9_]+)=(\S+)$} $setting -> key value] || ![dict exists $sizes $key]} {
+        puts stderr "bad -set entry $setting"
+        exit 2
+    }
+    dict set sizes $key $value
 }
 
 if {![info exists env(PDK_ROOT)]} {
@@ -126,7 +136,7 @@ foreach bench [dict get $options -bench] {
         file delete -force $folder
         file mkdir $folder
 
-        set map [dict merge [dict get $attempts $attempt] [dict create \
+        set map [dict merge $sizes [dict create \
             PDK_ROOT $env(PDK_ROOT) CORNER $corner TEMP $temperature \
             VIN [dict get $setting vin] CYCLES $cycles TMAX [dict get $options -tmax]]]
         foreach file [list [dict get $setting deck] dickson6.spice] {
@@ -245,7 +255,7 @@ proc figure {job name format} {
 set lines [list "# dickson6 switch study, [dict get $options -tag]" ""]
 lappend lines "Attempt $attempt, maximum step [dict get $options -tmax]." ""
 lappend lines "| Size | Value |" "|---|---|"
-dict for {key value} [dict get $attempts $attempt] {
+dict for {key value} $sizes {
     lappend lines "| $key | $value |"
 }
 lappend lines ""

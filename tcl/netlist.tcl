@@ -1,0 +1,53 @@
+namespace eval olitile {}
+
+# NETLIST WRITER
+# Checks the options exactly as the generator does and writes
+# build/netlist/NAME.spice from the same parameters.
+
+proc olitile::netlist {kind args} {
+    variable build
+    if {[info commands ::olitile::${kind}_check] eq ""} {
+        error "olitile::netlist: unknown generator $kind"
+    }
+    set parameters [olitile::${kind}_check $args]
+    set text [olitile::${kind}_netlist $parameters]
+    set directory [file join $build netlist]
+    file mkdir $directory
+    set path [file join $directory [dict get $parameters name].spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Instance line of one leaf, with its ports in the leaf's own order.
+proc olitile::instance {name cell connections} {
+    set ports [olitile::leaf_ports $cell]
+    set nets {}
+    foreach port $ports {
+        if {![dict exists $connections $port]} {
+            error "instance $name of $cell leaves port $port open"
+        }
+        lappend nets [dict get $connections $port]
+    }
+    if {[dict size $connections] != [llength $ports]} {
+        error "instance $name of $cell names a port the cell does not have"
+    }
+    return "$name [join $nets] $cell"
+}
+
+# Port order of a leaf, from the .subckt line of its schematic.
+proc olitile::leaf_ports {cell} {
+    variable root
+    set path [file join $root cells $cell.spice]
+    if {![file exists $path]} {
+        error "no leaf schematic $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
+        error "no .subckt $cell in $path"
+    }
+    return [regexp -all -inline {\S+} $ports]
+}
