@@ -16,7 +16,7 @@ PUMP := olitile::dickson -stages 6 -cfly 10p -dcts pmos
 
 all: $(GDS) pump
 
-pump: build/mag/dickson6.mag build/netlist/dickson6.spice
+pump: build/mag/dickson6.mag build/netlist/dickson6.spice build/mag/sizes.done
 
 # PUMP
 build/mag/dickson6.mag: $(SOURCES)
@@ -24,6 +24,15 @@ build/mag/dickson6.mag: $(SOURCES)
 	rm -f $@
 	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; $(PUMP); gds write build/gds/dickson6.gds; quit -noprompt" >build/mag/dickson6.log 2>&1
 	@test -s $@ || { tail -5 build/mag/dickson6.log; echo "the tiler wrote no $@"; exit 1; }
+
+# Smallest and largest stage counts, built and checked beside the pump.
+build/mag/sizes.done: $(SOURCES)
+	@mkdir -p build/mag
+	rm -f $@ build/mag/dickson2_4p.mag build/mag/dickson12_2p.mag
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; olitile::dickson -stages 2 -cfly 4p; olitile::dickson -stages 12 -cfly 2p; quit -noprompt" >build/mag/sizes.log 2>&1
+	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist dickson -stages 2 -cfly 4p; olitile::netlist dickson -stages 12 -cfly 2p"
+	@test -s build/mag/dickson2_4p.mag && test -s build/mag/dickson12_2p.mag || { tail -5 build/mag/sizes.log; exit 1; }
+	touch $@
 
 build/netlist/dickson6.spice: $(SOURCES)
 	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(PUMP))"
