@@ -42,6 +42,6 @@ proc olitile::picofarads {text} {
     error "not a capacitance"
 }
 
-foreach part {checks leaf netlist dickson} {
+foreach part {checks leaf netlist dickson sizing} {
     source [file join $olitile::root tcl $part.tcl]
 }

@@ -22,7 +22,7 @@ Cout VOUT 0 20p
 Vone one 0 1
 Sload one enable VOUT 0 latch
 Rload enable 0 1g
-Bload VOUT 0 i=100n*u(v(enable)-0.5)
+Bload VOUT 0 i=@ILOAD@*u(v(enable)-0.5)
 .model latch sw vt=0.7 vh=0.5 ron=1k roff=1t
 
 .control
@@ -30,15 +30,17 @@ set num_threads=1
 let period = 10u
 let tend = @CYCLES@*period
 let tfirst = tend - 10*period
-let tlast = tend - period
-let tsecond = tend - 9*period
+let tpair = tend - 8*period
+let tlast = tend - 2*period
 tran 0.1u $&tend 0 @TMAX@
 
+* Some corners settle into a pattern that repeats every two cycles, so the
+* slope compares the first and last pairs of cycles of the window.
 * Measurement names must differ from node names, or v(vout) reads the scalar.
 meas tran vout_avg avg v(vout) from=$&tfirst to=$&tend
 meas tran vout_last avg v(vout) from=$&tlast to=$&tend
-meas tran vout_first avg v(vout) from=$&tfirst to=$&tsecond
-let slope = (vout_last - vout_first)/9
+meas tran vout_first avg v(vout) from=$&tfirst to=$&tpair
+let slope = (vout_last - vout_first)/8
 echo "vout = $&vout_avg" > figures.txt
 echo "vout_slope = $&slope" >> figures.txt
 .endc

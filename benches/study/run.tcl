@@ -17,6 +17,22 @@ set attempts {
         W_START 1 L_START 1
         S2_CELL dcts_n_pass
     }
+    attempt2 {
+        W_PASS_P 8 L_PASS_P 1.0
+        W_PASS_N 4 L_PASS_N 1.0
+        W_INV_P 1 L_INV_P 2
+        W_INV_N 1 L_INV_N 2
+        W_START 1 L_START 1
+        S2_CELL dcts_n
+    }
+    attempt3 {
+        W_PASS_P 4 L_PASS_P 1.0
+        W_PASS_N 4 L_PASS_N 1.0
+        W_INV_P 1 L_INV_P 2
+        W_INV_N 4 L_INV_N 1
+        W_START 1 L_START 1
+        S2_CELL dcts_n
+    }
 }
 
 # BENCHES
@@ -30,6 +46,7 @@ set benches {
         figures {vout vout_slope}
         vin 0.45
         cycles 800
+        iload 100n
     }
     start {
         deck pump_start.spice
@@ -45,17 +62,25 @@ set benches {
         cycles 0
         points {{fs 85} {ff 85}}
     }
+    reverse {
+        deck pump_reverse.spice
+        figures {q_forward q_reverse}
+        vin 0.45
+        cycles 800
+        iload 100n
+        points {{tt 27} {sf -10} {fs 85} {ff 85}}
+    }
 }
 
 set loadLimit 1.95
 set startCycles 500
 set parallel 3
-set maximumStep 0.2u
+set maximumStep 0.5u
 
 # COMMAND LINE
 
 proc usage {} {
-    puts stderr "usage: tclsh benches/study/run.tcl ATTEMPT ?-bench load,start,leak? ?-points tt/27,ss/-10? ?-set W_PASS_P=8,L_PASS_P=2? ?-cycles N? ?-tmax STEP? ?-tag NAME?"
+    puts stderr "usage: tclsh benches/study/run.tcl ATTEMPT ?-bench load,start,leak,reverse? ?-points tt/27,ss/-10? ?-set W_PASS_P=8,L_PASS_P=2? ?-cycles N? ?-iload CURRENT? ?-tmax STEP? ?-tag NAME?"
     exit 2
 }
 
@@ -67,7 +92,7 @@ if {![dict exists $attempts $attempt]} {
     puts stderr "unknown attempt $attempt, known: [dict keys $attempts]"
     exit 2
 }
-set options [dict create -bench {load start leak} -points {} -set {} -cycles {} -tmax $maximumStep -tag $attempt]
+set options [dict create -bench {load start leak} -points {} -set {} -cycles {} -iload {} -tmax $maximumStep -tag $attempt]
 foreach {option value} [lrange $argv 1 end] {
     if {![dict exists $options $option]} {
         usage
@@ -139,6 +164,12 @@ foreach bench [dict get $options -bench] {
         set map [dict merge $sizes [dict create \
             PDK_ROOT $env(PDK_ROOT) CORNER $corner TEMP $temperature \
             VIN [dict get $setting vin] CYCLES $cycles TMAX [dict get $options -tmax]]]
+        if {[dict exists $setting iload]} {
+            dict set map ILOAD [dict get $setting iload]
+            if {[dict get $options -iload] ne ""} {
+                dict set map ILOAD [dict get $options -iload]
+            }
+        }
         foreach file [list [dict get $setting deck] dickson6.spice] {
             set channel [open [file join $here $file]]
             set text [read $channel]
@@ -196,10 +227,10 @@ proc finish {channel job} {
     dict set job status $status
     lappend finished $job
     incr running -1
-    next
+    dispatch
 }
 
-proc next {} {
+proc dispatch {} {
     global queue running parallel done
     while {$running < $parallel && [llength $queue] > 0} {
         launch [lindex $queue 0]
@@ -210,7 +241,7 @@ proc next {} {
     }
 }
 
-next
+dispatch
 if {[llength $jobs] > 0} {
     vwait done
 }
@@ -219,7 +250,7 @@ if {[llength $jobs] > 0} {
 # A crashed run, a garbled line or a missing figure makes the point fail.
 
 set results [dict create]
-foreach job $finished {
+foreach job [lsort -command {apply {{a b} {string compare [dict get $a name] [dict get $b name]}}} $finished] {
     set name [dict get $job name]
     set setting [dict get $benches [dict get $job bench]]
     set figuresFile [file join [dict get $job folder] figures.txt]
@@ -277,7 +308,11 @@ dict for {name job} $results {
 }
 if {[dict size $loadPoints] > 0} {
     set verdict [study::judge $loadPoints $loadLimit]
-    lappend lines "## Loaded output" "" "vout (V), VIN 0.45 V, 100 nA, 20 pF" ""
+    set sink [dict get $benches load iload]
+    if {[dict get $options -iload] ne ""} {
+        set sink [dict get $options -iload]
+    }
+    lappend lines "## Loaded output" "" "vout (V), VIN 0.45 V, ${sink}A sink, 20 pF" ""
     lappend lines [study::grid $loadCells $corners $temperatures] ""
     lappend lines "vout_slope (V per cycle) over the last 10 cycles" ""
     lappend lines [study::grid $slopeCells $corners $temperatures] ""
@@ -319,10 +354,24 @@ if {[llength $leakRows] > 0} {
     lappend lines {*}$leakRows ""
 }
 
+set reverseRows {}
+dict for {name job} $results {
+    if {[dict get $job bench] ne "reverse"} {
+        continue
+    }
+    lappend reverseRows "| [dict get $job corner] [dict get $job temperature] °C |\
+        [figure $job q_forward %.3f] | [figure $job q_reverse %.3f] |"
+}
+if {[llength $reverseRows] > 0} {
+    lappend lines "## Charge through S4 (pC per cycle)" ""
+    lappend lines "| Point | q_forward | q_reverse |" "|---|---|---|"
+    lappend lines {*}$reverseRows ""
+}
+
 lappend lines "## Runs" "" "| Run | Seconds | Result |" "|---|---|---|"
 set slowest 0
 set broken 0
-foreach job [lsort -command {apply {{a b} {string compare [dict get $a name] [dict get $b name]}}} [dict values $results]] {
+foreach job [dict values $results] {
     set slowest [expr {max($slowest, [dict get $job seconds])}]
     if {[dict exists $job error]} {
         incr broken
