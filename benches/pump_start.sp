@@ -18,7 +18,7 @@ stop when v(vout) > 1.2
 tran 0.1u 5m 0 0.2u
 let vout_end = v(vout)[length(v(vout)) - 1]
 let t_end = time[length(time) - 1]
-let crossed = vout_end > 1.2
+let crossed = vout_end gt 1.2
 let t_cross_ms = t_end * 1e3
 echo "crossed = $&crossed"
 echo "vout_end = $&vout_end"

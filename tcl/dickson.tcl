@@ -148,16 +148,22 @@ proc olitile::dickson_draw {parameters} {
     magic::load $name
 
     # STAGE CORES
+    # The inverter sits left of its switch so that its output and the switch
+    # gate meet on a short metal1 path and stay off the track band.
     set coreRight 0
     foreach {k switchCell switchNets inverterNets} [olitile::dickson_switches $parameters] {
         set x [expr {$columnLeft + ($k - 1) * $pitch + $coreInset}]
-        foreach {cell nets} [list $switchCell $switchNets clkinv $inverterNets] {
-            dict for {net xs} [olitile::place_leaf $cell $x $rowBottom $nets $trackY] {
+        set ends {}
+        foreach {cell nets} [list clkinv $inverterNets $switchCell $switchNets] {
+            set placed [olitile::place_leaf $cell $x $rowBottom $nets $trackY]
+            dict for {net xs} [dict get $placed taps] {
                 dict lappend taps $net {*}$xs
             }
+            lappend ends {*}[dict values [dict get $placed local]]
             set right [expr {$x + [lindex [dict get [olitile::leaf $cell] box] 2]}]
-            set x [expr {$x + [olitile::leaf_gap $switchCell clkinv]}]
+            set x [expr {$x + [olitile::leaf_gap clkinv $switchCell]}]
         }
+        olitile::gate_route {*}$ends
         set coreRight [expr {max($coreRight, $right)}]
     }
 
@@ -188,7 +194,7 @@ proc olitile::dickson_draw {parameters} {
     }
 
     # OUTLINE
-    set right [expr {max($coreRight, $columnLeft + ($stages - 1) * $pitch + $padRight) + 4.0}]
+    set right [expr {max($coreRight, $columnLeft + ($stages - 1) * $pitch + $padRight) + 5.0}]
     set top [expr {$columnTop + 1.5 + $railHeight + 2.5}]
 
     # CLOCK RAILS
@@ -297,6 +303,7 @@ proc olitile::track_y {trackY net} {
 proc olitile::place_leaf {cell x y nets trackY} {
     olitile::place $x $y $cell
     set taps [dict create]
+    set local [dict create]
     foreach route [olitile::leaf_routes $cell] {
         lassign $route pin stubs viaX viaY
         set net [dict get $nets $pin]
@@ -306,14 +313,26 @@ proc olitile::place_leaf {cell x y nets trackY} {
         }
         set jumperX [expr {$x + $viaX}]
         set jumperY [expr {$y + $viaY}]
-        olitile::via via1 $jumperX $jumperY 0.26
-        foreach layer {metal1 metal2} {
-            olitile::paint $layer [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
+        olitile::paint metal1 [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
+        if {[regexp {^g[0-9]+$} $net]} {
+            dict set local $net [list $jumperX $jumperY]
+            continue
         }
+        olitile::via via1 $jumperX $jumperY 0.26
+        olitile::paint metal2 [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
         olitile::jumper $jumperX $jumperY [olitile::track_y $trackY $net]
         dict lappend taps $net $jumperX
     }
-    return $taps
+    return [dict create taps $taps local $local]
+}
+
+# Metal1 path from the inverter output up beside the switch and over to its
+# gate pin.
+proc olitile::gate_route {output gate} {
+    lassign $output x1 y1
+    lassign $gate x2 y2
+    olitile::paint metal1 [expr {$x1 - 0.15}] [expr {min($y1, $y2) - 0.15}] [expr {$x1 + 0.15}] [expr {max($y1, $y2) + 0.15}]
+    olitile::paint metal1 [expr {min($x1, $x2) - 0.15}] [expr {$y2 - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y2 + 0.15}]
 }
 
 # Stub and via of every pin of a leaf, in the leaf's own coordinates. Side pins
