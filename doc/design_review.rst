@@ -19,12 +19,12 @@ First review
      - Every PMOS pass switch leaks at the hot corners. At W/L 2/0.35, Vgs = 0 and \|Vds\| = 0.9 V a pfet_01v8_lvt leaks 776 nA at fs 85 °C and 389 nA at ff 85 °C, and the pump gives 1.25 to 1.61 V against row 1.
      - high
      - Pass devices of S3 to S7 near L = 1 µm, inverter PMOS at L ≥ 2 µm, a leakage term in the budget and in the sizing code.
-     - Switch study at the 15 points with the leakage of every pass device at fs 85 °C and ff 85 °C (``doc/pump_study.md``). Row ``pump_vout`` after extraction and the sizing check of the leakage term are planned (pump benches issue).
+     - Switch study at the 15 points with the leakage of every pass device at fs 85 °C and ff 85 °C (``doc/pump_study.md``). PMOS pass devices of 4/1.0 leak 18.3 nA at fs 85 °C. Row ``pump_vout`` on the extracted pump in ``signoff run`` gives 2.186 V at fs 85 °C and 2.226 V at ff 85 °C. The leakage term of the sizing code reads 64 mV against 58 mV from ngspice (``tests/sizing_sim.test``, a listed miss at 8.5 %).
    * - 2
      - S1 and S2 with only VIN of gate drive cannot meet row 1 at any size, and an NMOS S1 with VIN of drive never started at sf −10 °C.
      - high
      - S1 and S2 are NMOS DCTS in isolated p-wells with about 2·VIN of drive, plus a diode-connected start-up device from VIN to n1.
-     - Switch study, start-up run at ss −10 °C and VIN 0.40 V (``doc/pump_study.md``). Row ``pump_start`` with 40 samples is planned (pump benches issue).
+     - Switch study, start-up run at ss −10 °C and VIN 0.40 V (``doc/pump_study.md``). On the extracted pump in ``signoff run``, row ``pump_vout`` gives 2.005 V at sf −10 °C, and row ``pump_start`` crosses in 40 of 40 samples, the slowest after 378 cycles.
    * - 3
      - A trip built on a pfet_01v8_lvt threshold moves ±244 mV over the corners and cannot meet row 4.
      - high
@@ -34,12 +34,12 @@ First review
      - The storage node reaches 2.0 to 2.5 V with the row-1 load and up to 4.8 V with only the detector, above the 1.95 V a 1.8 V device may see.
      - medium
      - An over-voltage shunt branch in the detector, tripping near 1.88 V, and the ``frontend_stress`` and ``pump_stress`` benches.
-     - Planned (over-voltage shunt issue and pump benches issue).
+     - ``pump_stress`` gives a largest span of 1.184 V across any pump transistor at VIN 0.70 V (tt −10 °C), within 2·VIN. ``frontend_stress`` and the shunt are planned (over-voltage shunt issue).
    * - 5
      - A pump bench that probes inner nets voids the opened-via fault run, because only top-cell labels exist under a layout fault.
      - medium
      - Row benches measure only at top-cell pins and supply currents. Inner spans live in ``pump_stress``, which no fault runs.
-     - Planned (pump benches issue): the via fault entry, run once on a patched copy before it lands.
+     - The row benches probe only VIN, PH1, PH2, VOUT and the supply currents. The fault ``via_open`` leaves out the via3 of the third column's drop. In ``signoff run`` it drops row ``pump_vout`` to 0.06 to 1.13 V over the 15 points, against 2.005 to 2.296 V for the healthy pump, and is caught.
    * - 6
      - A widened current-limit device placed through the shared ``detbranch`` leaf widens both branches, so the trip shift cancels to first order.
      - medium

@@ -1,18 +1,18 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797892698
+timestamp 1797893454
 << dnwell >>
-rect 280 80 1390 1596
+rect 280 80 1390 1996
 << nwell >>
-rect 200 1260 1470 1676
+rect 200 1260 1470 2076
 rect 200 286 486 1260
 rect 1184 286 1470 1260
 rect 200 0 1470 286
 << pwell >>
 rect 486 286 1184 1260
 << pmoslvt >>
-rect 658 1296 1058 1496
+rect 658 1296 1058 1896
 << nmoslvt >>
 rect 658 354 858 1154
 << ndiff >>
@@ -61,11 +61,35 @@ rect 858 437 870 471
 rect 904 437 916 471
 rect 858 354 916 437
 << pdiff >>
-rect 596 1413 658 1496
+rect 596 1813 658 1896
+rect 596 1779 612 1813
+rect 646 1779 658 1813
+rect 596 1713 658 1779
+rect 596 1679 612 1713
+rect 646 1679 658 1713
+rect 596 1613 658 1679
+rect 596 1579 612 1613
+rect 646 1579 658 1613
+rect 596 1513 658 1579
+rect 596 1479 612 1513
+rect 646 1479 658 1513
+rect 596 1413 658 1479
 rect 596 1379 612 1413
 rect 646 1379 658 1413
 rect 596 1296 658 1379
-rect 1058 1413 1116 1496
+rect 1058 1813 1116 1896
+rect 1058 1779 1070 1813
+rect 1104 1779 1116 1813
+rect 1058 1713 1116 1779
+rect 1058 1679 1070 1713
+rect 1104 1679 1116 1713
+rect 1058 1613 1116 1679
+rect 1058 1579 1070 1613
+rect 1104 1579 1116 1613
+rect 1058 1513 1116 1579
+rect 1058 1479 1070 1513
+rect 1104 1479 1116 1513
+rect 1058 1413 1116 1479
 rect 1058 1379 1070 1413
 rect 1104 1379 1116 1413
 rect 1058 1296 1116 1379
@@ -85,7 +109,15 @@ rect 870 637 904 671
 rect 870 537 904 571
 rect 870 437 904 471
 << pdiffc >>
+rect 612 1779 646 1813
+rect 612 1679 646 1713
+rect 612 1579 646 1613
+rect 612 1479 646 1513
 rect 612 1379 646 1413
+rect 1070 1779 1104 1813
+rect 1070 1679 1104 1713
+rect 1070 1579 1104 1613
+rect 1070 1479 1104 1513
 rect 1070 1379 1104 1413
 << psubdiff >>
 rect 512 1071 596 1154
@@ -115,7 +147,19 @@ rect 40 140 80 174
 rect 114 140 154 174
 rect 40 100 154 140
 << nsubdiff >>
-rect 512 1413 596 1496
+rect 512 1813 596 1896
+rect 512 1779 537 1813
+rect 571 1779 596 1813
+rect 512 1713 596 1779
+rect 512 1679 537 1713
+rect 571 1679 596 1713
+rect 512 1613 596 1679
+rect 512 1579 537 1613
+rect 571 1579 596 1613
+rect 512 1513 596 1579
+rect 512 1479 537 1513
+rect 571 1479 596 1513
+rect 512 1413 596 1479
 rect 512 1379 537 1413
 rect 571 1379 596 1413
 rect 512 1296 596 1379
@@ -129,9 +173,13 @@ rect 537 537 571 571
 rect 537 437 571 471
 rect 80 140 114 174
 << nsubdiffcont >>
+rect 537 1779 571 1813
+rect 537 1679 571 1713
+rect 537 1579 571 1613
+rect 537 1479 571 1513
 rect 537 1379 571 1413
 << poly >>
-rect 658 1496 1058 1522
+rect 658 1896 1058 1922
 rect 658 1242 1058 1296
 rect 658 1208 841 1242
 rect 875 1208 1058 1242
@@ -141,11 +189,27 @@ rect 658 328 858 354
 << polycont >>
 rect 841 1208 875 1242
 << locali >>
-rect 537 1413 646 1429
+rect 537 1813 646 1829
+rect 571 1779 575 1813
+rect 609 1779 612 1813
+rect 537 1713 646 1779
+rect 571 1679 575 1713
+rect 609 1679 612 1713
+rect 537 1613 646 1679
+rect 571 1579 575 1613
+rect 609 1579 612 1613
+rect 537 1513 646 1579
+rect 571 1479 575 1513
+rect 609 1479 612 1513
+rect 537 1413 646 1479
 rect 571 1379 575 1413
 rect 609 1379 612 1413
 rect 537 1363 646 1379
-rect 1070 1413 1104 1429
+rect 1070 1813 1104 1829
+rect 1070 1713 1104 1779
+rect 1070 1613 1104 1679
+rect 1070 1513 1104 1579
+rect 1070 1413 1104 1479
 rect 1070 1363 1104 1379
 rect 377 1208 841 1242
 rect 875 1208 891 1242
@@ -182,7 +246,15 @@ rect 870 421 904 437
 rect 80 174 114 190
 rect 80 124 114 140
 << viali >>
+rect 575 1779 609 1813
+rect 575 1679 609 1713
+rect 575 1579 609 1613
+rect 575 1479 609 1513
 rect 575 1379 609 1413
+rect 1070 1779 1104 1813
+rect 1070 1679 1104 1713
+rect 1070 1579 1104 1613
+rect 1070 1479 1104 1513
 rect 1070 1379 1104 1413
 rect 343 1208 377 1242
 rect 575 1037 609 1071
@@ -201,11 +273,35 @@ rect 870 537 904 571
 rect 870 437 904 471
 rect 80 140 114 174
 << metal1 >>
-rect 563 1413 621 1676
+rect 563 1813 621 2076
+rect 563 1779 575 1813
+rect 609 1779 621 1813
+rect 563 1713 621 1779
+rect 563 1679 575 1713
+rect 609 1679 621 1713
+rect 563 1613 621 1679
+rect 563 1579 575 1613
+rect 609 1579 621 1613
+rect 563 1513 621 1579
+rect 563 1479 575 1513
+rect 609 1479 621 1513
+rect 563 1413 621 1479
 rect 563 1379 575 1413
 rect 609 1379 621 1413
 rect 563 1373 621 1379
-rect 1058 1413 1116 1419
+rect 1058 1813 1116 1819
+rect 1058 1779 1070 1813
+rect 1104 1779 1116 1813
+rect 1058 1713 1116 1779
+rect 1058 1679 1070 1713
+rect 1104 1679 1116 1713
+rect 1058 1613 1116 1679
+rect 1058 1579 1070 1613
+rect 1104 1579 1116 1613
+rect 1058 1513 1116 1579
+rect 1058 1479 1070 1513
+rect 1104 1479 1116 1513
+rect 1058 1413 1116 1479
 rect 1058 1379 1070 1413
 rect 1104 1379 1116 1413
 rect 0 1242 389 1248
@@ -269,7 +365,7 @@ rlabel metal1 0 1202 40 1248 0 IN
 port 1 nsew signal input
 rlabel metal1 1430 700 1470 758 0 OUT
 port 2 nsew signal output
-rlabel metal1 563 1636 621 1676 0 TOP
+rlabel metal1 563 2036 621 2076 0 TOP
 port 3 nsew power bidirectional
 rlabel metal1 563 0 621 40 0 BOT
 port 4 nsew ground bidirectional

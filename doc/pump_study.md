@@ -21,7 +21,7 @@ The chosen sizes are those of attempt 3. Only the inverter NMOS and the start-up
 | Pass device S1, S2 | `dcts_n` | nfet_01v8_lvt | 4/1.0 | none |
 | Start-up device S1 | `dcts_n` | nfet_01v8_lvt | 1/1 | none |
 | Start-up device S2 | `dcts_n` | nfet_01v8_lvt | 1/1 | added |
-| Inverter PMOS | `clkinv` | pfet_01v8_lvt | 1/2 | none |
+| Inverter PMOS | `clkinv` | pfet_01v8_lvt | 1/2 | none (3/2 after extraction, see below) |
 | Inverter NMOS | `clkinv` | nfet_01v8_lvt | 4/1 | was 1/2 |
 
 The flying capacitors are ideal in this study, and the netlist has no wiring or well parasitics. Mismatch was not run.
@@ -140,6 +140,21 @@ At sf −10 °C the PMOS pass devices need about 0.7 V of gate drive to complete
 ## Budget at tt 27 °C
 
 The plan predicts an unloaded output of VIN + N·VIN/(1+α) = 3.11 V and a droop of N·IL/(f·C) = 0.60 V. With the chosen sizes we measure 2.586 V unloaded and 2.272 V loaded. The pump starts 0.52 V below the plan and droops only 0.31 V. The terms do not hold one by one because the switch losses fall under load (the reverse charge at S4 is 0.394 pC per cycle unloaded and 0.140 pC loaded). The total still lands 0.11 V above the plan's expected worst output of 2.16 V, and the worst of the 15 points (2.170 V at sf −10 °C) is close to that figure.
+
+## After extraction
+
+The attempt 3 sizes were drawn into the leaf cells and tiled into `dickson6`, and the rows were run on the extracted netlist with `signoff sim`. Two things changed after that first run.
+
+- The gate of each switch first reached its inverter through the metal1 track band under the capacitor columns. That put about 4 fF of clock and substrate coupling on every gate node. With it, row 1 fell to 1.860 V at sf −10 °C, and row 2 crossed in only 35 of 40 samples at ss −10 °C. The tiler now places each inverter left of its switch and joins output and gate with a short metal1 path beside the switch, which leaves about 1 fF on each gate. Row 1 rose to 2.077 V at sf −10 °C, but row 2 still crossed in only 34 of 40 samples.
+- Start-up at ss −10 °C and VIN 0.40 V is limited by the inverter PMOS, which has to lift each gate while the nodes are barely separated. We ablated a copy of the extracted netlist with nominal devices. Removing every wiring capacitor brought the crossing from 4.6 ms to 2.5 ms. Widening the inverter PMOS to 2/2 brought it to 2.7 ms, and shortening it to 1/1 brought it to 1.9 ms. We widened the inverter PMOS to 3/2 and kept L = 2 µm for leakage. It leaks 8.7 nA at fs 85 °C.
+
+| Inverter PMOS | Row 1 worst (V) | Row 2 (share of 40 crossing) | Slowest crossing (ms) |
+|---|---|---|---|
+| 1/2 | 2.077 at sf −10 °C | 0.850 | over 5 |
+| 2/2 | 2.032 at sf −10 °C | 0.975 | over 5 |
+| 3/2 | 2.005 at sf −10 °C | 1.000 | 3.78 |
+
+Commands (from the repository root, with the inverter of each row drawn into `mag/clkinv.mag`): `signoff sim signoff/olitile.toml pump_load` for row 1 and `signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40` for row 2. The signed-off figures of the final design are in the pump datasheet (`doc/dickson6.md`).
 
 ## Running the study
 
