@@ -1,0 +1,52 @@
+# dickson6 charge pump
+
+`dickson6` boosts the PV cell voltage onto a storage node for cold start. It is a six-stage Dickson pump with dynamic charge-transfer switches (DCTS), after the thesis on the hybrid charge pump for cold start (sections 3.4.5 to 3.4.8 and 5.5.2). Each stage holds a 10 pF flying capacitor of five 2.02 pF MiM units. S1 and S2 are NMOS DCTS in isolated p-wells, each with a diode-connected start-up device, and S3 to S7 are PMOS DCTS. Every switch gets about 2·VIN of gate drive from its own inverter, and no device spans more than 2·VIN. The switch study and the changes made after extraction are in `doc/pump_study.md`.
+
+## Ports
+
+| Port | Direction | Layer | Description |
+|---|---|---|---|
+| VIN | in | metal2, west edge | PV cell voltage |
+| PH1 | in | metal3, west edge | clock of the odd stages, 0 to VIN |
+| PH2 | in | metal3, west edge | clock of the even stages, 0 to VIN |
+| VOUT | out | metal2, east edge | pumped output, to the storage capacitor |
+| VSS | supply | metal1 substrate ring | substrate and ground |
+
+The block measures 42,040 µm² (signoff's bounding box) and has no dummy ring.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| VIN | 0.40 to 0.70 V |
+| Clocks PH1, PH2 | complementary, VIN amplitude, 100 kHz, 50 ns edges |
+| Load on VOUT | up to 100 nA for row 1 |
+| Largest voltage on any 1.8 V device | 1.95 V |
+
+Without a load the output rises above 1.95 V (2.62 V at VIN 0.45 V, tt 27 °C, and more at higher VIN), so the storage node must be clamped by the detector's over-voltage shunt, which is not built yet. Inside the pump no transistor spans more than 1.184 V at VIN 0.70 V with VOUT held at 1.8 V.
+
+## Specification
+
+The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml` at commit fccc8f8, on the extracted layout at the five process corners.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output with a 100 nA load, VIN 0.45 V, 100 kHz clocks at VIN amplitude, 6 stages of 10 pF | at least 1.8 | 2.0054 | V | sf temp=-10 vdd=0.45 | 2.0054 | 2.2956 | met |
+| share of mismatch samples whose unloaded output, started from 0 V, crosses 1.2 V (38 of 40) | at least 0.95 | 1 |  | ss temp=-10 vdd=0.4, mean of 40 samples | 1 | 1 | met |
+| pump area without the storage capacitor, 0.05 mm2 | at most 50000 | 42040 | um2 | the bounding box of dickson6 | 42040 | 42040 | met |
+| time to charge 100 pF from 0 V to 1.2 V, VIN 0.45 V | no limit | 0.85512 | ms | tt temp=-10 vdd=0.45 | 0.47542 | 1.4761 | measured (stretch) |
+| input-to-output efficiency at VIN 0.6 V, clock power included | no limit | 45.09 | % | tt temp=-10 vdd=0.6 | 43.007 | 46.18 | measured (stretch) |
+| largest voltage across any pump device, VIN 0.70 V, VOUT held at 1.8 V; 1.95 V is the device limit | no limit | 1.1837 | V | tt temp=-10 vdd=0.7 | 1.1474 | 1.1837 | measured (stretch) |
+
+## Margins
+
+- Row 1 holds 205 mV above 1.8 V at its worst point, sf −10 °C. The other 14 points lie between 2.186 V (fs 85 °C) and 2.296 V (ss 85 °C).
+- Row 2 crosses 1.2 V in all 40 samples. The slowest sample needed 378 of the 500 cycles (`signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40`).
+- The area is 7,960 µm² under the 50,000 µm² limit.
+- The longest charge of 100 pF to 1.2 V is 1.48 ms, at sf −10 °C.
+
+## Notes
+
+- The efficiency exceeds the switched-capacitor figure VOUT/((N+1)·VIN) = 42.9 % that `pump_eff` prints, by up to 3.3 points. Part of the charge moves during the 50 ns clock edges, while the clock sources are below VIN, and the pump is held at 1.8 V, far below its unloaded output. With 5 ns edges the same bench gave 42.95 % at tt 27 °C on the earlier inverter sizes.
+- The sizing equations of `tcl/sizing.tcl` do not hold term by term. At tt 27 °C the extracted pump gives 2.62 V unloaded against 3.11 V predicted, and 0.38 V of droop between 50 and 150 nA against 0.59 V. The switches conduct backwards during the clock edges, and that loss falls as the load pulls the nodes down. The area equation agrees within 1.3 % (`tests/sizing_sim.test`).
+- Row 1 is weakest at sf −10 °C, where the PMOS switches have the least drive. Corners of the MiM capacitance and the crossings of the plan are not run yet.
