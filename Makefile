@@ -12,11 +12,17 @@ MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
 PUMP := olitile::dickson -stages 6 -cfly 10p -dcts pmos
 
-.PHONY: all pump test own-tests signoff drc lvs pex spec extract study mc-long clean
+.PHONY: all pump views test own-tests signoff drc lvs pex spec extract study mc-long clean
 
-all: $(GDS) pump
+all: $(GDS) pump views
 
-pump: build/mag/dickson6.mag build/netlist/dickson6.spice build/mag/sizes.done
+views: build/osdi/dickson.osdi
+
+build/osdi/%.osdi: views/veriloga/%.va
+	@mkdir -p build/osdi
+	openvaf $< -o $@
+
+pump: build/mag/dickson6.mag build/netlist/dickson6.spice build/mag/sizes.done build/lef/dickson6.lef
 
 # PUMP
 build/mag/dickson6.mag: $(SOURCES)
@@ -24,6 +30,11 @@ build/mag/dickson6.mag: $(SOURCES)
 	rm -f $@
 	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; $(PUMP); gds write build/gds/dickson6.gds; quit -noprompt" >build/mag/dickson6.log 2>&1
 	@test -s $@ || { tail -5 build/mag/dickson6.log; echo "the tiler wrote no $@"; exit 1; }
+
+build/lef/dickson6.lef: build/mag/dickson6.mag
+	@mkdir -p build/lef
+	$(MAGICRUN) <<<"addpath mag; load build/mag/dickson6; lef write build/lef/dickson6.lef -hide; quit -noprompt" >build/lef/dickson6.log 2>&1
+	@test -s $@ || { tail -5 build/lef/dickson6.log; exit 1; }
 
 # Smallest and largest stage counts, built and checked beside the pump.
 build/mag/sizes.done: $(SOURCES)

@@ -23,17 +23,22 @@ The project needs the machine's `signoff` command. It judges DRC, LVS, extractio
 | netgen | LVS, through `signoff` |
 | ngspice 45 | benches and studies, one thread a run |
 | KLayout | DRC deck, through `signoff` |
+| xschem 3.4 | symbols and testbench schematics, netlisted in batch with the kit's `xschemrc` |
+| OpenVAF | Verilog-A behavioural models, compiled for ngspice |
 | Tcl 8.6 with tcltest and tcllib (Debian packages `tcl`, `tcllib`) | generators, runners and own tests |
 | SKY130 PDK (`sky130A` under `PDK_ROOT`) | models, Magic technology, decks |
 
-Magic, netgen, ngspice, KLayout, `signoff` and the PDK come with the machine. `.ci/run` installs the Debian packages and checks that the rest is present. Every package the specification names is served, so no substitute is used.
+Magic, netgen, ngspice, KLayout, xschem, OpenVAF, `signoff` and the PDK come with the machine. `.ci/run` installs the Debian packages and checks that the rest is present. Every package the specification names is served, so no substitute is used.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
+| `tcl/` | the `olitile` package: generators, netlist writer, sizing equations, own checks |
 | `mag/`, `cells/` | leaf layouts and their SPICE schematics |
+| `benches/` | ngspice decks of the specification rows, named after the bench |
 | `benches/study/` | schematic study decks and their runner |
+| `views/` | LEF, xschem symbols and testbenches, Verilog-A models |
 | `signoff/` | sign-off configuration, locked limits, open items |
-| `doc/` | study reports, design review table |
+| `doc/` | datasheets, study reports, design review table |
 | `tests/` | tcltest files, own inputs in `cases/`, planted faults in `faults/` |
