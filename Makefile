@@ -12,7 +12,7 @@ MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
 PUMP := olitile::dickson -stages 6 -cfly 10p -dcts pmos
 
-.PHONY: all pump views test own-tests signoff drc lvs pex spec extract study mc-long clean
+.PHONY: all pump views test own-tests signoff drc lvs pex spec extract study mc-long mc-long-pump mc-long-detector clean
 
 all: $(GDS) pump views
 
@@ -84,8 +84,14 @@ extract:
 study:
 	$(TCLSH) benches/study/run.tcl
 
-mc-long:
-	@echo "mc-long: the pump and detector benches are not built yet"; exit 1
+# 500 fixed-seed mismatch samples, outside CI.
+mc-long: mc-long-pump mc-long-detector
+
+mc-long-pump:
+	$(SIGNOFF) sim $(CONFIG) pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 500
+
+mc-long-detector:
+	@echo "mc-long: the detector bench det_sweep is not built yet"; exit 1
 
 clean:
 	rm -rf build
