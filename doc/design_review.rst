@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. Each row below is one finding of that review, with the fix the plan took and the run or test that now covers it. Where the covering part is not built yet, the row says "planned" and names the issue that builds it. The device figures in the failing cases are the review's own runs with ideal 10 pF capacitors, before extraction.
+One review of the plan came before any design work. Each row below is one of its findings, with the fix the plan took and the run or test that now covers it. Where the covering part is not built yet, the row says "planned" and names the issue that builds it. The device figures in the failing cases are the review's own runs with ideal 10 pF capacitors, before extraction.
 
 First review
 ------------

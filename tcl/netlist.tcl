@@ -39,9 +39,12 @@ proc olitile::instance {name cell connections} {
 # Port order of a leaf, from the .subckt line of its schematic.
 proc olitile::leaf_ports {cell} {
     variable root
-    set path [file join $root cells $cell.spice]
+    olitile::subckt_ports [file join $root cells $cell.spice] $cell
+}
+
+proc olitile::subckt_ports {path cell} {
     if {![file exists $path]} {
-        error "no leaf schematic $path"
+        error "no netlist $path"
     }
     set handle [open $path]
     set text [read $handle]

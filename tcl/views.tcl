@@ -29,19 +29,6 @@ proc olitile::views::symbol_pins {path} {
     return $pins
 }
 
-proc olitile::views::subckt_ports {path cell} {
-    if {![file exists $path]} {
-        error "no netlist $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s+(.*)\$" $text -> ports]} {
-        error "no .subckt $cell in $path"
-    }
-    return [regexp -all -inline {\S+} $ports]
-}
-
 # Netlists a schematic with the kit's xschemrc in batch and returns the text.
 proc olitile::views::xschem_netlist {schematic workdir} {
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]

@@ -17,7 +17,7 @@ proc write {path text} {
 
 test views-symbol-1 {the symbol's pins are the pump's ports in order} -body {
     expr {[olitile::views::symbol_pins [file join $root views xschem dickson6.sym]] eq
-          [olitile::views::subckt_ports [file join $root build netlist dickson6.spice] dickson6]}
+          [olitile::subckt_ports [file join $root build netlist dickson6.spice] dickson6]}
 } -result 1
 
 test views-symbol-2 {a symbol with two pins swapped is caught} -body {
@@ -28,7 +28,7 @@ test views-symbol-2 {a symbol with two pins swapped is caught} -body {
     set text [string map {name=PH2 name=PH1} $text]
     set text [string map {name=TMP name=PH2} $text]
     set path [write [file join $work swapped.sym] $text]
-    expr {[olitile::views::symbol_pins $path] eq [olitile::views::subckt_ports [file join $root build netlist dickson6.spice] dickson6]}
+    expr {[olitile::views::symbol_pins $path] eq [olitile::subckt_ports [file join $root build netlist dickson6.spice] dickson6]}
 } -result 0
 
 test views-symbol-3 {a missing symbol is an error} -body {
