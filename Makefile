@@ -11,10 +11,12 @@ SOURCES := $(wildcard tcl/*.tcl) $(wildcard mag/*.mag) $(wildcard cells/*.spice)
 MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 
 PUMP := olitile::dickson -stages 6 -cfly 10p -dcts pmos
+PAIR := olitile::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -m 4 -pattern ABBA -dummies 1 -name pair_abba
+MIRROR := olitile::mirror -dev pfet_01v8 -ratio 1:4 -l 2
 
-.PHONY: all pump views test own-tests signoff drc lvs pex spec extract study mc-long mc-long-pump mc-long-detector clean
+.PHONY: all pump primitives views test own-tests signoff drc lvs pex spec extract study mc-long mc-long-pump mc-long-detector clean
 
-all: $(GDS) pump views
+all: $(GDS) pump primitives views
 
 views: build/osdi/dickson.osdi
 
@@ -47,6 +49,27 @@ build/mag/sizes.done: $(SOURCES)
 
 build/netlist/dickson6.spice: $(SOURCES)
 	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(PUMP))"
+
+# PRIMITIVES
+primitives: build/mag/pair_abba.mag build/netlist/pair_abba.spice build/mag/mirror_1to4.mag build/netlist/mirror_1to4.spice
+
+build/mag/pair_abba.mag: $(SOURCES)
+	@mkdir -p build/mag build/gds
+	rm -f $@
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; $(PAIR); gds write build/gds/pair_abba.gds; quit -noprompt" >build/mag/pair_abba.log 2>&1
+	@test -s $@ || { tail -5 build/mag/pair_abba.log; echo "the generator wrote no $@"; exit 1; }
+
+build/netlist/pair_abba.spice: $(SOURCES)
+	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(PAIR))"
+
+build/mag/mirror_1to4.mag: $(SOURCES)
+	@mkdir -p build/mag build/gds
+	rm -f $@
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; $(MIRROR); gds write build/gds/mirror_1to4.gds; quit -noprompt" >build/mag/mirror_1to4.log 2>&1
+	@test -s $@ || { tail -5 build/mag/mirror_1to4.log; echo "the generator wrote no $@"; exit 1; }
+
+build/netlist/mirror_1to4.spice: $(SOURCES)
+	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(MIRROR))"
 
 # LEAF GDS
 build/gds/%.gds: mag/%.mag
