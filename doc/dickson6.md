@@ -42,6 +42,7 @@ The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml` a
 
 - Row 1 holds 205 mV above 1.8 V at its worst point, sf −10 °C. The other 14 points lie between 2.186 V (fs 85 °C) and 2.296 V (ss 85 °C).
 - Row 2 crosses 1.2 V in all 40 samples. The slowest sample needed 378 of the 500 cycles (`signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40`).
+- Over 500 fixed-seed mismatch samples at the same point, every sample crossed 1.2 V, between 180 and 437 cycles (`make mc-long-pump`, which runs `signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 500`, seeds 1 to 500, at commit 0052741).
 - The area is 7,960 µm² under the 50,000 µm² limit.
 - The longest charge of 100 pF to 1.2 V is 1.48 ms, at sf −10 °C.
 
@@ -49,4 +50,4 @@ The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml` a
 
 - The efficiency exceeds the switched-capacitor figure VOUT/((N+1)·VIN) = 42.9 % that `pump_eff` prints, by up to 3.3 points. Part of the charge moves during the 50 ns clock edges, while the clock sources are below VIN, and the pump is held at 1.8 V, far below its unloaded output. With 5 ns edges the same bench gave 42.95 % at tt 27 °C on the earlier inverter sizes.
 - The sizing equations of `tcl/sizing.tcl` do not hold term by term. At tt 27 °C the extracted pump gives 2.62 V unloaded against 3.11 V predicted, and 0.38 V of droop between 50 and 150 nA against 0.59 V. The switches conduct backwards during the clock edges, and that loss falls as the load pulls the nodes down. The area equation agrees within 1.3 % (`tests/sizing_sim.test`).
-- Row 1 is weakest at sf −10 °C, where the PMOS switches have the least drive. Corners of the MiM capacitance and the crossings of the plan are not run yet.
+- Row 1 is weakest at sf −10 °C, where the PMOS switches have the least drive. At the plan's crossings of process, temperature and MiM capacitance the output stays at or above 1.966 V (`doc/crossings.md`).
