@@ -13,8 +13,10 @@ MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 PUMP := olitile::dickson -stages 6 -cfly 10p -dcts pmos
 PAIR := olitile::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -m 4 -pattern ABBA -dummies 1 -name pair_abba
 MIRROR := olitile::mirror -dev pfet_01v8 -ratio 1:4 -l 2
+RING := olitile::guardring -cell pair_abba -type p+ -width 0.5
+MIMARRAY := olitile::mimarray -unit 2p -n 5
 
-.PHONY: all pump primitives views test own-tests signoff drc lvs pex spec extract study mc-long mc-long-pump mc-long-detector clean
+.PHONY: all pump primitives ring views test own-tests signoff drc lvs pex spec extract study mc-long mc-long-pump mc-long-detector clean
 
 all: $(GDS) pump primitives views
 
@@ -51,7 +53,10 @@ build/netlist/dickson6.spice: $(SOURCES)
 	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(PUMP))"
 
 # PRIMITIVES
-primitives: build/mag/pair_abba.mag build/netlist/pair_abba.spice build/mag/mirror_1to4.mag build/netlist/mirror_1to4.spice
+primitives: build/mag/pair_abba.mag build/netlist/pair_abba.spice build/mag/mirror_1to4.mag build/netlist/mirror_1to4.spice \
+	ring build/mag/mimarray_2p5.mag build/netlist/mimarray_2p5.spice
+
+ring: build/mag/pair_abba_ring.mag build/netlist/pair_abba_ring.spice
 
 build/mag/pair_abba.mag: $(SOURCES)
 	@mkdir -p build/mag build/gds
@@ -70,6 +75,25 @@ build/mag/mirror_1to4.mag: $(SOURCES)
 
 build/netlist/mirror_1to4.spice: $(SOURCES)
 	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(MIRROR))"
+
+# The ring generator reads the enclosed cell's layout and schematic.
+build/mag/pair_abba_ring.mag: build/mag/pair_abba.mag build/netlist/pair_abba.spice $(SOURCES)
+	@mkdir -p build/mag build/gds
+	rm -f $@
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; addpath build/mag; $(RING); gds write build/gds/pair_abba_ring.gds; quit -noprompt" >build/mag/pair_abba_ring.log 2>&1
+	@test -s $@ || { tail -5 build/mag/pair_abba_ring.log; echo "the generator wrote no $@"; exit 1; }
+
+build/netlist/pair_abba_ring.spice: build/mag/pair_abba.mag build/netlist/pair_abba.spice $(SOURCES)
+	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(RING))"
+
+build/mag/mimarray_2p5.mag: $(SOURCES)
+	@mkdir -p build/mag build/gds
+	rm -f $@
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; $(MIMARRAY); gds write build/gds/mimarray_2p5.gds; quit -noprompt" >build/mag/mimarray_2p5.log 2>&1
+	@test -s $@ || { tail -5 build/mag/mimarray_2p5.log; echo "the generator wrote no $@"; exit 1; }
+
+build/netlist/mimarray_2p5.spice: $(SOURCES)
+	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(MIMARRAY))"
 
 # LEAF GDS
 build/gds/%.gds: mag/%.mag

@@ -1,0 +1,622 @@
+namespace eval olitile {
+    variable ring [dict create \
+        minimumWidth 0.29 contact 0.17 liWidth 0.33 clearance 1.0 reach 0.6 \
+        wellEnclosure 0.18 wellWidth 0.84 nwellSpacing 1.27 dnwellSpacing 4.5 \
+        stubWidth 0.4 padLength 0.5 viaOffset 0.25]
+}
+
+# CELL FILES
+# A generated cell is looked up under build/ first, then among the drawn leaves.
+
+proc olitile::cell_layout {cell} {
+    variable root
+    variable build
+    foreach directory [list [file join $build mag] [file join $root mag]] {
+        set path [file join $directory $cell.mag]
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    return ""
+}
+
+proc olitile::cell_schematic {cell} {
+    variable root
+    variable build
+    foreach directory [list [file join $build netlist] [file join $root cells]] {
+        set path [file join $directory $cell.spice]
+        if {[file exists $path]} {
+            return $path
+        }
+    }
+    return ""
+}
+
+# Port order and device lines of one .subckt, continuation lines joined.
+proc olitile::subckt_read {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set found 0
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lrange $words 2 end]
+            set found 1
+            set inside 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [llength $words] > 0 && ![string match {[*$]*} $first]} {
+            lappend devices $words
+        }
+    }
+    if {!$found} {
+        error "no .subckt $cell in $path"
+    }
+    return [dict create ports $ports devices $devices]
+}
+
+# LAYOUT READER
+# Reads one .mag file into microns: the rectangles of each layer, the labels
+# with their port numbers, the subcell uses and the string properties. Uses
+# and their boxes are in the parent's units in every file Magic writes.
+
+proc olitile::layout_read {path} {
+    if {![file exists $path]} {
+        error "no layout $path"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    if {[string trim [lindex $lines 0]] ne "magic"} {
+        error "$path is not a Magic layout"
+    }
+
+    set unit 0.01
+    set section ""
+    set layers [dict create]
+    set labels {}
+    set uses {}
+    set properties [dict create]
+    set ended 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set words [regexp -all -inline {\S+} $line]
+        set keyword [lindex $words 0]
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            if {$section eq "end"} {
+                set ended 1
+                break
+            }
+            continue
+        }
+        switch -- $keyword {
+            magic - tech - timestamp - checkpaint {}
+            magscale {
+                lassign [lrange $words 1 2] numerator denominator
+                if {![string is integer -strict $numerator] || ![string is integer -strict $denominator] || $denominator == 0} {
+                    error "unreadable line $number of $path: $line"
+                }
+                set unit [expr {0.01 * $numerator / $denominator}]
+            }
+            rect {
+                set box [lrange $words 1 4]
+                if {[llength $words] != 5 || ![olitile::integers $box]} {
+                    error "unreadable line $number of $path: $line"
+                }
+                if {$section ni {checkpaint labels properties}} {
+                    dict lappend layers $section [olitile::box_scale $box $unit]
+                }
+            }
+            rlabel - flabel {
+                if {![regexp {^[rf]label\s+(\S+)\s+(?:\S+\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+.*\s(\S+)$} $line -> layer x1 y1 x2 y2 name]} {
+                    error "unreadable line $number of $path: $line"
+                }
+                lappend labels [dict create name $name layer $layer \
+                    box [olitile::box_scale [list $x1 $y1 $x2 $y2] $unit] port 0]
+            }
+            port {
+                set index [lindex $words 1]
+                if {[llength $labels] == 0 || ![string is integer -strict $index]} {
+                    error "unreadable line $number of $path: $line"
+                }
+                set last [lindex $labels end]
+                dict set last port $index
+                lset labels end $last
+            }
+            use {
+                lappend uses [dict create cell [lindex $words 1] id [lindex $words 2]]
+            }
+            transform - box {
+                set values [lrange $words 1 end]
+                set count [expr {$keyword eq "box" ? 4 : 6}]
+                if {[llength $uses] == 0 || [llength $values] != $count || ![olitile::integers $values]} {
+                    error "unreadable line $number of $path: $line"
+                }
+                if {$keyword eq "transform"} {
+                    set values [lreplace $values 2 2 [expr {[lindex $values 2] * $unit}]]
+                    set values [lreplace $values 5 5 [expr {[lindex $values 5] * $unit}]]
+                } else {
+                    set values [olitile::box_scale $values $unit]
+                }
+                set last [lindex $uses end]
+                dict set last $keyword $values
+                lset uses end $last
+            }
+            string {
+                if {$section eq "properties"} {
+                    dict set properties [lindex $words 1] [lrange $words 2 end]
+                }
+            }
+        }
+    }
+    if {!$ended} {
+        error "$path ends before << end >>"
+    }
+    foreach use $uses {
+        if {![dict exists $use transform] || ![dict exists $use box]} {
+            error "use [dict get $use id] in $path has no transform or box"
+        }
+    }
+    return [dict create layers $layers labels $labels uses $uses properties $properties]
+}
+
+proc olitile::integers {values} {
+    foreach value $values {
+        if {![string is integer -strict $value]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Box of a use in the parent, after its transform.
+proc olitile::use_box {use} {
+    lassign [dict get $use transform] a b c d e f
+    lassign [dict get $use box] x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {x y} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
+        lappend xs [expr {$a * $x + $b * $y + $c}]
+        lappend ys [expr {$d * $x + $e * $y + $f}]
+    }
+    lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {
+        expr {round($value * 1000) / 1000.0}
+    }
+}
+
+# Outline of a layout: every layer and every use.
+proc olitile::layout_box {layout} {
+    set all ""
+    dict for {layer boxes} [dict get $layout layers] {
+        foreach box $boxes {
+            set all [expr {$all eq "" ? $box : [olitile::box_union $all $box]}]
+        }
+    }
+    foreach use [dict get $layout uses] {
+        set box [olitile::use_box $use]
+        set all [expr {$all eq "" ? $box : [olitile::box_union $all $box]}]
+    }
+    return $all
+}
+
+# Layers drawn anywhere in a cell's hierarchy.
+proc olitile::layout_layers {cell {seen {}}} {
+    set path [olitile::cell_layout $cell]
+    if {$path eq "" || $cell in $seen} {
+        return {}
+    }
+    lappend seen $cell
+    set layout [olitile::layout_read $path]
+    set layers [dict keys [dict get $layout layers]]
+    foreach use [dict get $layout uses] {
+        foreach layer [olitile::layout_layers [dict get $use cell] $seen] {
+            if {$layer ni $layers} {
+                lappend layers $layer
+            }
+        }
+    }
+    return $layers
+}
+
+# PARAMETERS
+
+proc olitile::guardring_defaults {} {
+    return {cell "" type p+ width 0.5 net "" name ""}
+}
+
+proc olitile::guardring_check {arguments} {
+    variable ring
+    set parameters [olitile::options olitile::guardring [olitile::guardring_defaults] $arguments]
+    dict with parameters {}
+
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        error "olitile::guardring: -cell \"$cell\" is not a cell name"
+    }
+    set layoutPath [olitile::cell_layout $cell]
+    if {$layoutPath eq ""} {
+        error "olitile::guardring: -cell $cell has no layout in build/mag or mag"
+    }
+    set schematicPath [olitile::cell_schematic $cell]
+    if {$schematicPath eq ""} {
+        error "olitile::guardring: -cell $cell has no schematic in build/netlist or cells"
+    }
+    if {$type ni {p+ n+}} {
+        error "olitile::guardring: -type $type is not p+ or n+"
+    }
+    if {![string is double -strict $width] || $width <= 0} {
+        error "olitile::guardring: -width $width is not a positive length in um"
+    }
+    if {$width < [dict get $ring minimumWidth] - 1e-9} {
+        error "olitile::guardring: -width $width is under the [dict get $ring minimumWidth] um tap minimum"
+    }
+    if {abs($width * 200 - round($width * 200)) > 1e-6} {
+        error "olitile::guardring: -width $width is off the 0.005 um grid"
+    }
+
+    if {[catch {olitile::subckt_read $schematicPath $cell} subckt]} {
+        error "olitile::guardring: -cell $cell: $subckt"
+    }
+    set ports [dict get $subckt ports]
+    if {[catch {olitile::layout_layers $cell} layers]} {
+        error "olitile::guardring: -cell $cell: $layers"
+    }
+
+    # The substrate port is the body of the cell's own nfets when none of them
+    # sits in a deep n-well. A p+ ring taps the same substrate, so it must take
+    # that net rather than add a second name for it.
+    set substrate ""
+    if {"dnwell" ni $layers} {
+        foreach device [dict get $subckt devices] {
+            set model [lsearch -glob -nocase $device sky130_fd_pr__*]
+            if {$model == 5 && [string match -nocase {*nfet*} [lindex $device $model]]} {
+                set body [lindex $device 4]
+                if {$body in $ports && $body ni $substrate} {
+                    lappend substrate $body
+                }
+            }
+        }
+    }
+    if {[llength $substrate] > 1} {
+        error "olitile::guardring: -cell $cell has nfet bodies on several ports ([join $substrate {, }])"
+    }
+
+    if {$net eq ""} {
+        if {$type eq "n+"} {
+            set net NW
+        } elseif {$substrate ne ""} {
+            set net $substrate
+        } else {
+            set net VSS
+        }
+    } elseif {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $net]} {
+        error "olitile::guardring: -net \"$net\" is not a net name"
+    }
+    if {$type eq "p+" && $substrate ne "" && $net ne $substrate} {
+        error "olitile::guardring: -net $net would short port $substrate of $cell through the substrate"
+    }
+    if {$type eq "n+" && $net in $ports} {
+        error "olitile::guardring: -net $net is a port of $cell, and an n+ ring is a well of its own"
+    }
+
+    if {$name eq ""} {
+        set name ${cell}_ring
+    } elseif {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+        error "olitile::guardring: -name $name is not a cell name"
+    }
+    if {$name eq $cell} {
+        error "olitile::guardring: -name $name is the enclosed cell itself"
+    }
+    dict set parameters width [expr {double($width)}]
+    dict set parameters net $net
+    dict set parameters name $name
+    dict set parameters ports $ports
+    dict set parameters joined [expr {$net in $ports}]
+    dict set parameters wells [lsearch -all -inline -regexp $layers {^(nwell|dnwell)$}]
+    return $parameters
+}
+
+# NETLIST
+
+proc olitile::guardring_netlist {parameters} {
+    dict with parameters {}
+    set outer $ports
+    if {!$joined} {
+        lappend outer $net
+    }
+    set lines [list ".subckt $name [join $outer]"]
+    lappend lines "X1 [join $ports] $cell"
+    lappend lines ".ends $name" ""
+    return [join $lines \n]
+}
+
+# COMMAND
+
+proc olitile::guardring {args} {
+    set parameters [olitile::guardring_check $args]
+    olitile::guardring_draw $parameters
+    return [dict get $parameters name]
+}
+
+# LAYOUT
+# The ring sits a clearance outside the enclosed cell's outline, wide enough for
+# the kit's spacings to the wells the cell contains. Every pin of the cell on
+# its outline is brought out over the ring on metal2 (metal3 and up keep their
+# own layer) and labelled again at the edge of the ring cell.
+
+proc olitile::guardring_draw {parameters} {
+    variable ring
+    dict with parameters {}
+
+    set layout [olitile::layout_read [olitile::cell_layout $cell]]
+    lassign [olitile::layout_box $layout] left bottom right top
+
+    set clearance [dict get $ring clearance]
+    if {$type eq "n+"} {
+        set enclosure [olitile::ring_well_enclosure $width]
+        if {"nwell" in $wells} {
+            set clearance [expr {max($clearance, [dict get $ring nwellSpacing] + $enclosure)}]
+        }
+        if {"dnwell" in $wells} {
+            set clearance [expr {max($clearance, [dict get $ring dnwellSpacing] + $enclosure)}]
+        }
+    }
+    set clearance [expr {ceil($clearance * 200.0 - 1e-6) / 200.0}]
+    set distance [expr {$clearance + $width + [dict get $ring reach]}]
+
+    # The enclosed cell is shifted so that the ring cell starts at the origin.
+    olitile::new_cell $name
+    olitile::place $distance $distance $cell
+    set dx [expr {$distance - $left}]
+    set dy [expr {$distance - $bottom}]
+    set core [list $distance $distance [expr {$right + $dx}] [expr {$top + $dy}]]
+    set inner [list [expr {$distance - $clearance}] [expr {$distance - $clearance}] \
+        [expr {$right + $dx + $clearance}] [expr {$top + $dy + $clearance}]]
+    set outline [list 0 0 [expr {$right + $dx + $distance}] [expr {$top + $dy + $distance}]]
+
+    # Magic's outline of the instance must be the one read from the file, or
+    # the ring and the pin escapes would miss it.
+    set units [magic::units]
+    magic::units microns
+    set placed [magic::box values]
+    magic::units {*}$units
+    foreach value $placed expected $core {
+        if {abs($value - $expected) > 0.003} {
+            error "olitile::guardring: Magic places $cell at $placed, not at $core"
+        }
+    }
+
+    olitile::tap_ring $inner $width $type $net [expr {$joined ? [lsearch -exact $ports $net] + 1 : [llength $ports] + 1}]
+    olitile::ring_pins $layout [list $dx $dy] $core $outline $ports $cell
+
+    magic::property olitile_ring [list $type $net $cell]
+    olitile::save_cell $name
+    olitile::ringed_add $name
+    return $name
+}
+
+# Starts NAME empty, dropping a copy left in memory by an earlier call.
+proc olitile::new_cell {name} {
+    if {[magic::cellname list exists $name] ne "0"} {
+        magic::cellname create olitile_blank
+        magic::load olitile_blank
+        magic::cellname delete $name
+    }
+    magic::cellname create $name
+    magic::load $name
+}
+
+# A second save of one name in a session fails when given as a path, so the
+# cell's file path is set first.
+proc olitile::save_cell {name} {
+    variable build
+    set directory [file join $build mag]
+    file mkdir $directory
+    magic::cellname filepath $name $directory
+    magic::save
+}
+
+# Tap, contacts, li and metal1 around INNER, then a metal1 tab out to the left
+# edge of the cell carrying the ring's pin.
+proc olitile::tap_ring {inner width type net index} {
+    variable ring
+    lassign $inner x1 y1 x2 y2
+    set tap [expr {$type eq "p+" ? "psubdiff" : "nsubdiff"}]
+    set contact [expr {$type eq "p+" ? "psubdiffcont" : "nsubdiffcont"}]
+    set liWidth [expr {min($width, [dict get $ring liWidth])}]
+    set contactWidth [dict get $ring contact]
+
+    if {$type eq "n+"} {
+        set enclosure [olitile::ring_well_enclosure $width]
+        set outer [expr {$width + $enclosure}]
+        olitile::loop nwell [expr {$x1 - $outer}] [expr {$y1 - $outer}] \
+            [expr {$x2 + $outer}] [expr {$y2 + $outer}] [expr {$width + 2 * $enclosure}]
+    }
+    olitile::loop $tap [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+    olitile::loop metal1 [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}] $width
+    set inset [expr {($width - $liWidth) / 2}]
+    olitile::loop locali [expr {$x1 - $width + $inset}] [expr {$y1 - $width + $inset}] \
+        [expr {$x2 + $width - $inset}] [expr {$y2 + $width - $inset}] $liWidth
+
+    # Contacts stop short of the corners, where a cut would sit closer than
+    # 0.12 um to two tap edges at once (licon.7) on a narrow ring.
+    set low [expr {($width - $contactWidth) / 2}]
+    set high [expr {$low + $contactWidth}]
+    foreach layer [list $contact viali] {
+        olitile::paint $layer $x1 [expr {$y1 - $width + $low}] $x2 [expr {$y1 - $width + $high}]
+        olitile::paint $layer $x1 [expr {$y2 + $width - $high}] $x2 [expr {$y2 + $width - $low}]
+        olitile::paint $layer [expr {$x1 - $width + $low}] $y1 [expr {$x1 - $width + $high}] $y2
+        olitile::paint $layer [expr {$x2 + $width - $high}] $y1 [expr {$x2 + $width - $low}] $y2
+    }
+
+    set tabBottom [expr {$y1 - $width}]
+    olitile::paint metal1 0 $tabBottom [expr {$x1 - $width}] [expr {$tabBottom + $width}]
+    olitile::paint metal1 0 $tabBottom [dict get $ring reach] [expr {$tabBottom + $width}]
+    magic::label $net c metal1
+    magic::port make $index
+}
+
+# N-well beyond each edge of an n+ tap, grown on a narrow tap to the well's
+# minimum width.
+proc olitile::ring_well_enclosure {width} {
+    variable ring
+    expr {max([dict get $ring wellEnclosure], ([dict get $ring wellWidth] - $width) / 2)}
+}
+
+# Closed band of WIDTH inside the box x1 y1 x2 y2.
+proc olitile::loop {layer x1 y1 x2 y2 width} {
+    olitile::paint $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    olitile::paint $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    olitile::paint $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    olitile::paint $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# PIN ESCAPES
+# A pin on the enclosed cell's outline leaves straight outward from the side
+# it covers most. A metal1 pin steps up to metal2 in the clearance, so that it
+# crosses the metal1 of the ring. A pin away from the outline, or on li, is
+# labelled where it is.
+
+proc olitile::ring_pins {layout shift core outline ports cell} {
+    variable ring
+    lassign $core left bottom right top
+    lassign $shift dx dy
+    set stub [dict get $ring stubWidth]
+    set escapes [dict create left {} right {} bottom {} top {}]
+    set inPlace {}
+
+    foreach label [dict get $layout labels] {
+        set pin [dict get $label name]
+        if {[dict get $label port] == 0 || $pin ni $ports} continue
+        set layer [dict get $label layer]
+        lassign [dict get $label box] x1 y1 x2 y2
+        set x1 [expr {$x1 + $dx}]
+        set x2 [expr {$x2 + $dx}]
+        set y1 [expr {$y1 + $dy}]
+        set y2 [expr {$y2 + $dy}]
+        set index [expr {[lsearch -exact $ports $pin] + 1}]
+
+        set side ""
+        set longest 0
+        foreach candidate {left right bottom top} touches [list \
+            [expr {abs($x1 - $left) < 1e-6}] [expr {abs($x2 - $right) < 1e-6}] \
+            [expr {abs($y1 - $bottom) < 1e-6}] [expr {abs($y2 - $top) < 1e-6}]] \
+            span [list [expr {$y2 - $y1}] [expr {$y2 - $y1}] [expr {$x2 - $x1}] [expr {$x2 - $x1}]] {
+            if {$touches && $span > $longest + 1e-6} {
+                set side $candidate
+                set longest $span
+            }
+        }
+        if {$side eq "" || ![regexp {^metal[1-5]$} $layer]} {
+            lappend inPlace [list $pin $index $layer [list $x1 $y1 $x2 $y2]]
+            continue
+        }
+        if {$side in {left right}} {
+            set low $y1
+            set high $y2
+        } else {
+            set low $x1
+            set high $x2
+        }
+        switch -- $layer {
+            metal1 {set half [expr {$stub / 2}]}
+            metal2 {set half [expr {min($stub, $high - $low) / 2}]}
+            default {set half [expr {min(1.0, $high - $low) / 2}]}
+        }
+        dict lappend escapes $side [list $pin $index $layer [expr {($low + $high) / 2}] $half]
+    }
+
+    dict for {side pins} $escapes {
+        set pins [lsort -real -index 3 $pins]
+        for {set i 1} {$i < [llength $pins]} {incr i} {
+            lassign [lindex $pins [expr {$i - 1}]] pinA - layerA centerA halfA
+            lassign [lindex $pins $i] pinB - layerB centerB halfB
+            set shared [expr {$layerA eq $layerB || ([lsearch {metal1 metal2} $layerA] >= 0 && [lsearch {metal1 metal2} $layerB] >= 0)}]
+            if {$shared && $centerB - $centerA < $halfA + $halfB + 0.3} {
+                error "olitile::guardring: pins $pinA and $pinB of $cell are too close on the $side side to bring out"
+            }
+        }
+        foreach escape $pins {
+            olitile::ring_escape $side {*}$escape $core $outline
+        }
+    }
+    foreach pin $inPlace {
+        lassign $pin name index layer box
+        olitile::pin $name $index $layer {*}$box
+    }
+}
+
+proc olitile::ring_escape {side pin index layer center half core outline} {
+    variable ring
+    lassign $core left bottom right top
+    lassign $outline - - width height
+    switch -- $side {
+        left {set edge $left; set end 0}
+        right {set edge $right; set end $width}
+        bottom {set edge $bottom; set end 0}
+        top {set edge $top; set end $height}
+    }
+    set length [expr {abs($end - $edge)}]
+    set pinLength [dict get $ring reach]
+
+    if {$layer eq "metal1"} {
+        set pad [dict get $ring padLength]
+        set offset [dict get $ring viaOffset]
+        olitile::side_paint $side $edge metal1 0 $pad [expr {$center - $half}] [expr {$center + $half}]
+        olitile::side_paint $side $edge metal2 [expr {$offset - 0.2}] $length [expr {$center - $half}] [expr {$center + $half}]
+        lassign [olitile::side_point $side $edge $offset $center] x y
+        olitile::via via1 $x $y 0.26
+        set layer metal2
+    } else {
+        olitile::side_paint $side $edge $layer 0 $length [expr {$center - $half}] [expr {$center + $half}]
+    }
+    lassign [olitile::side_box $side $edge [expr {$length - $pinLength}] $length [expr {$center - $half}] [expr {$center + $half}]] x1 y1 x2 y2
+    olitile::pin $pin $index $layer $x1 $y1 $x2 $y2
+}
+
+# Side coordinates: U runs outward from the cell edge, V along it.
+proc olitile::side_box {side edge u1 u2 v1 v2} {
+    switch -- $side {
+        left {list [expr {$edge - $u2}] $v1 [expr {$edge - $u1}] $v2}
+        right {list [expr {$edge + $u1}] $v1 [expr {$edge + $u2}] $v2}
+        bottom {list $v1 [expr {$edge - $u2}] $v2 [expr {$edge - $u1}]}
+        top {list $v1 [expr {$edge + $u1}] $v2 [expr {$edge + $u2}]}
+    }
+}
+
+proc olitile::side_point {side edge u v} {
+    lrange [olitile::side_box $side $edge $u $u $v $v] 0 1
+}
+
+proc olitile::side_paint {side edge layer u1 u2 v1 v2} {
+    olitile::paint $layer {*}[olitile::side_box $side $edge $u1 $u2 $v1 $v2]
+}
+
+# RINGED CELLS
+# build/ringed lists every cell guardring has written, one a line.
+
+proc olitile::ringed_add {name} {
+    variable build
+    set path [file join $build ringed]
+    set names {}
+    if {[file exists $path]} {
+        set handle [open $path]
+        set names [regexp -all -inline {\S+} [read $handle]]
+        close $handle
+    }
+    if {$name ni $names} {
+        lappend names $name
+    }
+    set handle [open $path w]
+    puts $handle [join $names \n]
+    close $handle
+}
