@@ -289,10 +289,13 @@ proc olitile::jumper {x y1 y2} {
 }
 
 proc olitile::track_y {trackY net} {
-    if {[regexp {^g[0-9]+$} $net]} {
+    if {[dict exists $trackY $net]} {
+        return [dict get $trackY $net]
+    }
+    if {[regexp {^g[0-9]+$} $net] && [dict exists $trackY gate]} {
         return [dict get $trackY gate]
     }
-    return [dict get $trackY $net]
+    error "no track for net $net"
 }
 
 # LEAF PLACEMENT
@@ -300,7 +303,7 @@ proc olitile::track_y {trackY net} {
 # of the cell edge, a via1, and a metal2 jumper down to the band. Returns the
 # jumper positions by net.
 
-proc olitile::place_leaf {cell x y nets trackY} {
+proc olitile::place_leaf {cell x y nets trackY {localNets {^g[0-9]+$}}} {
     olitile::place $x $y $cell
     set taps [dict create]
     set local [dict create]
@@ -309,12 +312,19 @@ proc olitile::place_leaf {cell x y nets trackY} {
         set net [dict get $nets $pin]
         foreach stub $stubs {
             lassign $stub x1 y1 x2 y2
-            olitile::paint metal1 [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+            olitile::paint [dict get [olitile::leaf $cell] pins $pin layer] [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
         }
         set jumperX [expr {$x + $viaX}]
         set jumperY [expr {$y + $viaY}]
+        set layer [dict get [olitile::leaf $cell] pins $pin layer]
+        if {$layer eq "metal2"} {
+            olitile::paint metal2 [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
+            olitile::jumper $jumperX $jumperY [olitile::track_y $trackY $net]
+            dict lappend taps $net $jumperX
+            continue
+        }
         olitile::paint metal1 [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
-        if {[regexp {^g[0-9]+$} $net]} {
+        if {[regexp $localNets $net]} {
             dict set local $net [list $jumperX $jumperY]
             continue
         }
@@ -363,9 +373,14 @@ proc olitile::leaf_routes {cell} {
         }
     }
 
+    # The lowest pin of a side steps out least, so that no jumper crosses
+    # the stub of a pin below it.
     foreach side {left right} direction {-1 1} edge [list 0 $width] {
         set step 0
-        foreach pin [dict get $sides $side] {
+        set ordered [lsort -real -index 1 [lmap pin [dict get $sides $side] {
+            list $pin [lindex [dict get $pins $pin box] 1]
+        }]]
+        foreach pin [lmap entry $ordered {lindex $entry 0}] {
             lassign [dict get $pins $pin box] x1 y1 x2 y2
             set viaX [expr {$edge + $direction * ($stub + 0.6 * $step)}]
             set middle [expr {($y1 + $y2) / 2}]

@@ -13,8 +13,11 @@ proc olitile::leaf {cell} {
         return [dict get $leaves $cell]
     }
     set path [file join $root mag $cell.mag]
-    if {![file exists $path]} {
-        error "no leaf layout $path"
+    if {![file exists $path] && [info commands ::olitile::cell_layout] ne ""} {
+        set path [olitile::cell_layout $cell]
+    }
+    if {$path eq "" || ![file exists $path]} {
+        error "no leaf layout for $cell"
     }
     set handle [open $path]
     set lines [split [read $handle] \n]

@@ -39,7 +39,11 @@ proc olitile::instance {name cell connections} {
 # Port order of a leaf, from the .subckt line of its schematic.
 proc olitile::leaf_ports {cell} {
     variable root
-    olitile::subckt_ports [file join $root cells $cell.spice] $cell
+    set path [file join $root cells $cell.spice]
+    if {![file exists $path] && [info commands ::olitile::cell_schematic] ne ""} {
+        set path [olitile::cell_schematic $cell]
+    }
+    olitile::subckt_ports $path $cell
 }
 
 proc olitile::subckt_ports {path cell} {
