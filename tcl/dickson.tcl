@@ -352,17 +352,30 @@ proc olitile::gate_route {output gate} {
 proc olitile::leaf_routes {cell} {
     variable pump
     set leaf [olitile::leaf $cell]
-    lassign [dict get $leaf box] - - width height
+    lassign [dict get $leaf box] left bottom right top
+    set width [expr {$right - $left}]
+    set height [expr {$top - $bottom}]
     set stub [dict get $pump stub]
     set clearance 0.75
     set used {}
     set routes {}
-    set pins [dict get $leaf pins]
+
+    # Pin boxes relative to the cell's lower-left corner, where it is placed.
+    set pins [dict create]
+    dict for {pin info} [dict get $leaf pins] {
+        lassign [dict get $info box] x1 y1 x2 y2
+        dict set info box [list [expr {$x1 - $left}] [expr {$y1 - $bottom}] [expr {$x2 - $left}] [expr {$y2 - $bottom}]]
+        dict set pins $pin $info
+    }
 
     set sides [dict create left {} right {} top {} bottom {}]
     dict for {pin info} $pins {
         set pinSides [dict get $info sides]
-        if {"bottom" in $pinSides} {
+        lassign [dict get $info box] x1 - x2 -
+        set oneSide [expr {("left" in $pinSides) != ("right" in $pinSides)}]
+        if {$oneSide && $x2 - $x1 < $width / 2} {
+            dict lappend sides [expr {"left" in $pinSides ? "left" : "right"}] $pin
+        } elseif {"bottom" in $pinSides} {
             dict lappend sides bottom $pin
         } elseif {"top" in $pinSides} {
             dict lappend sides top $pin
@@ -451,12 +464,24 @@ proc olitile::leaf_gap {first second} {
     variable pump
     set a [olitile::leaf $first]
     set b [olitile::leaf $second]
-    set width [lindex [dict get $a box] 2]
+    lassign [dict get $a box] left - right -
+    set width [expr {$right - $left}]
     set offset [expr {$width + [dict get $pump leafGap]}]
+
+    # Room for the side-pin jumpers of both cells, with their pads.
+    set reachA 0.0
+    foreach route [olitile::leaf_routes $first] {
+        set reachA [expr {max($reachA, [lindex $route 2] - $width)}]
+    }
+    set reachB 0.0
+    foreach route [olitile::leaf_routes $second] {
+        set reachB [expr {max($reachB, -[lindex $route 2])}]
+    }
+    set offset [expr {max($offset, $width + $reachA + $reachB + 0.8)}]
     foreach {layerA layerB spacing} {dnwell dnwell 6.3 nwell dnwell 4.5 dnwell nwell 4.5 nwell nwell 1.27} {
         if {![dict exists $a layers $layerA] || ![dict exists $b layers $layerB]} continue
-        set rightA [lindex [dict get $a layers $layerA] 2]
-        set leftB [lindex [dict get $b layers $layerB] 0]
+        set rightA [expr {[lindex [dict get $a layers $layerA] 2] - $left}]
+        set leftB [expr {[lindex [dict get $b layers $layerB] 0] - [lindex [dict get $b box] 0]}]
         set offset [expr {max($offset, $rightA + $spacing - $leftB)}]
     }
     return [expr {ceil($offset * 200.0) / 200.0}]

@@ -43,7 +43,7 @@ proc olitile::leaf {cell} {
     }
     set all {}
     dict for {name box} $layers {
-        if {$name in {labels properties end}} continue
+        if {$name in {labels properties end checkpaint}} continue
         set all [expr {$all eq "" ? $box : [olitile::box_union $all $box]}]
     }
     if {$all eq ""} {
