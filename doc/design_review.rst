@@ -78,5 +78,5 @@ A second reading of the plan and the specification raised four cases, none of th
      - ``det_sweep`` holds VDD at each step until OUT settles in both directions, and once per corner a run with doubled hold time must move neither trip by more than 5 mV (``olitile:spec:hysteresis``).
    * - 4
      - Three NMOS drops plus a PTAT ladder that cancels their slope trip near 1.6 V rather than 1.2 V.
-     - A diode-connected nfet_01v8_lvt of W/L 1/4 at 4 nA drops 0.339 V at tt 27 °C with a slope of −0.91 mV/K (0.373 V at −10 °C, 0.287 V at 85 °C). Three drops give 1.02 V at −2.7 mV/K, and a ladder that brings the slope within the ±50 mV budget must add about 0.5 V, so the trip lands near 1.5 V. The case holds. Run: ``benches/study/diode_drop.sp`` at tt, ss, ff, sf and fs.
+     - A diode-connected nfet_01v8_lvt of W/L 1/4 at 4 nA drops 0.339 V at tt 27 °C with a slope of −0.91 mV/K (0.373 V at −10 °C, 0.287 V at 85 °C). Three drops give 1.02 V at −2.7 mV/K, and a ladder that brings the slope within the ±50 mV budget must add about 0.5 V, so the trip lands near 1.5 V. The case holds. Run: ``benches/study/diode_drop.spice`` at tt, ss, ff, sf and fs, with ``@PDK_ROOT@`` and ``@CORNER@`` replaced, as ``ngspice -b``.
      - The detector study starts from two drops (about 0.68 V, −1.8 mV/K) and a ladder of about six cells (``plan:study:detector_trip``).
