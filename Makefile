@@ -129,7 +129,7 @@ extract:
 
 # STUDIES
 study:
-	$(TCLSH) benches/study/run.tcl
+	$(TCLSH) benches/study/run.tcl attempt3
 
 # 500 fixed-seed mismatch samples, outside CI.
 mc-long: mc-long-pump mc-long-detector
