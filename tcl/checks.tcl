@@ -171,3 +171,30 @@ proc olitile::netlist_compare {first second cell workdir} {
     }
     error "netgen gave no final result in $report"
 }
+
+# FAULT PATCHES
+# Whether a planted-fault patch still applies to the tree at ROOT, tried on a
+# copy of the files it names so that the tree is never touched.
+
+proc olitile::patch_applies {patch root workdir} {
+    if {![file exists $patch]} {
+        error "no patch $patch"
+    }
+    set handle [open $patch]
+    set text [read $handle]
+    close $handle
+    set files [regexp -all -inline -line {^\+\+\+ b/(\S+)} $text]
+    if {[llength $files] == 0} {
+        error "$patch changes no file"
+    }
+    file delete -force $workdir
+    foreach {- path} $files {
+        set source [file join $root $path]
+        if {![file exists $source]} {
+            return 0
+        }
+        file mkdir [file join $workdir [file dirname $path]]
+        file copy $source [file join $workdir $path]
+    }
+    expr {![catch {exec patch -p1 --dry-run -d $workdir -i [file normalize $patch] 2>@1}]}
+}
