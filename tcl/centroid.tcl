@@ -149,36 +149,10 @@ proc olitile::channel_rects {path} {
 # Channel rectangles grouped into connected regions. Magic cuts a channel into
 # several rectangles where other paint meets it, and each region is one device.
 proc olitile::channel_regions {rects} {
-    set count [llength $rects]
-    set parent {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend parent $index
+    set tagged [lmap rect $rects {list channel $rect}]
+    lmap region [olitile::regions $tagged] {
+        lmap piece $region {lindex $piece 1}
     }
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $rects $i] ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
-            lassign [lindex $rects $j] bx1 by1 bx2 by2
-            set xOverlap [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
-            set yOverlap [expr {min($ay2, $by2) - max($ay1, $by1)}]
-            if {($xOverlap > 0 && $yOverlap >= 0) || ($xOverlap >= 0 && $yOverlap > 0)} {
-                set rootI [olitile::region_root $parent $i]
-                set rootJ [olitile::region_root $parent $j]
-                lset parent $rootJ $rootI
-            }
-        }
-    }
-    set regions [dict create]
-    for {set index 0} {$index < $count} {incr index} {
-        dict lappend regions [olitile::region_root $parent $index] [lindex $rects $index]
-    }
-    return [dict values $regions]
-}
-
-proc olitile::region_root {parent index} {
-    while {[lindex $parent $index] != $index} {
-        set index [lindex $parent $index]
-    }
-    return $index
 }
 
 # Transistors of the top cell as Magic extracts them: the corner of one of its
