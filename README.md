@@ -11,6 +11,8 @@ make test
 
 `make` builds every layout, netlist and view under `build/`. `make test` runs the project's own tests, then `signoff run signoff/olitile.toml`, then prints the open items of `signoff/pending`, and ends with a line `N passed, N failed`.
 
+Runs outside CI have targets of their own: `make mc-long` (500 mismatch samples), `make study` (the pump switch study) and `signoff sim signoff/crossings.toml BENCH` (the corner crossings of `doc/crossings.md`). A test that is known to fail is kept and listed with its reason in `tests/misses`; it is reported and does not fail the run.
+
 ## Sign-off
 
 The project needs the machine's `signoff` command. It judges DRC, LVS, extraction, views and every row of the specification, configured in `signoff/olitile.toml`, which includes the locked limits `signoff/olitile.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` still has the items of `signoff/pending` open.
