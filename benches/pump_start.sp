@@ -22,6 +22,8 @@ let crossed = vout_end gt 1.2
 let t_cross_ms = t_end * 1e3
 echo "crossed = $&crossed"
 echo "vout_end = $&vout_end"
-echo "t_cross_ms = $&t_cross_ms"
+if crossed
+  echo "t_cross_ms = $&t_cross_ms"
+end
 .endc
 .end
