@@ -29,7 +29,7 @@ First review
      - A trip built on a pfet_01v8_lvt threshold moves ±244 mV over the corners and cannot meet row 4.
      - high
      - The trip is set by NMOS thresholds only, with a PTAT ladder of several ratioed cells, studied at the 15 points before layout.
-     - Planned (level detector issue): detector trip study and row ``trip_rise``.
+     - Detector trip study at the 15 points (``doc/detector_study.md``). With NMOS thresholds only, the shared threshold shift cancels out of the trip and a slope proportional to temperature remains. Three recorded attempts leave the best trip at 1.040 to 1.382 V, so the study's exit criterion is out of reach and listed in ``signoff/pending``. Row ``trip_rise`` after layout is planned (level detector issue).
    * - 4
      - The storage node reaches 2.0 to 2.5 V with the row-1 load and up to 4.8 V with only the detector, above the 1.95 V a 1.8 V device may see.
      - medium
