@@ -192,59 +192,8 @@ foreach bench [dict get $options -bench] {
 }
 
 # RUNS
-# Up to $parallel ngspice processes, one thread each.
 
-set queue $jobs
-set running 0
-set finished {}
-
-proc launch {job} {
-    global running
-    set saved [pwd]
-    cd [dict get $job folder]
-    set channel [open |[list ngspice -b deck.spice 2>@1] r]
-    cd $saved
-    fconfigure $channel -blocking 0
-    dict set job start [clock milliseconds]
-    dict set job log [open [file join [dict get $job folder] ngspice.out] w]
-    fileevent $channel readable [list finish $channel $job]
-    incr running
-}
-
-proc finish {channel job} {
-    global running finished
-    puts -nonewline [dict get $job log] [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    close [dict get $job log]
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status "ngspice exited abnormally: [lindex [split $message \n] 0]"
-    }
-    dict set job seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
-    dict set job status $status
-    lappend finished $job
-    incr running -1
-    dispatch
-}
-
-proc dispatch {} {
-    global queue running parallel done
-    while {$running < $parallel && [llength $queue] > 0} {
-        launch [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    if {$running == 0 && [llength $queue] == 0} {
-        set done 1
-    }
-}
-
-dispatch
-if {[llength $jobs] > 0} {
-    vwait done
-}
+set finished [study::run_jobs $jobs $parallel]
 
 # FIGURES
 # A crashed run, a garbled line or a missing figure makes the point fail.

@@ -99,3 +99,76 @@ proc study::grid {values corners temperatures {unit "°C"}} {
     }
     return [join $lines \n]
 }
+
+# RUNS
+# Runs every job (a dict with a folder holding deck.spice) with up to PARALLEL
+# ngspice processes, one thread each, and returns the jobs with their status
+# and seconds.
+
+namespace eval study {
+    variable queue {}
+    variable running 0
+    variable finished {}
+    variable parallel 1
+    variable done 0
+}
+
+proc study::run_jobs {jobs parallel} {
+    variable queue $jobs
+    variable running 0
+    variable finished {}
+    set study::parallel $parallel
+    variable done 0
+    study::dispatch
+    if {[llength $jobs] > 0} {
+        vwait study::done
+    }
+    return $finished
+}
+
+proc study::launch {job} {
+    variable running
+    set saved [pwd]
+    cd [dict get $job folder]
+    set channel [open |[list ngspice -b deck.spice 2>@1] r]
+    cd $saved
+    fconfigure $channel -blocking 0
+    dict set job start [clock milliseconds]
+    dict set job log [open [file join [dict get $job folder] ngspice.out] w]
+    fileevent $channel readable [list study::finish $channel $job]
+    incr running
+}
+
+proc study::finish {channel job} {
+    variable running
+    variable finished
+    puts -nonewline [dict get $job log] [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    close [dict get $job log]
+    fconfigure $channel -blocking 1
+    set status ok
+    if {[catch {close $channel} message]} {
+        set status "ngspice exited abnormally: [lindex [split $message \n] 0]"
+    }
+    dict set job seconds [expr {([clock milliseconds] - [dict get $job start]) / 1000.0}]
+    dict set job status $status
+    lappend finished $job
+    incr running -1
+    study::dispatch
+}
+
+proc study::dispatch {} {
+    variable queue
+    variable running
+    variable parallel
+    variable done
+    while {$running < $parallel && [llength $queue] > 0} {
+        study::launch [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+    }
+    if {$running == 0 && [llength $queue] == 0} {
+        set done 1
+    }
+}
