@@ -104,7 +104,7 @@ proc olitile::sizing::bench_figures {text names} {
 proc olitile::sizing::simulate {bench corner temperature names} {
     variable ::olitile::root
     set config [file join $::olitile::root signoff olitile.toml]
-    set at [list --corner $corner]
+    set at [list --corner $corner --samples 0]
     if {$temperature ne ""} {
         lappend at --at temp=$temperature
     }
