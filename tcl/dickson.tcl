@@ -62,14 +62,20 @@ proc olitile::dickson_switches {parameters} {
             set next [olitile::dickson_node $parameters [expr {$k + 1}]]
             set bottom [olitile::dickson_node $parameters [expr {$k - 1}]]
             lappend switches $k dcts_n [list A $previous B $node G g$k NW $next VSS VSS] \
-                [list IN $node OUT g$k TOP $next BOT $bottom VSS VSS]
+                [olitile::dickson_inverter $k] [list IN $node OUT g$k TOP $next BOT $bottom VSS VSS]
         } else {
             set bottom [olitile::dickson_node $parameters [expr {$k - 2}]]
             lappend switches $k dcts [list A $previous B $node G g$k VSS VSS] \
-                [list IN $previous OUT g$k TOP $node BOT $bottom VSS VSS]
+                clkinv [list IN $previous OUT g$k TOP $node BOT $bottom VSS VSS]
         }
     }
     return $switches
+}
+
+# S1 alone gets the wider NMOS, because that NMOS turns S1 off with only
+# n1 - VIN of drive and a slow turn-off lets S1 conduct back into VIN.
+proc olitile::dickson_inverter {k} {
+    expr {$k == 1 ? "clkinv_wide" : "clkinv"}
 }
 
 proc olitile::dickson_phase {k} {
@@ -83,9 +89,9 @@ proc olitile::dickson_netlist {parameters} {
     set lines [list ".subckt $name VIN PH1 PH2 VOUT VSS"]
 
     lappend lines "* SWITCHES AND GATE INVERTERS"
-    foreach {k cell switch inverter} [olitile::dickson_switches $parameters] {
+    foreach {k cell switch inverterCell inverter} [olitile::dickson_switches $parameters] {
         lappend lines [olitile::instance XS$k $cell $switch]
-        lappend lines [olitile::instance XI$k clkinv $inverter]
+        lappend lines [olitile::instance XI$k $inverterCell $inverter]
     }
 
     lappend lines "* FLYING CAPACITORS"
@@ -151,17 +157,17 @@ proc olitile::dickson_draw {parameters} {
     # The inverter sits left of its switch so that its output and the switch
     # gate meet on a short metal1 path and stay off the track band.
     set coreRight 0
-    foreach {k switchCell switchNets inverterNets} [olitile::dickson_switches $parameters] {
+    foreach {k switchCell switchNets inverterCell inverterNets} [olitile::dickson_switches $parameters] {
         set x [expr {$columnLeft + ($k - 1) * $pitch + $coreInset}]
         set ends {}
-        foreach {cell nets} [list clkinv $inverterNets $switchCell $switchNets] {
+        foreach {cell nets} [list $inverterCell $inverterNets $switchCell $switchNets] {
             set placed [olitile::place_leaf $cell $x $rowBottom $nets $trackY]
             dict for {net xs} [dict get $placed taps] {
                 dict lappend taps $net {*}$xs
             }
             lappend ends {*}[dict values [dict get $placed local]]
             set right [expr {$x + [lindex [dict get [olitile::leaf $cell] box] 2]}]
-            set x [expr {$x + [olitile::leaf_gap clkinv $switchCell]}]
+            set x [expr {$x + [olitile::leaf_gap $inverterCell $switchCell]}]
         }
         olitile::gate_route {*}$ends
         set coreRight [expr {max($coreRight, $right)}]

@@ -39,7 +39,7 @@ xcap_f5 stage6 PH2 mim2p
 
 * NMOS DCTS: dcts_n A B G NW VSS, clkinv IN OUT TOP BOT VSS
 xsw1 VIN stage1 gate1 stage2 VSS dcts_n
-xinv1 stage1 gate1 stage2 VIN VSS clkinv
+xinv1 stage1 gate1 stage2 VIN VSS clkinv_wide
 xsw2 stage1 stage2 gate2 stage3 VSS dcts_n
 xinv2 stage2 gate2 stage3 stage1 VSS clkinv
 
