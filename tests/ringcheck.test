@@ -173,8 +173,11 @@ test ringcheck-16 {a truncated layout is an error} -body {
     set handle [open [file join $rings dcts_ring.mag]]
     set text [read $handle]
     close $handle
+    # Cut at a line end, so that the check meets the missing end line and not
+    # a broken rectangle, wherever the middle of the file falls.
+    set cut [string last \n $text [expr {[string length $text] / 2}]]
     set handle [open $path w]
-    puts -nonewline $handle [string range $text 0 [expr {[string length $text] / 2}]]
+    puts -nonewline $handle [string range $text 0 $cut]
     close $handle
     olitile::ring_check $path
 } -returnCodes error -match glob -result {*ends before << end >>}
