@@ -8,14 +8,14 @@ Row 1 is `pump_load` (100 nA, 20 pF, 800 cycles) and the start-up is `pump_start
 
 | Crossing | Process | Temperature | MiM | VIN (V) | Row 1 VOUT (V) | Start-up to 1.2 V (ms) |
 |---|---|---|---|---|---|---|
-| reference | tt | 27 °C | typical | 0.45 | 2.279 | 0.755 |
-| ss cold, low MiM | ss | −10 °C | low | 0.45 | 2.129 | 1.245 |
-| ff hot, low VIN | ff | 85 °C | typical | 0.40 | 1.966 | 0.595 |
-| fs hot, high MiM | fs | 85 °C | high | 0.45 | 2.260 | 0.435 |
-| fs hot, low MiM | fs | 85 °C | low | 0.45 | 2.103 | 0.525 |
-| sf hot, high MiM | sf | 85 °C | high | 0.45 | 2.346 | 0.635 |
-| sf hot, low MiM | sf | 85 °C | low | 0.45 | 2.210 | 0.735 |
+| reference | tt | 27 °C | typical | 0.45 | 2.257 | 0.745 |
+| ss cold, low MiM | ss | −10 °C | low | 0.45 | 2.160 | 1.165 |
+| ff hot, low VIN | ff | 85 °C | typical | 0.40 | 1.923 | 0.585 |
+| fs hot, high MiM | fs | 85 °C | high | 0.45 | 2.193 | 0.435 |
+| fs hot, low MiM | fs | 85 °C | low | 0.45 | 2.035 | 0.525 |
+| sf hot, high MiM | sf | 85 °C | high | 0.45 | 2.325 | 0.615 |
+| sf hot, low MiM | sf | 85 °C | low | 0.45 | 2.192 | 0.705 |
 
-Every crossing holds row 1 (at least 1.8 V) and starts within 125 of the 500 cycles. The lowest output is ff 85 °C at VIN 0.40 V, 166 mV above the limit, where the hot leakage meets the smallest boost. Low MiM capacitance costs about 150 mV against high at fs and sf 85 °C, through the droop N·IL/(f·C).
+Every crossing holds row 1 (at least 1.8 V) and starts within 117 of the 500 cycles. The lowest output is ff 85 °C at VIN 0.40 V, 123 mV above the limit, where the hot leakage meets the smallest boost. Low MiM capacitance costs 130 to 160 mV against high at fs and sf 85 °C, through the droop N·IL/(f·C).
 
-Commands: `signoff sim signoff/crossings.toml pump_load` and `signoff sim signoff/crossings.toml pump_start`, on the pump of commit 0052741.
+Commands: `signoff sim signoff/crossings.toml pump_load -j 3` and `signoff sim signoff/crossings.toml pump_start -j 3`, on the pump of commit 799678a (8/1 NMOS in the S1 inverter, 6/1 pass devices). On the pump of commit 0052741 the lowest output was 1.966 V, at the same crossing.

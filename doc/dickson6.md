@@ -1,6 +1,6 @@
 # dickson6 charge pump
 
-`dickson6` boosts the PV cell voltage onto a storage node for cold start. It is a six-stage Dickson pump with dynamic charge-transfer switches (DCTS), after the thesis on the hybrid charge pump for cold start (sections 3.4.5 to 3.4.8 and 5.5.2). Each stage holds a 10 pF flying capacitor of five 2.02 pF MiM units. S1 and S2 are NMOS DCTS in isolated p-wells, each with a diode-connected start-up device, and S3 to S7 are PMOS DCTS. Every switch gets about 2·VIN of gate drive from its own inverter, and no device spans more than 2·VIN. The switch study and the changes made after extraction are in `doc/pump_study.md`.
+`dickson6` boosts the PV cell voltage onto a storage node for cold start. It is a six-stage Dickson pump with dynamic charge-transfer switches (DCTS), after the thesis on the hybrid charge pump for cold start (sections 3.4.5 to 3.4.8 and 5.5.2). Each stage holds a 10 pF flying capacitor of five 2.02 pF MiM units. S1 and S2 are NMOS DCTS in isolated p-wells, each with a diode-connected start-up device, and S3 to S7 are PMOS DCTS with 6/1 pass devices. Every switch gets about 2·VIN of gate drive from its own inverter, and no device spans more than 2·VIN. The inverter of S1 (`clkinv_wide`) has an 8/1 NMOS against 4/1 in the others, because it turns S1 off with only n1 − VIN of drive. The switch study and the changes made after extraction are in `doc/pump_study.md`.
 
 ## Ports
 
@@ -23,31 +23,34 @@ The block measures 42,040 µm² (signoff's bounding box) and has no dummy ring.
 | Load on VOUT | up to 100 nA for row 1 |
 | Largest voltage on any 1.8 V device | 1.95 V |
 
-Without a load the output rises above 1.95 V (2.62 V at VIN 0.45 V, tt 27 °C, and more at higher VIN), so the storage node must be clamped by the detector's over-voltage shunt, which is not built yet. Inside the pump no transistor spans more than 1.184 V at VIN 0.70 V with VOUT held at 1.8 V.
+Without a load the output rises above 1.95 V (2.56 V at VIN 0.45 V, tt 27 °C, and more at higher VIN), so the storage node must be clamped by the detector's over-voltage shunt, which is not built yet. Inside the pump no transistor spans more than 1.129 V at VIN 0.70 V with VOUT held at 1.8 V.
 
 ## Specification
 
-The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml` at commit fccc8f8, on the extracted layout at the five process corners.
+The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml -j 3` at commit 799678a, on the extracted layout at the five process corners. The detector and front-end rows of the same table are left out.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output with a 100 nA load, VIN 0.45 V, 100 kHz clocks at VIN amplitude, 6 stages of 10 pF | at least 1.8 | 2.0054 | V | sf temp=-10 vdd=0.45 | 2.0054 | 2.2956 | met |
+| output with a 100 nA load, VIN 0.45 V, 100 kHz clocks at VIN amplitude, 6 stages of 10 pF | at least 1.8 | 2.1207 | V | fs temp=85 vdd=0.45 | 2.1207 | 2.2704 | met |
 | share of mismatch samples whose unloaded output, started from 0 V, crosses 1.2 V (38 of 40) | at least 0.95 | 1 |  | ss temp=-10 vdd=0.4, mean of 40 samples | 1 | 1 | met |
+| row 1 under mismatch at its weakest point: output with a 100 nA load, VIN 0.45 V, every one of 40 samples | at least 1.8 | 2.1242 | V | sf temp=-10 vdd=0.45 sample 21 | 2.1242 | 2.2041 | met |
+| row 1 under mismatch at fs 85 C: output with a 100 nA load, VIN 0.45 V, every one of 20 samples | at least 1.8 | 2.1127 | V | fs temp=85 vdd=0.45 sample 4 | 2.1127 | 2.1271 | met |
 | pump area without the storage capacitor, 0.05 mm2 | at most 50000 | 42040 | um2 | the bounding box of dickson6 | 42040 | 42040 | met |
-| time to charge 100 pF from 0 V to 1.2 V, VIN 0.45 V | no limit | 0.85512 | ms | tt temp=-10 vdd=0.45 | 0.47542 | 1.4761 | measured (stretch) |
-| input-to-output efficiency at VIN 0.6 V, clock power included | no limit | 45.09 | % | tt temp=-10 vdd=0.6 | 43.007 | 46.18 | measured (stretch) |
-| largest voltage across any pump device, VIN 0.70 V, VOUT held at 1.8 V; 1.95 V is the device limit | no limit | 1.1837 | V | tt temp=-10 vdd=0.7 | 1.1474 | 1.1837 | measured (stretch) |
+| time to charge 100 pF from 0 V to 1.2 V, VIN 0.45 V | no limit | 0.87513 | ms | tt temp=-10 vdd=0.45 | 0.47513 | 1.3652 | measured (stretch) |
+| input-to-output efficiency at VIN 0.6 V, clock power included | no limit | 45.496 | % | tt temp=-10 vdd=0.6 | 43.205 | 46.823 | measured (stretch) |
+| largest voltage across any pump device, VIN 0.70 V, VOUT held at 1.8 V; 1.95 V is the device limit | no limit | 1.1294 | V | tt temp=-10 vdd=0.7 | 1.0945 | 1.1294 | measured (stretch) |
 
 ## Margins
 
-- Row 1 holds 205 mV above 1.8 V at its worst point, sf −10 °C. The other 14 points lie between 2.186 V (fs 85 °C) and 2.296 V (ss 85 °C).
-- Row 2 crosses 1.2 V in all 40 samples. The slowest sample needed 378 of the 500 cycles (`signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40`).
-- Over 500 fixed-seed mismatch samples at the same point, every sample crossed 1.2 V, between 180 and 437 cycles (`make mc-long-pump`, which runs `signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 500`, seeds 1 to 500, at commit 0052741).
+- Row 1 holds 321 mV above 1.8 V at its worst point, fs 85 °C. The other 14 points lie between 2.171 V (ff 85 °C) and 2.270 V (ss 27 °C).
+- Row 1 under mismatch holds 324 mV at sf −10 °C (least of 40 samples 2.124 V, mean 2.170 V) and 313 mV at fs 85 °C (least of 20 samples 2.113 V). A second draw of 40 samples at sf −10 °C gave at least 2.111 V (`signoff sim signoff/olitile.toml pump_load --corner sf --at temp=-10 --samples 40 --seed 2 -j 3`).
+- Row 2 crosses 1.2 V in all 40 samples. The slowest sample needed 334 of the 500 cycles (`signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40 -j 3`).
+- Over 500 fixed-seed mismatch samples at the same point, every sample crossed 1.2 V, between 164 and 453 cycles (`signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 500 -j 3`, the command of `make mc-long-pump` with three cores, seeds 1 to 500, at commit 799678a). The slowest sample keeps 47 cycles to the bench's limit of 500, against 63 cycles on the pump of commit 0052741.
 - The area is 7,960 µm² under the 50,000 µm² limit.
-- The longest charge of 100 pF to 1.2 V is 1.48 ms, at sf −10 °C.
+- The longest charge of 100 pF to 1.2 V is 1.37 ms, at sf −10 °C.
 
 ## Notes
 
-- The efficiency exceeds the switched-capacitor figure VOUT/((N+1)·VIN) = 42.9 % that `pump_eff` prints, by up to 3.3 points. Part of the charge moves during the 50 ns clock edges, while the clock sources are below VIN, and the pump is held at 1.8 V, far below its unloaded output. With 5 ns edges the same bench gave 42.95 % at tt 27 °C on the earlier inverter sizes.
-- The sizing equations of `tcl/sizing.tcl` do not hold term by term. At tt 27 °C the extracted pump gives 2.62 V unloaded against 3.11 V predicted, and 0.38 V of droop between 50 and 150 nA against 0.59 V. The switches conduct backwards during the clock edges, and that loss falls as the load pulls the nodes down. The area equation agrees within 1.3 % (`tests/sizing_sim.test`).
-- Row 1 is weakest at sf −10 °C, where the PMOS switches have the least drive. At the plan's crossings of process, temperature and MiM capacitance the output stays at or above 1.966 V (`doc/crossings.md`).
+- The efficiency exceeds the switched-capacitor figure VOUT/((N+1)·VIN) = 42.9 % that `pump_eff` prints, by up to 3.9 points. Part of the charge moves during the 50 ns clock edges, while the clock sources are below VIN, and the pump is held at 1.8 V, far below its unloaded output. With 5 ns edges the same bench gave 42.95 % at tt 27 °C on the earlier inverter sizes.
+- The sizing equations of `tcl/sizing.tcl` do not hold term by term. At tt 27 °C the extracted pump gives 2.56 V unloaded against 3.11 V predicted, and 0.36 V of droop between 50 and 150 nA against 0.59 V. From tt 27 °C to fs 85 °C the unloaded output falls 99 mV against 71 mV from the leakage term. The switches conduct backwards during the clock edges, and that loss falls as the load pulls the nodes down. The area equation agrees within 1.3 % (`tests/sizing_sim.test`).
+- Row 1 is weakest at fs 85 °C, where the pass devices leak most, and sf −10 °C, where the PMOS switches have the least drive, reads 51 mV higher. At the plan's crossings of process, temperature and MiM capacitance the output stays at or above 1.923 V (Corner crossings, section dickson6).

@@ -13,16 +13,17 @@
 
 Every inverter has its PMOS body on its top node and its NMOS body on its bottom node. A start-up device is a diode-connected nfet_01v8_lvt with gate, drain and body on the A side of its pass device (VIN for S1, n1 for S2). It sits in the same p-well as the pass device, and one `dcts_n` serves S1 and S2 alike.
 
-The chosen sizes are those of attempt 3. Only the inverter NMOS and the start-up device of S2 differ from the sizes the leaf cells were started with.
+The chosen sizes are those of attempt 3. Only the inverter NMOS and the start-up device of S2 differ from the sizes the leaf cells were started with. Three sizes changed later on the extracted pump, as the last column notes.
 
 | Device | Cell | Model | W/L (µm) | Change |
 |---|---|---|---|---|
-| Pass device S3 to S7 | `dcts` | pfet_01v8_lvt | 4/1.0 | none |
+| Pass device S3 to S7 | `dcts` | pfet_01v8_lvt | 4/1.0 | none (6/1.0 under mismatch, see below) |
 | Pass device S1, S2 | `dcts_n` | nfet_01v8_lvt | 4/1.0 | none |
 | Start-up device S1 | `dcts_n` | nfet_01v8_lvt | 1/1 | none |
 | Start-up device S2 | `dcts_n` | nfet_01v8_lvt | 1/1 | added |
-| Inverter PMOS | `clkinv` | pfet_01v8_lvt | 1/2 | none (3/2 after extraction, see below) |
-| Inverter NMOS | `clkinv` | nfet_01v8_lvt | 4/1 | was 1/2 |
+| Inverter PMOS | `clkinv`, `clkinv_wide` | pfet_01v8_lvt | 1/2 | none (3/2 after extraction, see below) |
+| Inverter NMOS of S2 to S7 | `clkinv` | nfet_01v8_lvt | 4/1 | was 1/2 |
+| Inverter NMOS of S1 | `clkinv_wide` | nfet_01v8_lvt | 4/1 | was 1/2 (8/1 under mismatch, see below) |
 
 The flying capacitors are ideal in this study, and the netlist has no wiring or well parasitics. Mismatch was not run.
 
@@ -153,8 +154,48 @@ The attempt 3 sizes were drawn into the leaf cells and tiled into `dickson6`, an
 | 1/2 | 2.077 at sf −10 °C | 0.850 | over 5 |
 | 2/2 | 2.032 at sf −10 °C | 0.975 | over 5 |
 | 3/2 | 2.005 at sf −10 °C | 1.000 | 3.78 |
+| 3/2, with an 8/1 NMOS in the S1 inverter and 6/1 pass devices | 2.121 at fs 85 °C | 1.000 | 3.34 |
 
-Commands (from the repository root, with the inverter of each row drawn into `mag/clkinv.mag`): `signoff sim signoff/olitile.toml pump_load` for row 1 and `signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40` for row 2. The signed-off figures of the final design are in the pump datasheet (`doc/dickson6.md`).
+Commands (from the repository root, with the inverter of each row drawn into `mag/clkinv.mag`): `signoff sim signoff/olitile.toml pump_load` for row 1 and `signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40` for row 2. The last row is the kept design of the next section, at commit 799678a, from `signoff sim signoff/olitile.toml pump_load --samples 0 -j 3` and the row-2 command with `-j 3`. The signed-off figures of the final design are in the pump datasheet (`doc/dickson6.md`).
+
+## Row 1 under mismatch
+
+The specification holds row 1 under mismatch at its two weakest points: 40 samples at sf −10 °C (`pump_vout_mc_cold`) and 20 samples at fs 85 °C (`pump_vout_mc_hot`), every sample at least 1.8 V. The pump of the previous section met the hot row, but 8 of 40 cold samples read below 1.8 V and the least read 0.938 V (sample 30). We widened the NMOS of the S1 inverter first and then the PMOS pass devices, and kept both.
+
+### Mechanism
+
+We read the threshold shift of every device in every cold sample and set it against the output. The probes below are copies of signoff's run folders under `build/`, with one netlist line edited and rerun as `HOME=<run>/spice ngspice -b run.sp`, so that signoff's own `.spiceinit` applies. A width edit keeps each device's draw, because the kit scales one normal draw per device by 1/sqrt(W·L). Sample numbers do not carry across layouts, because the extracted device order decides which draw each device gets.
+
+- The output follows the threshold of the S1 inverter NMOS most closely (correlation −0.66 over the 40 samples, +3.4 mV on average in the 8 low samples). The pass devices of S3, S5 and S4 come next (−0.59, −0.42 and −0.38 against their \|Vth\|, +7.0, +3.9 and +3.1 mV in the low samples).
+- In sample 30 the S1 gate is still 0.16 V above VIN at the end of the off phase, and 1.52 pC a cycle flows through S1 back into VIN while n1 is above VIN. With an 8/1 inverter NMOS in the same sample the gate reaches VIN, the backward charge falls to 0.62 pC and the output rises from 0.938 V to 1.927 V.
+- An 8/1 inverter NMOS on S1 alone brought the 8 low samples and two marginal ones to 1.927 to 2.046 V. A 12/1 NMOS gained nothing more (1.927 to 1.995 V on six of them).
+- An 8/1 NMOS in every inverter made the low samples worse (1.307 to 1.610 V on six of them, 1.981 V without mismatch), so the inverters of S2 to S7 keep 4/1.
+
+The S1 inverter therefore became its own leaf, `clkinv_wide`, drawn from `clkinv` with the NMOS stretched to 8/1, and the tiler uses it for S1 only.
+
+Attempt 1 met the row, but a second draw of 40 samples (`--seed 2`) left only 49 mV (least 1.849 V, sample 20029). In that draw the \|Vth\| of the S3 and S4 pass devices correlated most with the output (−0.70 and −0.55), and sample 20029 had them 8.0 and 6.9 mV above the mean. Netlist edits of 6/1 pass devices on attempt 1 raised the three lowest samples of each draw to 2.112 to 2.142 V and lowered fs 85 °C without mismatch from 2.186 to 2.121 V. Attempt 2 draws that change into `dcts`.
+
+### Attempts
+
+| Design | Change | Least (V) | Mean (V) | Below 1.8 V | 15-point worst (V) | `pump_start` share | Slowest crossing (ms) | `pump_vout_mc_hot` least (V) |
+|---|---|---|---|---|---|---|---|---|
+| start, commit 0adb2ec | none | 0.938 | 1.887 | 8 of 40 | 2.005 at sf −10 °C | 1.000 | 3.78 | 2.181 |
+| attempt 1, commit 6f2c9b6 | S1 inverter NMOS 8/1 (`clkinv_wide`) | 1.919 | 2.069 | 0 of 40 | 2.088 at sf −10 °C | 1.000 | 2.88 | 2.180 |
+| attempt 2, commit 799678a | attempt 1 and pass devices of S3 to S7 at 6/1 (`dcts`) | 2.124 | 2.170 | 0 of 40 | 2.121 at fs 85 °C | 1.000 | 3.34 | 2.113 |
+
+The second draw at sf −10 °C gave a least of 1.849 V and a mean of 2.079 V for attempt 1, and a least of 2.111 V and a mean of 2.174 V for attempt 2. In neither draw of attempt 2 does the lowest sample stand more than 12 mV below the next, and its cold samples spread from 2.111 to 2.211 V.
+
+| Figures | Command |
+|---|---|
+| least, mean and count below 1.8 V | `signoff sim signoff/olitile.toml pump_load --corner sf --at temp=-10 --samples 40 -j 3` |
+| second draw | the same with `--seed 2` |
+| 15-point worst | `signoff sim signoff/olitile.toml pump_load --samples 0 -j 3` |
+| `pump_start` share and slowest crossing | `signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40 -j 3` |
+| `pump_vout_mc_hot` least | `signoff sim signoff/olitile.toml pump_load --corner fs --at temp=85 --samples 20 -j 3` |
+
+Note that `--corner` moves both mismatch rows to the named corner, so each command is read only for its own row.
+
+We keep attempt 2. Both mismatch rows and the 15 points now hold at least 313 mV above 1.8 V (311 mV in the second draw), and the weakest point without mismatch moved from sf −10 °C to fs 85 °C. The cost is 65 mV at fs 85 °C and 0.46 ms on the slowest start against attempt 1. In the 40 samples of row 2 attempt 2 still starts faster than the design it replaced, but over 500 samples its slowest start needs 453 of the 500 cycles, against 437 for the pump of commit 0052741 (`signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 500 -j 3`). The lowest crossing reads 1.923 V (ff 85 °C, VIN 0.40 V, in the note Corner crossings, section dickson6). A 6/1 pass device leaks 20.4 nA at fs 85 °C with \|Vds\| = 0.9 V (`pump_leak` in `tests/sizing_sim.test`). DRC of every cell, LVS of every cell but the listed tap cell, `pump_area` (42,040 µm², unchanged) and the three fault entries pass in `signoff run signoff/olitile.toml -j 3` at commit 799678a.
 
 ## Running the study
 
