@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIG   := signoff/olitile.toml
 
-LEAVES := dcts dcts_n clkinv mim2p welltap
+LEAVES := dcts dcts_n clkinv mim2p welltap detpnp
 GDS    := $(patsubst %,build/gds/%.gds,$(LEAVES))
 SOURCES := $(wildcard tcl/*.tcl) $(wildcard mag/*.mag) $(wildcard cells/*.spice)
 MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
