@@ -100,6 +100,26 @@ proc olitile::sizing::bench_figures {text names} {
     return $figures
 }
 
+# EFFICIENCY AGAINST THE SWITCHED-CAPACITOR BOUND
+# No pump can beat VOUT/((N+1)*VIN), so a figure above it is a bench fault and
+# fails here. TEXT is the output of one pump_eff run.
+
+proc olitile::sizing::efficiency_check {text} {
+    set figures [olitile::sizing::bench_figures $text {efficiency sc_limit}]
+    set efficiency [dict get $figures efficiency]
+    set bound [dict get $figures sc_limit]
+    if {!($bound > 0 && $bound <= 100)} {
+        error "sc_limit $bound % is not a bound"
+    }
+    if {!($efficiency > 0)} {
+        error "efficiency $efficiency % is not positive"
+    }
+    if {$efficiency > $bound} {
+        error "efficiency $efficiency % is above the switched-capacitor bound $bound %"
+    }
+    dict create efficiency $efficiency sc_limit $bound margin [expr {$bound - $efficiency}]
+}
+
 # Runs BENCH with signoff at one corner and returns the figures NAMES.
 proc olitile::sizing::simulate {bench corner temperature names} {
     variable ::olitile::root
