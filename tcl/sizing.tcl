@@ -124,7 +124,7 @@ proc olitile::sizing::efficiency_check {text} {
 proc olitile::sizing::simulate {bench corner temperature names} {
     variable ::olitile::root
     set config [file join $::olitile::root signoff olitile.toml]
-    set at [list --corner $corner --samples 0]
+    set at [list --corner $corner --samples 0 -j 2]
     if {$temperature ne ""} {
         lappend at --at temp=$temperature
     }

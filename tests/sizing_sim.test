@@ -39,7 +39,7 @@ test sizing-sim-3 {leakage droop at fs 85 C within 5 %} -body {
 # AREA AGAINST SIGNOFF
 
 test sizing-area-1 {area against signoff's figure within 5 %} -body {
-    if {[catch {exec signoff run [file join $root signoff olitile.toml] --only lvs 2>@1} output]} {
+    if {[catch {exec signoff run [file join $root signoff olitile.toml] --only lvs -j 2 2>@1} output]} {
         if {![string match "*SIGNOFF*" $output]} {
             error "signoff did not run: [lindex [split $output \n] end]"
         }
