@@ -1,7 +1,7 @@
 Design review
 =============
 
-One review of the plan came before any design work. Each row below is one of its findings, with the fix the plan took and the run or test that now covers it. Where the covering part is not built yet, the row says "planned" and names the issue that builds it. The device figures in the failing cases are the review's own runs with ideal 10 pF capacitors, before extraction.
+The first review of the plan came before any design work. Each row below is one of its findings, with the fix the plan took and the run or test that now covers it. Where the covering part is not built yet, the row says "planned" and names the issue or open item that builds it. The device figures in the failing cases of the first review are the review's own runs with ideal 10 pF capacitors, before extraction. The pump figures in the covering runs are those of the current layout, with the PMOS pass devices at 6/1 and ``clkinv_wide`` on S1.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - Every PMOS pass switch leaks at the hot corners. At W/L 2/0.35, Vgs = 0 and \|Vds\| = 0.9 V a pfet_01v8_lvt leaks 776 nA at fs 85 °C and 389 nA at ff 85 °C, and the pump gives 1.25 to 1.61 V against row 1.
      - high
      - Pass devices of S3 to S7 near L = 1 µm, inverter PMOS at L ≥ 2 µm, a leakage term in the budget and in the sizing code.
-     - Switch study at the 15 points with the leakage of every pass device at fs 85 °C and ff 85 °C (``doc/pump_study.md``). PMOS pass devices of 4/1.0 leak 18.3 nA at fs 85 °C. Row ``pump_vout`` on the extracted pump in ``signoff run`` gives 2.186 V at fs 85 °C and 2.226 V at ff 85 °C. The leakage term of the sizing code reads 64 mV against 58 mV from ngspice (``tests/sizing_sim.test``, a listed miss at 8.5 %).
+     - Switch study at the 15 points with the leakage of every pass device at fs 85 °C and ff 85 °C (``doc/pump_study.md``). PMOS pass devices of 6/1 leak 20.4 nA at fs 85 °C. Row ``pump_vout`` on the extracted pump gives 2.121 V at fs 85 °C and 2.171 V at ff 85 °C (``signoff sim signoff/olitile.toml pump_load --samples 0 -j 2``). The leakage term of the sizing code reads 71 mV against 99 mV from ngspice (``tests/sizing_sim.test``, a listed miss at 40 %).
    * - 2
      - S1 and S2 with only VIN of gate drive cannot meet row 1 at any size, and an NMOS S1 with VIN of drive never started at sf −10 °C.
      - high
      - S1 and S2 are NMOS DCTS in isolated p-wells with about 2·VIN of drive, plus a diode-connected start-up device from VIN to n1.
-     - Switch study, start-up run at ss −10 °C and VIN 0.40 V (``doc/pump_study.md``). On the extracted pump in ``signoff run``, row ``pump_vout`` gives 2.005 V at sf −10 °C, and row ``pump_start`` crosses in 40 of 40 samples, the slowest after 378 cycles.
+     - Switch study, start-up run at ss −10 °C and VIN 0.40 V (``doc/pump_study.md``). On the extracted pump, row ``pump_vout`` gives 2.172 V at sf −10 °C in the same run, and row ``pump_start`` crosses in 40 of 40 samples, the slowest after 334 of the 500 cycles (``signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 40 -j 2``).
    * - 3
      - A trip built on a pfet_01v8_lvt threshold moves ±244 mV over the corners and cannot meet row 4.
      - high
@@ -34,12 +34,12 @@ First review
      - The storage node reaches 2.0 to 2.5 V with the row-1 load and up to 4.8 V with only the detector, above the 1.95 V a 1.8 V device may see.
      - medium
      - An over-voltage shunt branch in the detector, tripping near 1.88 V, and the ``frontend_stress`` and ``pump_stress`` benches.
-     - ``pump_stress`` gives a largest span of 1.184 V across any pump transistor at VIN 0.70 V (tt −10 °C), within 2·VIN. ``frontend_stress`` and the shunt are planned (over-voltage shunt issue).
+     - ``pump_stress`` gives a largest span of 1.129 V across any pump transistor at VIN 0.70 V (tt −10 °C), within 2·VIN (``signoff sim signoff/olitile.toml pump_stress --samples 0 -j 2``). ``frontend_stress`` and the shunt are planned (over-voltage shunt issue).
    * - 5
      - A pump bench that probes inner nets voids the opened-via fault run, because only top-cell labels exist under a layout fault.
      - medium
      - Row benches measure only at top-cell pins and supply currents. Inner spans live in ``pump_stress``, which no fault runs.
-     - The row benches probe only VIN, PH1, PH2, VOUT and the supply currents. The fault ``via_open`` leaves out the via3 of the third column's drop. In ``signoff run`` it drops row ``pump_vout`` to 0.06 to 1.13 V over the 15 points, against 2.005 to 2.296 V for the healthy pump, and is caught.
+     - The row benches probe only VIN, PH1, PH2, VOUT and the supply currents. The fault ``via_open`` leaves out the via3 of the third column's drop. In ``signoff run signoff/olitile.toml --only faults -j 2`` it drops row ``pump_vout`` to 0.171 to 1.155 V over the 15 points, against 2.121 to 2.270 V for the healthy pump, and is caught.
    * - 6
      - A widened current-limit device placed through the shared ``detbranch`` leaf widens both branches, so the trip shift cancels to first order.
      - medium
@@ -49,7 +49,7 @@ First review
      - A 33 µm column pitch puts opposite-phase bottom plates 1.10 µm apart (capm.2b wants 1.2 µm, Magic's capm.11 1.34 µm) and leaves no room for the top-plate drop.
      - medium
      - Column pitch of 34.8 µm with the drop pad 1.34 µm from both capm edges.
-     - DRC of ``dickson6`` in both decks and row ``pump_area`` in ``signoff run``. The tiler places the drop pad 1.34 µm from both capm edges, and the block measures 41,683 µm² against 50,000 µm².
+     - DRC of ``dickson6`` in both decks and row ``pump_area`` in ``signoff run``. The tiler places the drop pad 1.34 µm from both capm edges, and the block measures 42,040 µm² against 50,000 µm² (``signoff run signoff/olitile.toml --only lvs -j 2``).
 
 Second review
 -------------
@@ -80,3 +80,53 @@ A second reading of the plan and the specification raised four cases, none of th
      - Three NMOS drops plus a PTAT ladder that cancels their slope trip near 1.6 V rather than 1.2 V.
      - A diode-connected nfet_01v8_lvt of W/L 1/4 at 4 nA drops 0.339 V at tt 27 °C with a slope of −0.91 mV/K (0.373 V at −10 °C, 0.287 V at 85 °C). Three drops give 1.02 V at −2.7 mV/K, and a ladder that brings the slope within the ±50 mV budget must add about 0.5 V, so the trip lands near 1.5 V. The case holds. Run: ``benches/study/diode_drop.spice`` at tt, ss, ff, sf and fs, with ``@PDK_ROOT@`` and ``@CORNER@`` replaced, as ``ngspice -b``.
      - The detector study starts from two drops (about 0.68 V, −1.8 mV/K) and a ladder of about six cells (``plan:study:detector_trip``).
+
+Third review: the junction-referenced detector and row 1 under mismatch
+-----------------------------------------------------------------------
+
+After the NMOS-only detector proved out of reach, the plan was revised around a PNP at the bottom of both detector stacks, with rows for row 1 under mismatch and with the clock power counted as a driver draws it. One reader with only the requirements and the revised plan worked through cases with single-point ngspice runs on ``sky130.lib.spice``, and the plan was fixed again. The failing cases below are that reader's figures. Findings 10 to 14 concern the detector, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - Row 1 is met without mismatch but not with it. At sf −10 °C, 7 of 40 samples read below 1.8 V (least 1.288 V). The upper PMOS switches end their transfer with about 0.5 V of gate drive, and S1 conducts 0.94 pC a cycle backwards in the worst sample.
+     - high
+     - Rows ``pump_vout_mc_cold`` (40 samples at sf −10 °C) and ``pump_vout_mc_hot`` (20 samples at fs 85 °C), every sample at least 1.8 V. The S1 inverter takes an 8/1 NMOS (``clkinv_wide``) and the pass devices of S3 to S7 grow to 6/1.
+     - Both rows are met in ``signoff run`` at commit 799678a. The cold row reads at least 2.124 V (mean 2.170 V, none of 40 below 1.8 V), and a second draw with ``--seed 2`` at least 2.111 V. The hot row reads at least 2.113 V. The attempts and their commands are in the dickson6 switch study, section Row 1 under mismatch.
+   * - 9
+     - The efficiency bench read 43.0 to 46.2 %, above the switched-capacitor bound VOUT/((N+1)·VIN) = 42.9 %, because ideal clock sources take charge back during their edges.
+     - medium
+     - Every coulomb a clock source delivers is taken from VIN at the full VIN, and nothing that flows back into a source is credited. The bench prints the bound beside the figure.
+     - ``pump_eff`` integrates the charge of VIN, the delivered charge of each clock source and the charge into the held output over the last 10 cycles, and reads 37.4 to 41.3 % at the 15 points (``signoff sim signoff/olitile.toml pump_eff --samples 0 -j 2``). ``tests/efficiency.test`` fails any of the 15 runs above the bound, and with the previous bench in place it failed all 15 (43.2 to 46.8 %). It also recomputes 41.10 % at tt 27 °C by hand from the run's charges per cycle, and checks those charges against charge conservation and the Dickson output equation. Its own cases fail a figure 0.001 points past the bound, the old bench's 46.14 %, and a missing, garbled or non-numeric figure.
+   * - 10
+     - A comparator that copies currents through an NMOS sourced on the PNP emitter into pfet_01v8 mirrors needs 1.24 V at tt 27 °C and 1.29 V at sf with 2 nA stacks, above the trip it must resolve. Hysteresis shrinks to about 10 mV, and with smaller currents the starved node tripped falsely at 0.75 to 0.96 V at four cold points.
+     - high
+     - Vbe stays out of the copy path, the comparator fails safe while starved, and a bench prints VDD_min, which must sit 50 mV below the falling trip at every point.
+     - Planned: the exit of the detector study (``plan:study:detector_trip``) and ``det_sweep`` from 0 V at the 15 points (``olitile:spec:trip_rise``, ``olitile:spec:hysteresis``).
+   * - 11
+     - Only the current at 1.2 V and tt 27 °C was bounded. The stacks grow 37 to 220 times from 1.2 to 1.8 V and about 30 times from 27 to 85 °C, so the reference stack alone would draw about 74 nA at 1.8 V and the loaded pump would settle near 1.75 V.
+     - high
+     - Both stacks and every copy are capped above the trip. Rows ``det_iq_high`` (at most 20 nA at 1.8 V), ``front_vout`` (pump, detector and load at least 1.8 V) and ``front_toggles`` (no transitions once settled), each at 15 points.
+     - Planned: ``olitile:spec:det_iq_high``, ``olitile:spec:front_vout`` and ``olitile:spec:front_toggles``, with the detector block (``brief:block:leveldet``).
+   * - 12
+     - A current limiter that only saturates at ten times the trip current drops about 3 mV at the trip, so the specification's widening fault moves the trip by under 5 mV and the 1.2 V current by about 0.3 nA, and neither row can fail.
+     - high
+     - The limit device of the sense stack carries the branch current above the trip. The shift on both rows is predicted per corner before the fault lands, and a row that cannot fail is listed as a miss.
+     - Planned: the two fault entries (``brief:fault:limit_trip``, ``brief:fault:limit_iq``).
+   * - 13
+     - A 1.88 V shunt built as one junction plus PTAT moves about +2.1 mV/K (1.80 V at −10 °C, 2.00 V at 85 °C at tt), and re-centred stacks spread 1.81 to 2.29 V against a window of 1.805 to 1.955 V.
+     - medium
+     - The shunt needs a threshold flat at 1.88 V, for example the 1.2 V balance on a fixed fraction of VDD from a pfet_01v8 diode ladder in separate wells, scanned over the 15 points before it is planned in.
+     - Planned: the shunt study after the detector (``plan:block:shunt``).
+   * - 14
+     - The quiescent budget counted the stacks and the output stage but not the copies, each drawn twice from VDD. With 2 nA stacks the comparator alone took 8 nA and the total 15.4 nA against a 10 nA allocation.
+     - medium
+     - Every branch is budgeted at 1.2 V in both directions with 1 nA stacks, and the study shows the copies still beat leakage at fs 27 °C and −10 °C.
+     - Planned: row ``det_iq`` at tt 27 °C (``olitile:spec:det_iq``) and the budget table of the detector study (``plan:study:detector_trip``).

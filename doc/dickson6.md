@@ -27,7 +27,7 @@ Without a load the output rises above 1.95 V (2.56 V at VIN 0.45 V, tt 27 °C, a
 
 ## Specification
 
-The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml -j 3` at commit 799678a, on the extracted layout at the five process corners. The detector and front-end rows of the same table are left out.
+The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml -j 3` at commit 799678a, on the extracted layout at the five process corners. The detector and front-end rows of the same table are left out. The efficiency row is from `signoff sim signoff/olitile.toml pump_eff --samples 0 -j 2` on the same layout, after `pump_eff` was changed to count the clock charge as a driver supplied from VIN draws it.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml -j
 | row 1 under mismatch at fs 85 C: output with a 100 nA load, VIN 0.45 V, every one of 20 samples | at least 1.8 | 2.1127 | V | fs temp=85 vdd=0.45 sample 4 | 2.1127 | 2.1271 | met |
 | pump area without the storage capacitor, 0.05 mm2 | at most 50000 | 42040 | um2 | the bounding box of dickson6 | 42040 | 42040 | met |
 | time to charge 100 pF from 0 V to 1.2 V, VIN 0.45 V | no limit | 0.87513 | ms | tt temp=-10 vdd=0.45 | 0.47513 | 1.3652 | measured (stretch) |
-| input-to-output efficiency at VIN 0.6 V, clock power included | no limit | 45.496 | % | tt temp=-10 vdd=0.6 | 43.205 | 46.823 | measured (stretch) |
+| input-to-output efficiency at VIN 0.6 V, clock power included | no limit | 41.26 | % | tt temp=-10 vdd=0.6 | 37.446 | 41.26 | measured (stretch) |
 | largest voltage across any pump device, VIN 0.70 V, VOUT held at 1.8 V; 1.95 V is the device limit | no limit | 1.1294 | V | tt temp=-10 vdd=0.7 | 1.0945 | 1.1294 | measured (stretch) |
 
 ## Margins
@@ -51,6 +51,7 @@ The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml -j
 
 ## Notes
 
-- The efficiency exceeds the switched-capacitor figure VOUT/((N+1)·VIN) = 42.9 % that `pump_eff` prints, by up to 3.9 points. Part of the charge moves during the 50 ns clock edges, while the clock sources are below VIN, and the pump is held at 1.8 V, far below its unloaded output. With 5 ns edges the same bench gave 42.95 % at tt 27 °C on the earlier inverter sizes.
+- `pump_eff` takes every coulomb that PH1 or PH2 delivers from VIN at the full VIN, and credits nothing for charge that flows back into a clock source, because a CMOS driver supplied from VIN would dump it to VSS. On that count the efficiency lies 1.6 to 5.4 points below the switched-capacitor bound VOUT/((N+1)·VIN) = 42.9 % that the bench prints beside it, closest at tt −10 °C and farthest at fs 85 °C. No pump can beat the bound, so a figure above it is a bench fault, and `tests/efficiency.test` fails any of the 15 runs that reads above it. The earlier bench integrated the signed power of the clock sources and read 43.2 to 46.8 %.
+- At tt 27 °C one clock cycle takes 3.924 pC from VIN, 12.358 pC from PH1 and 12.322 pC from PH2, and puts 3.919 pC into VOUT, so the efficiency is 1.8 V · 3.919 pC / (0.6 V · 28.604 pC) = 41.10 %. Each phase lifts three flying capacitors and delivers about 5 % more than their three output charges. The extracted 0.24 to 0.25 pF from each clock net to VSS accounts for about 0.15 pC of that excess.
 - The sizing equations of `tcl/sizing.tcl` do not hold term by term. At tt 27 °C the extracted pump gives 2.56 V unloaded against 3.11 V predicted, and 0.36 V of droop between 50 and 150 nA against 0.59 V. From tt 27 °C to fs 85 °C the unloaded output falls 99 mV against 71 mV from the leakage term. The switches conduct backwards during the clock edges, and that loss falls as the load pulls the nodes down. The area equation agrees within 1.3 % (`tests/sizing_sim.test`).
 - Row 1 is weakest at fs 85 °C, where the pass devices leak most, and sf −10 °C, where the PMOS switches have the least drive, reads 51 mV higher. At the plan's crossings of process, temperature and MiM capacitance the output stays at or above 1.923 V (Corner crossings, section dickson6).
