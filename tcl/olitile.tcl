@@ -42,6 +42,6 @@ proc olitile::picofarads {text} {
     error "not a capacitance"
 }
 
-foreach part {checks leaf netlist dickson sizing views pair mirror centroid guardring mimarray ringcheck assemble} {
+foreach part {checks leaf netlist dickson sizing views pair mirror centroid guardring mimarray ringcheck assemble leveldet} {
     source [file join $olitile::root tcl $part.tcl]
 }
