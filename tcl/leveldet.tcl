@@ -152,3 +152,842 @@ proc olitile::leveldet_netlist {parameters} {
     lappend lines ".ends $name" ""
     return [join $lines \n]
 }
+
+# COMMAND
+
+proc olitile::leveldet {args} {
+    set parameters [olitile::leveldet_check $args]
+    olitile::leveldet_draw $parameters
+    return [dict get $parameters name]
+}
+
+# LAYOUT
+# Bands of finger strings are stacked above a band of port wires. Each band
+# carries its own metal2 tracks, and a net that leaves its band runs on a
+# metal3 spine over the rows. The sense band holds the detbranch leaf, the
+# PNPs and the capacitors, whose plates reach their spines on metal4.
+
+namespace eval olitile {
+    variable detectorLayout [dict create \
+        inner 0.3 flavourGap 1.0 bandGap 0.8 ring 2.0 clearance 1.0 \
+        spinePitch 0.8 spineWidth 0.4 spineStart 0.6 trackEnd 0.3 trackSpacing 0.4 \
+        portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8]
+}
+
+# Strings of one group as they are drawn: each string of the group, or one
+# finger of it, as {role dev w l gate nodes fingers}. NODES runs from left to
+# right and FLIP turns the island round.
+
+proc olitile::leveldet_group {parameters name} {
+    foreach group [olitile::leveldet_groups $parameters] {
+        if {[lindex $group 0] eq $name} {
+            return $group
+        }
+    }
+    error "no device group $name"
+}
+
+proc olitile::leveldet_string {parameters name index {flip 0}} {
+    set group [olitile::leveldet_group $parameters $name]
+    lassign $group - model w l series parallel - gate
+    if {$index < 1 || $index > $parallel} {
+        error "group $name has no string $index"
+    }
+    set first [expr {($index - 1) * $series}]
+    set nodes {}
+    set fingers {}
+    foreach finger [lrange [olitile::leveldet_fingers $group] $first [expr {$first + $series - 1}]] {
+        lassign $finger finger drain - source
+        if {[llength $nodes] == 0} {
+            lappend nodes $drain
+        }
+        lappend nodes $source
+        lappend fingers $finger
+    }
+    if {$flip} {
+        set nodes [lreverse $nodes]
+    }
+    list $name$index $model $w $l $gate $nodes $fingers
+}
+
+proc olitile::leveldet_finger {parameters name index position {flip 0}} {
+    set group [olitile::leveldet_group $parameters $name]
+    lassign $group - model w l
+    foreach finger [olitile::leveldet_fingers $group] {
+        lassign $finger finger drain gate source
+        if {$finger eq "$name$index$position"} {
+            set nodes [list $drain $source]
+            if {$flip} {
+                set nodes [lreverse $nodes]
+            }
+            return [list $finger $model $w $l $gate $nodes [list $finger]]
+        }
+    }
+    error "group $name has no finger $index$position"
+}
+
+# Every string of a group, turned round in turn so that neighbours face each
+# other.
+proc olitile::leveldet_strings {parameters name {start 0}} {
+    set parallel [lindex [olitile::leveldet_group $parameters $name] 5]
+    set strings {}
+    for {set index 1} {$index <= $parallel} {incr index} {
+        lappend strings [olitile::leveldet_string $parameters $name $index [expr {($index + $start) % 2 == 0}]]
+    }
+    return $strings
+}
+
+proc olitile::leveldet_dummy {parameters name body} {
+    lassign [olitile::leveldet_group $parameters $name] - model w l
+    list dummy $model $w $l $body [list $body $body] {}
+}
+
+# FLOOR PLAN
+# Bands from the bottom. The comparator pair is a cross-coupled quad over two
+# rows, the 1:1 mirrors sit side by side with mirrored contacts, the PMOS bank
+# is mirrored about its diode, and st of the detbranch leaf lies over rt with
+# the same pitch.
+
+proc olitile::leveldet_bands {parameters} {
+    set p $parameters
+    set bands {}
+
+    # COMPARATOR PAIR AND TAIL MIRROR
+    # No dummies: the fingers are 16 um long, so the end effects on L that
+    # dummies would remove are negligible, and every finger is its own island.
+    lappend bands [list row comparator VSS [list \
+        [olitile::leveldet_finger $p ma 1 1] [olitile::leveldet_finger $p mb 1 1] \
+        [olitile::leveldet_string $p nt 1] [olitile::leveldet_string $p mt 1] \
+        [olitile::leveldet_string $p mt 2 1] [olitile::leveldet_string $p nt 2 1]]]
+    lappend bands [list row comparator VSS [list \
+        [olitile::leveldet_finger $p mb 1 2] [olitile::leveldet_finger $p ma 1 2] \
+        [olitile::leveldet_string $p nc 1 1] [olitile::leveldet_string $p nw 1]]]
+
+    # REFERENCE DIODES AND LIMIT
+    lappend bands [list row reference VSS [concat \
+        [olitile::leveldet_strings $p rd1] [olitile::leveldet_strings $p rd2] [olitile::leveldet_strings $p rd3] \
+        [olitile::leveldet_strings $p lk] [olitile::leveldet_strings $p sk]]]
+
+    # STACK TOPS, HYSTERESIS LEGS AND INVERTER
+    lappend bands [list row stacktop VSS [concat \
+        [olitile::leveldet_strings $p ne] \
+        [list [olitile::leveldet_string $p i1n 1] [olitile::leveldet_string $p i2n 1 1]] \
+        [olitile::leveldet_strings $p rt] [olitile::leveldet_strings $p hl]]]
+
+    # SENSE STACK, PNPS AND CAPACITORS
+    lappend bands [list sense detbranch {TS ts VDD VDD S1 s1 ES es VSS VSS} {st sd} rt1 \
+        detpnp {ES es ER er VSS VSS}]
+
+    # PMOS LOADS AND OUTPUT
+    # The dummies keep pw and pc as far from the well edge as pa and pb.
+    lappend bands [list row loads VDD [list \
+        [olitile::leveldet_dummy $p pw VDD] \
+        [olitile::leveldet_string $p pw 1] [olitile::leveldet_string $p pa 1 1] \
+        [olitile::leveldet_string $p pb 1] [olitile::leveldet_string $p pc 1 1] \
+        [olitile::leveldet_dummy $p pc VDD] \
+        [olitile::leveldet_string $p lat 1] [olitile::leveldet_string $p i2p 1 1] [olitile::leveldet_string $p sw 1]]]
+
+    # PMOS BIAS BANK
+    set bank [list [olitile::leveldet_string $p bys 1]]
+    foreach {name index} {ls 1 lr 1 pt 1 ls 2 lr 2 pt 2} {
+        lappend bank [olitile::leveldet_string $p $name $index]
+    }
+    lappend bank [olitile::leveldet_string $p bias 1]
+    foreach {name index} {pt 3 lr 3 ls 3 pt 4 lr 4 ls 4} {
+        lappend bank [olitile::leveldet_string $p $name $index 1]
+    }
+    lappend bank [olitile::leveldet_string $p byr 1 1] [olitile::leveldet_string $p hd 1 1]
+    lappend bands [list row bank VDD $bank]
+    return $bands
+}
+
+# FINGER STRINGS
+# One diffusion island a string, a gate for each finger in series and a contact
+# at each end only. Gates that no contact of their own island ties get a metal2
+# track above the row, and every other end contact a track below it, except
+# where it is the body net and goes down to the tap. Positions are relative to
+# the row's origin at the left end of the row and the foot of the diffusion.
+
+proc olitile::strings_plan {strings body} {
+    variable mosDevices
+    variable fingerRow
+    variable detectorLayout
+    set sd [dict get $fingerRow sd]
+    set gap [dict get $fingerRow gap]
+    set inner [dict get $detectorLayout inner]
+
+    set x [dict get $fingerRow margin]
+    set previous ""
+    set well ""
+    set wmax 0.0
+    set islands {}
+    foreach string $strings {
+        lassign $string role dev w l gate nodes
+        if {![dict exists $mosDevices $dev]} {
+            error "string $role: $dev is not a kit device"
+        }
+        set series [expr {[llength $nodes] - 1}]
+        if {$series < 1} {
+            error "string $role has no finger"
+        }
+        if {$previous eq ""} {
+            set well [dict get $mosDevices $dev well]
+        } elseif {[dict get $mosDevices $dev well] ne $well} {
+            error "string $role is not of its row's polarity"
+        } else {
+            set x [expr {$x + ($dev eq $previous ? $gap : [dict get $detectorLayout flavourGap])}]
+        }
+        set width [expr {2 * $sd + $series * $l + ($series - 1) * $inner}]
+        lappend islands [dict create x $x width $width string $string]
+        set x [expr {$x + $width}]
+        set previous $dev
+        set wmax [expr {max($wmax, $w)}]
+    }
+    set xmax [expr {$x + [dict get $fingerRow margin]}]
+
+    set top {}
+    foreach island $islands {
+        lassign [dict get $island string] - - - - gate nodes
+        if {$gate ni [list [lindex $nodes 0] [lindex $nodes end]] && $gate ni $top} {
+            lappend top $gate
+        }
+    }
+    set points {}
+    foreach island $islands {
+        lassign [dict get $island string] - - - l gate nodes
+        set x [dict get $island x]
+        if {$gate in $top} {
+            for {set k 0} {$k < [llength $nodes] - 1} {incr k} {
+                lappend points [list $gate [expr {$x + $sd + $k * ($l + $inner) + $l / 2.0}] top]
+            }
+        }
+        foreach net [list [lindex $nodes 0] [lindex $nodes end]] \
+            middle [list [expr {$x + 0.145}] [expr {$x + [dict get $island width] - 0.145}]] {
+            if {$net eq $body || ($net eq $gate && $gate in $top)} continue
+            lappend points [list $net $middle bottom]
+        }
+    }
+    return [dict create islands $islands points $points body $body well $well wmax $wmax xmax $xmax]
+}
+
+# Paints a planned row with its origin at (X0, Y0). TOPY and BOTTOMY give the
+# height of each net's track, TAPY the middle of the tap strip. The tracks
+# themselves are left to the caller.
+
+proc olitile::strings_paint {plan x0 y0 topY bottomY tapY} {
+    variable mosDevices
+    variable fingerRow
+    variable detectorLayout
+    dict with fingerRow {}
+    set inner [dict get $detectorLayout inner]
+    set body [dict get $plan body]
+
+    foreach island [dict get $plan islands] {
+        lassign [dict get $island string] role dev w l gate nodes
+        set layers [dict get $mosDevices $dev]
+        set x [expr {$x0 + [dict get $island x]}]
+        set right [expr {$x + [dict get $island width]}]
+        set series [expr {[llength $nodes] - 1}]
+        set padBottom [expr {$y0 + $w + $padGap}]
+        set padTop [expr {$padBottom + $contact}]
+
+        # island, channels and gate contacts
+        olitile::paint [dict get $layers diff] $x $y0 $right [expr {$y0 + $w}]
+        set centers {}
+        for {set k 0} {$k < $series} {incr k} {
+            set gateLeft [expr {$x + $sd + $k * ($l + $inner)}]
+            set gateRight [expr {$gateLeft + $l}]
+            set center [expr {$gateLeft + $l / 2.0}]
+            lappend centers $center
+            olitile::paint poly $gateLeft [expr {$y0 - $endcap}] $gateRight [expr {$padBottom - 0.08}]
+            olitile::paint [dict get $layers channel] $gateLeft $y0 $gateRight [expr {$y0 + $w}]
+            if {$l >= 0.27} {
+                olitile::paint poly $gateLeft [expr {$padBottom - 0.08}] $gateRight [expr {$padTop + 0.08}]
+            } else {
+                olitile::paint poly [expr {$center - 0.135}] [expr {$padBottom - 0.08}] [expr {$center + 0.135}] [expr {$padTop + 0.08}]
+            }
+            olitile::paint locali [expr {$center - 0.085}] [expr {$padBottom - 0.1}] [expr {$center + 0.085}] [expr {$padTop + 0.1}]
+            olitile::paint pc [expr {$center - 0.085}] $padBottom [expr {$center + 0.085}] $padTop
+            olitile::paint viali [expr {$center - 0.085}] $padBottom [expr {$center + 0.085}] $padTop
+            olitile::paint metal1 [expr {$center - 0.115}] [expr {$padBottom - 0.06}] [expr {$center + 0.115}] [expr {$padTop + 0.06}]
+            if {[dict exists $topY $gate]} {
+                olitile::row_strap $center [expr {$padBottom - 0.06}] [dict get $topY $gate]
+            }
+        }
+        olitile::paint metal1 [expr {[lindex $centers 0] - 0.115}] [expr {$padBottom - 0.06}] \
+            [expr {[lindex $centers end] + 0.115}] [expr {$padTop + 0.06}]
+
+        # end contacts
+        foreach net [list [lindex $nodes 0] [lindex $nodes end]] \
+            contactLeft [list [expr {$x + 0.06}] [expr {$right - 0.06 - $contact}]] \
+            nearest [list [lindex $centers 0] [lindex $centers end]] {
+            set middle [expr {$contactLeft + $contact / 2}]
+            olitile::paint [dict get $layers contact] $contactLeft [expr {$y0 + 0.06}] [expr {$contactLeft + $contact}] [expr {$y0 + $w - 0.06}]
+            olitile::paint locali $contactLeft [expr {$y0 - 0.02}] [expr {$contactLeft + $contact}] [expr {$y0 + $w + 0.02}]
+            olitile::paint viali $contactLeft [expr {$y0 + 0.06}] [expr {$contactLeft + $contact}] [expr {$y0 + $w - 0.06}]
+            set stripTop [expr {$y0 + $w}]
+            if {$net eq $gate} {
+                set stripTop [expr {$padTop + 0.06}]
+                olitile::paint metal1 [expr {min($middle, $nearest)}] [expr {$padBottom - 0.06}] [expr {max($middle, $nearest)}] $stripTop
+            }
+            if {$net eq $body} {
+                set stripBottom [expr {$tapY - 0.145}]
+            } elseif {[dict exists $bottomY $net]} {
+                set stripBottom [dict get $bottomY $net]
+            } elseif {$net eq $gate} {
+                set stripBottom $y0
+            } else {
+                error "net $net of string $role has no track"
+            }
+            olitile::paint metal1 [expr {$middle - 0.115}] [expr {min($y0, $stripBottom)}] [expr {$middle + 0.115}] $stripTop
+            if {$stripBottom < $y0 && $net ne $body} {
+                olitile::row_strap $middle $y0 $stripBottom
+            }
+        }
+    }
+
+    # body tap
+    set layers [dict get $mosDevices [lindex [dict get [lindex [dict get $plan islands] 0] string] 1]]
+    set xmax [expr {$x0 + [dict get $plan xmax]}]
+    olitile::paint [dict get $layers tap] [expr {$x0 + 0.2}] [expr {$tapY - 0.225}] [expr {$xmax - 0.2}] [expr {$tapY + 0.225}]
+    olitile::paint locali [expr {$x0 + 0.27}] [expr {$tapY - 0.165}] [expr {$xmax - 0.27}] [expr {$tapY + 0.165}]
+    olitile::paint [dict get $layers tapContact] [expr {$x0 + 0.35}] [expr {$tapY - 0.085}] [expr {$xmax - 0.35}] [expr {$tapY + 0.085}]
+    olitile::paint viali [expr {$x0 + 0.35}] [expr {$tapY - 0.085}] [expr {$xmax - 0.35}] [expr {$tapY + 0.085}]
+    olitile::paint metal1 $x0 [expr {$tapY - 0.145}] $xmax [expr {$tapY + 0.145}]
+    if {[dict get $layers well] ne ""} {
+        olitile::paint [dict get $layers well] $x0 [expr {$tapY - 0.425}] $xmax [expr {$y0 + [dict get $plan wmax] + 0.2}]
+    }
+}
+
+# Heights of a planned row's tracks and tap, relative to the foot of the
+# diffusion, for the given numbers of top and bottom tracks.
+proc olitile::strings_heights {plan topCount bottomCount} {
+    variable fingerRow
+    dict with fingerRow {}
+    set wmax [dict get $plan wmax]
+    set lowest [expr {-$bottomTrack - (max($bottomCount, 1) - 1) * $trackPitch}]
+    set tapY [expr {$lowest - $tapGap - 0.145}]
+    set below [expr {$tapY - ([dict get $plan well] eq "" ? 0.225 : 0.425)}]
+    if {$topCount > 0} {
+        set above [expr {$wmax + $topTrack + ($topCount - 1) * $trackPitch + $trackHeight / 2}]
+    } else {
+        set above [expr {$wmax + $padGap + $contact + 0.1}]
+    }
+    dict create tapY $tapY below $below above $above
+}
+
+# TRACK PACKING
+# Left-edge packing of one side's intervals {net left right} into tracks.
+# Returns the track index of each net and the number of tracks.
+
+proc olitile::pack_tracks {intervals spacing} {
+    set ends {}
+    set slots [dict create]
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net left right
+        set slot 0
+        while {$slot < [llength $ends] && [lindex $ends $slot] + $spacing > $left - 1e-9} {
+            incr slot
+        }
+        if {$slot == [llength $ends]} {
+            lappend ends $right
+        } else {
+            lset ends $slot $right
+        }
+        dict set slots $net $slot
+    }
+    list $slots [llength $ends]
+}
+
+# DETECTOR LAYOUT
+# The plan fixes every x first, so that each net's spine can sit near the
+# middle of its connections, then packs the tracks of each band and stacks
+# the bands from the port band up.
+
+proc olitile::leveldet_plan {parameters} {
+    variable fingerRow
+    variable detectorLayout
+    dict with detectorLayout {}
+    set x0 [expr {$ring + $clearance}]
+    set margin [dict get $fingerRow margin]
+    set ports {VDD VSS OUT OUTB VLOAD}
+
+    # BANDS
+    # Points are {net x side} with x in the cell, and every y is relative to
+    # the band's foot: the foot of the diffusion, or the leaf's origin.
+    set bands {}
+    set drawn {}
+    set capacitors {}
+    set pulled {}
+    set window {}
+    foreach entry [olitile::leveldet_bands $parameters] {
+        set band [dict create kind [lindex $entry 0] points {} taps {} fixed {}]
+        if {[dict get $band kind] eq "row"} {
+            lassign $entry - - body strings
+            set plan [olitile::strings_plan $strings $body]
+            foreach string $strings {
+                lappend drawn {*}[lindex $string 6]
+            }
+            set right [expr {$x0 + [dict get $plan xmax]}]
+            dict set band plan $plan
+            dict set band topBase [dict get $plan wmax]
+            dict set band points [lmap point [dict get $plan points] {
+                lreplace $point 1 1 [expr {$x0 + [lindex $point 1]}]
+            }]
+            dict set band taps [list [list $body $x0 $right]]
+            dict set band right $right
+            lappend bands $band
+            continue
+        }
+
+        # sense band: the leaf over the string it matches, the PNP leaf at the
+        # left edge with its VSS strip level with the leaf's tap, and the
+        # capacitors between them
+        lassign $entry - cell pinNets groups under pnpCell pnpNets
+        lappend drawn {*}[olitile::leaf_fingers $parameters $cell $pinNets $groups]
+        set match ""
+        foreach island [dict get [lindex $bands end] plan islands] {
+            if {[lindex [dict get $island string] 0] eq $under} {
+                set match [expr {$x0 + [dict get $island x] - $margin}]
+            }
+        }
+        if {$match eq ""} {
+            error "olitile::leveldet: no string $under below the $cell leaf"
+        }
+        set leaf [olitile::leaf $cell]
+        lassign [dict get $leaf box] left bottom right top
+        set leafX [expr {$match - $left}]
+        dict set band cell $cell
+        dict set band leafX $leafX
+        dict set band leafBox [dict get $leaf box]
+        set leafTap ""
+        dict for {pin net} $pinNets {
+            lassign [dict get $leaf pins $pin box] - y1 - y2
+            set y [expr {($y1 + $y2) / 2}]
+            if {[dict get $leaf pins $pin layer] eq "metal1"} {
+                dict lappend band taps [list $net [expr {$leafX + $left}] [expr {$leafX + $right}] $y]
+                set leafTap $y
+            } else {
+                dict lappend band fixed [list $net $y [expr {$leafX + $left}] [expr {$leafX + $right}] [expr {($y2 - $y1) / 2}]]
+            }
+        }
+
+        set pnp [olitile::leaf $pnpCell]
+        lassign [dict get $pnp box] pnpLeft pnpBottom pnpRight pnpTop
+        set shift ""
+        dict for {pin info} [dict get $pnp pins] {
+            if {"bottom" in [dict get $info sides]} {
+                lassign [dict get $info box] - y1 - y2
+                set shift [expr {$leafTap - ($y1 + $y2) / 2}]
+            }
+        }
+        if {$shift eq "" || $leafTap eq ""} {
+            error "olitile::leveldet: $pnpCell or $cell has no tap strip to line up"
+        }
+        dict set band pnpCell $pnpCell
+        dict set band pnpOrigin [list [expr {$x0 - $pnpLeft}] $shift]
+        dict set band topBase [expr {$pnpTop + $shift}]
+        dict set band pnpBottom [expr {$pnpBottom + $shift}]
+        dict for {pin net} $pnpNets {
+            lassign [dict get $pnp pins $pin box] x1 y1 x2 y2
+            if {"top" in [dict get $pnp pins $pin sides]} {
+                dict lappend band points [list $net [expr {$x0 - $pnpLeft + ($x1 + $x2) / 2}] top]
+            } else {
+                dict lappend band taps [list $net [expr {$x0 - $pnpLeft + $x1}] [expr {$x0 - $pnpLeft + $x2}] [expr {$shift + ($y1 + $y2) / 2}]]
+            }
+            lappend pulled $net
+        }
+
+        set x [expr {$x0 + $pnpRight - $pnpLeft + $capClearance + 0.14}]
+        foreach part [olitile::leveldet_parts $parameters] {
+            lassign $part part model terminals size
+            if {![string match *cap_mim* $model]} continue
+            if {![regexp {W=([0-9.]+)\s+L=([0-9.]+)} $size -> width length]} {
+                error "olitile::leveldet: capacitor $part has no W and L"
+            }
+            lappend capacitors [list $part {*}$terminals $width $length $x]
+            lappend pulled {*}$terminals
+            set x [expr {$x + $width + 0.28 + $capGap}]
+        }
+        set capacitorRight [expr {$x - $capGap - 0.14}]
+        set window [list [expr {$x0 + $pnpRight - $pnpLeft + 0.14}] [expr {$capacitorRight + $capClearance}]]
+        if {$leafX + $left < [lindex $window 1]} {
+            error "olitile::leveldet: the $cell leaf overlaps the capacitors"
+        }
+        dict set band capacitors $capacitors
+        dict set band right [expr {$leafX + $right}]
+        lappend bands $band
+    }
+
+    # Every finger of the netlist is drawn exactly once.
+    set expected {}
+    foreach group [olitile::leveldet_groups $parameters] {
+        foreach finger [olitile::leveldet_fingers $group] {
+            lappend expected [lindex $finger 0]
+        }
+    }
+    if {[lsort $drawn] ne [lsort $expected]} {
+        error "olitile::leveldet: the bands draw [llength $drawn] fingers, the netlist has [llength $expected]"
+    }
+
+    # SPINES
+    # A net gets a spine when it is a port, reaches the PNPs or capacitors, or
+    # has tracks in more than one band or on both sides of one. Spines of the
+    # sense band's parts stay left of the capacitors, and none crosses them.
+    set places [dict create]
+    set xs [dict create]
+    set index 0
+    foreach band $bands {
+        foreach point [dict get $band points] {
+            lassign $point net x side
+            dict lappend places $net "$index $side"
+            dict lappend xs $net $x
+        }
+        foreach tap [dict get $band taps] {
+            lassign $tap net x1 x2
+            dict lappend places $net "$index tap"
+            dict lappend xs $net [expr {($x1 + $x2) / 2}]
+        }
+        foreach track [dict get $band fixed] {
+            lassign $track net - x1 x2
+            dict lappend places $net "$index fixed"
+            dict lappend xs $net [expr {($x1 + $x2) / 2}]
+        }
+        incr index
+    }
+    foreach net [concat $ports $pulled] {
+        if {![dict exists $places $net]} {
+            error "olitile::leveldet: net $net reaches no device"
+        }
+    }
+    set wanted {}
+    dict for {net list} $places {
+        set distinct [lsort -unique $list]
+        set bandCount [llength [lsort -unique [lmap place $distinct {lindex $place 0}]]]
+        if {$net in $ports || $net in $pulled || $bandCount > 1 || [llength $distinct] > 1} {
+            set values [lsort -real [dict get $xs $net]]
+            set want [expr {$net in $pulled ? $x0 : [lindex $values [expr {[llength $values] / 2}]]}]
+            lappend wanted [list $net $want]
+        }
+    }
+
+    set rowsRight 0
+    foreach band $bands {
+        set rowsRight [expr {max($rowsRight, [dict get $band right])}]
+    }
+    set slots {}
+    for {set x [expr {$x0 + $spineStart}]} {$x <= $rowsRight - $spineStart} {set x [expr {$x + $spinePitch}]} {
+        if {$window eq "" || $x + $spineWidth / 2 < [lindex $window 0] || $x - $spineWidth / 2 > [lindex $window 1]} {
+            lappend slots [expr {round($x * 200.0) / 200.0}]
+        }
+    }
+    set spineX [dict create]
+    foreach entry [lsort -real -index 1 $wanted] {
+        lassign $entry net want
+        set best ""
+        foreach x $slots {
+            if {$best eq "" || abs($x - $want) < abs($best - $want)} {
+                set best $x
+            }
+        }
+        if {$best eq ""} {
+            error "olitile::leveldet: no room for the spine of $net"
+        }
+        set slots [lsearch -all -inline -not -exact $slots $best]
+        dict set spineX $net $best
+    }
+    foreach net $pulled {
+        if {$window ne "" && [dict get $spineX $net] > [lindex $window 0]} {
+            error "olitile::leveldet: the spine of $net lies right of the PNPs"
+        }
+    }
+
+    # TRACKS
+    set index 0
+    foreach band $bands {
+        foreach side {top bottom} {
+            set byNet [dict create]
+            foreach point [dict get $band points] {
+                lassign $point net x pointSide
+                if {$pointSide eq $side} {
+                    dict lappend byNet $net $x
+                }
+            }
+            set intervals {}
+            dict for {net values} $byNet {
+                if {[dict exists $spineX $net]} {
+                    lappend values [dict get $spineX $net]
+                }
+                lappend intervals [list $net [expr {[tcl::mathfunc::min {*}$values] - $trackEnd}] \
+                    [expr {[tcl::mathfunc::max {*}$values] + $trackEnd}]]
+            }
+            lassign [olitile::pack_tracks $intervals $trackSpacing] trackSlots count
+            dict set band ${side}Intervals $intervals
+            dict set band ${side}Slots $trackSlots
+            dict set band ${side}Count $count
+        }
+        lset bands $index $band
+        incr index
+    }
+
+    # HEIGHTS
+    set pitch [dict get $fingerRow trackPitch]
+    set half [expr {[dict get $fingerRow trackHeight] / 2}]
+    set portY [dict create]
+    set y [expr {$ring + $clearance + $half}]
+    foreach port $ports {
+        if {$port ne "VSS"} {
+            dict set portY $port $y
+            set y [expr {$y + $portPitch}]
+        }
+    }
+    set top [expr {$y - $portPitch + $half}]
+    set index 0
+    foreach band $bands {
+        if {[dict get $band kind] eq "row"} {
+            set heights [olitile::strings_heights [dict get $band plan] [dict get $band topCount] [dict get $band bottomCount]]
+            set below [dict get $heights below]
+            set above [dict get $heights above]
+            dict set band tapY [dict get $heights tapY]
+
+            # The tap runs only below the row, so the tracks between must
+            # leave every diffusion within 15 um of it (LU.2 and LU.3).
+            if {[dict get $band topBase] - [dict get $heights tapY] > 15.0} {
+                error "olitile::leveldet: band [expr {$index + 1}] has diffusion more than 15 um from its tap"
+            }
+        } else {
+            set below [expr {min([lindex [dict get $band leafBox] 1], [dict get $band pnpBottom] - 0.4)}]
+            set capacitorTop 0
+            foreach capacitor [dict get $band capacitors] {
+                set capacitorTop [expr {max($capacitorTop, [lindex $capacitor 4])}]
+            }
+            set capacitorTop [expr {[dict get $band pnpBottom] + $capRaise + $capacitorTop + 0.14 + 0.8 + $half}]
+            set trackTop [expr {[dict get $band topBase] + [dict get $fingerRow topTrack] + ([dict get $band topCount] - 1) * $pitch + $half}]
+            set above [expr {max($trackTop, $capacitorTop, [lindex [dict get $band leafBox] 3])}]
+        }
+        set y0 [expr {$top + $bandGap - $below}]
+        dict set band y0 $y0
+        set top [expr {$y0 + $above}]
+        lset bands $index $band
+        incr index
+    }
+
+    dict create x0 $x0 bands $bands spineX $spineX portY $portY top $top right $rowsRight ports $ports
+}
+
+proc olitile::leveldet_draw {parameters} {
+    variable fingerRow
+    variable detectorLayout
+    dict with detectorLayout {}
+    set layout [olitile::leveldet_plan $parameters]
+    set name [dict get $parameters name]
+    set x0 [dict get $layout x0]
+    set spineX [dict get $layout spineX]
+    set right [dict get $layout right]
+    set pitch [dict get $fingerRow trackPitch]
+    set half [expr {[dict get $fingerRow trackHeight] / 2}]
+    set spineYs [dict create]
+
+    olitile::new_cell $name
+    foreach band [dict get $layout bands] {
+        set y0 [dict get $band y0]
+
+        # TRACKS
+        set trackY [dict create top {} bottom {}]
+        foreach side {top bottom} {
+            dict for {net slot} [dict get $band ${side}Slots] {
+                if {$side eq "top"} {
+                    set y [expr {$y0 + [dict get $band topBase] + [dict get $fingerRow topTrack] + $slot * $pitch}]
+                } else {
+                    set y [expr {$y0 - [dict get $fingerRow bottomTrack] - $slot * $pitch}]
+                }
+                dict set trackY $side $net $y
+            }
+            foreach interval [dict get $band ${side}Intervals] {
+                lassign $interval net x1 x2
+                set y [dict get $trackY $side $net]
+                olitile::paint metal2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+                set right [expr {max($right, $x2)}]
+                if {[dict exists $spineX $net]} {
+                    olitile::via via2 [dict get $spineX $net] $y 0.28
+                    dict lappend spineYs $net $y
+                }
+            }
+        }
+        foreach track [dict get $band fixed] {
+            lassign $track net y x1 x2 trackHalf
+            set x [dict get $spineX $net]
+            set y [expr {$y0 + $y}]
+            olitile::paint metal2 [expr {min($x1, $x - $trackEnd)}] [expr {$y - $trackHalf}] [expr {max($x2, $x + $trackEnd)}] [expr {$y + $trackHalf}]
+            olitile::via via2 $x $y 0.28
+            dict lappend spineYs $net $y
+        }
+
+        # DEVICES AND TAPS
+        if {[dict get $band kind] eq "row"} {
+            set tapY [expr {$y0 + [dict get $band tapY]}]
+            olitile::strings_paint [dict get $band plan] $x0 $y0 [dict get $trackY top] [dict get $trackY bottom] $tapY
+            foreach tap [dict get $band taps] {
+                lassign $tap net x1 x2
+                olitile::leveldet_tap_via [dict get $spineX $net] $tapY $x1 $x2
+                dict lappend spineYs $net $tapY
+            }
+            continue
+        }
+        lassign [dict get $band leafBox] left bottom
+        olitile::place [expr {[dict get $band leafX] + $left}] [expr {$y0 + $bottom}] [dict get $band cell]
+        lassign [dict get $band pnpOrigin] px py
+        set pnp [olitile::leaf [dict get $band pnpCell]]
+        lassign [dict get $pnp box] pnpLeft pnpBottom - pnpTop
+        olitile::place [expr {$px + $pnpLeft}] [expr {$y0 + $py + $pnpBottom}] [dict get $band pnpCell]
+        foreach point [dict get $band points] {
+            lassign $point net x
+            olitile::row_strap $x [expr {$y0 + $py + $pnpTop}] [dict get $trackY top $net]
+        }
+        foreach tap [dict get $band taps] {
+            lassign $tap net x1 x2 y
+            olitile::leveldet_tap_via [dict get $spineX $net] [expr {$y0 + $y}] $x1 $x2
+            dict lappend spineYs $net [expr {$y0 + $y}]
+        }
+
+        # CAPACITORS
+        # The bottom plate drops through a metal3 tab to a via3 and runs to its
+        # spine on metal4. The first top plate leaves to the left, the second
+        # rises and passes over the first.
+        set base [expr {$y0 + [dict get $band pnpBottom]}]
+        set number 0
+        foreach capacitor [dict get $band capacitors] {
+            lassign $capacitor - topNet bottomNet width length x
+            set plate [olitile::mim_paint $x [expr {$base + $capRaise}] $width $length]
+            lassign [dict get $plate box] px1 py1 px2 py2
+            lassign [dict get $plate top] tx1 ty1 tx2 ty2
+
+            set routeY [expr {$base + 0.9 - 0.8 * $number}]
+            set tabX [expr {$px1 + 0.6 + 0.8 * $number}]
+            olitile::paint metal3 [expr {$tabX - 0.3}] [expr {$routeY - 0.3}] [expr {$tabX + 0.3}] $py1
+            olitile::via via3 $tabX $routeY 0.32
+            olitile::leveldet_metal4 $tabX $routeY [dict get $spineX $bottomNet]
+            dict lappend spineYs $bottomNet $routeY
+
+            if {$number == 0} {
+                set routeY [expr {($ty1 + $ty2) / 2}]
+                olitile::leveldet_metal4 $tx1 $routeY [dict get $spineX $topNet]
+            } else {
+                set routeY [expr {$py2 + 0.8}]
+                set middle [expr {($tx1 + $tx2) / 2}]
+                olitile::paint metal4 [expr {$middle - 0.3}] $ty2 [expr {$middle + 0.3}] [expr {$routeY + 0.2}]
+                olitile::leveldet_metal4 $middle $routeY [dict get $spineX $topNet]
+            }
+            dict lappend spineYs $topNet $routeY
+            set right [expr {max($right, $px2)}]
+            incr number
+        }
+    }
+
+    # PORTS
+    dict for {port y} [dict get $layout portY] {
+        set x [dict get $spineX $port]
+        olitile::paint metal2 0 [expr {$y - $half}] [expr {$x + $trackEnd}] [expr {$y + $half}]
+        olitile::via via2 $x $y 0.28
+        dict lappend spineYs $port $y
+    }
+    set x [dict get $spineX VSS]
+    set y [expr {$ring / 2}]
+    olitile::paint metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    olitile::via via1 $x $y 0.26
+    olitile::via via2 $x $y 0.28
+    dict lappend spineYs VSS $y
+
+    # SPINES
+    dict for {net x} $spineX {
+        set ys [dict get $spineYs $net]
+        olitile::paint metal3 [expr {$x - $spineWidth / 2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] \
+            [expr {$x + $spineWidth / 2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    }
+
+    # RING AND PINS
+    set right [expr {$right + $clearance + $ring}]
+    set top [expr {[dict get $layout top] + $clearance + $ring}]
+    olitile::substrate_ring 0 0 $right $top $ring
+    set number 0
+    foreach port [dict get $layout ports] {
+        incr number
+        if {$port eq "VSS"} {
+            olitile::pin VSS $number metal1 0 0 $ring $ring
+        } else {
+            set y [dict get $layout portY $port]
+            olitile::pin $port $number metal2 0 [expr {$y - $half}] 1.0 [expr {$y + $half}]
+        }
+    }
+    olitile::save_cell $name
+    return $name
+}
+
+# Via1 and via2 from a tap strip (metal1 from X1 to X2 at Y) up to the spine
+# at X, with the strip stretched to reach it.
+proc olitile::leveldet_tap_via {x y x1 x2} {
+    if {$x < $x1 + 0.2 || $x > $x2 - 0.2} {
+        olitile::paint metal1 [expr {min($x1, $x - 0.2)}] [expr {$y - 0.145}] [expr {max($x2, $x + 0.2)}] [expr {$y + 0.145}]
+    }
+    olitile::paint metal1 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+    olitile::paint metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    olitile::via via1 $x $y 0.26
+    olitile::via via2 $x $y 0.28
+}
+
+# Metal4 from (X1, Y) to a via3 on the spine at X2.
+proc olitile::leveldet_metal4 {x1 y x2} {
+    olitile::paint metal4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+    olitile::via via3 $x2 $y 0.32
+}
+
+# MIM CAPACITOR
+# cap_mim_m3_1 of WIDTH by LENGTH with its lower-left at (X, Y): the metal3
+# bottom plate, the capacitor layer, its contact and the metal4 top plate.
+# Returns the bottom plate's box and, under top, the top plate's.
+
+proc olitile::mim_paint {x y width length} {
+    set x2 [expr {$x + $width}]
+    set y2 [expr {$y + $length}]
+    olitile::paint metal3 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$y2 + 0.14}]
+    olitile::paint mimcap $x $y $x2 $y2
+    olitile::paint mimcapcontact [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    olitile::paint metal4 [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    dict create box [list [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x2 + 0.14}] [expr {$y2 + 0.14}]] \
+        top [list [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]]
+}
+
+# LEAF DEVICES
+# Fingers of GROUPS that a leaf holds, after checking that its schematic has
+# exactly their models and sizes, and that its ports carry their outer nets.
+
+proc olitile::leaf_fingers {parameters cell pinNets groups} {
+    set subckt [olitile::subckt_read [olitile::cell_schematic $cell] $cell]
+    set want {}
+    set fingers {}
+    foreach name $groups {
+        set group [olitile::leveldet_group $parameters $name]
+        lassign $group - model w l
+        foreach finger [olitile::leveldet_fingers $group] {
+            lappend fingers [lindex $finger 0]
+            lappend want [list sky130_fd_pr__$model [format %g $w] [format %g $l]]
+        }
+    }
+    set have {}
+    foreach device [dict get $subckt devices] {
+        set size [dict create]
+        foreach word [lrange $device 6 end] {
+            if {[regexp -nocase {^([wl])=(.+)$} $word -> key value]} {
+                dict set size [string toupper $key] [format %g $value]
+            }
+        }
+        lappend have [list [lindex $device 5] [dict get $size W] [dict get $size L]]
+    }
+    if {[lsort $have] ne [lsort $want]} {
+        error "olitile::leveldet: leaf $cell does not hold the fingers of [join $groups { and }]"
+    }
+    if {[lsort [dict keys $pinNets]] ne [lsort [dict get $subckt ports]]} {
+        error "olitile::leveldet: leaf $cell has ports [dict get $subckt ports]"
+    }
+    return $fingers
+}
