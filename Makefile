@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIG   := signoff/olitile.toml
 
-LEAVES := dcts dcts_n clkinv clkinv_wide mim2p welltap detpnp
+LEAVES := dcts dcts_n clkinv clkinv_wide mim2p welltap detpnp detbranch
 GDS    := $(patsubst %,build/gds/%.gds,$(LEAVES))
 SOURCES := $(wildcard tcl/*.tcl) $(wildcard mag/*.mag) $(wildcard cells/*.spice)
 MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
@@ -15,10 +15,11 @@ PAIR := olitile::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -m 4 -pattern ABBA -dummies
 MIRROR := olitile::mirror -dev pfet_01v8 -ratio 1:4 -l 2
 RING := olitile::guardring -cell pair_abba -type p+ -width 0.5
 MIMARRAY := olitile::mimarray -unit 2p -n 5
+DETECTOR := olitile::leveldet -trip 1.2 -hyst 0.1
 
-.PHONY: all pump primitives ring views test own-tests signoff drc lvs pex spec extract study mc-long mc-long-pump mc-long-detector clean
+.PHONY: all pump detector primitives ring views test own-tests signoff drc lvs pex spec extract study mc-long mc-long-pump mc-long-detector clean
 
-all: $(GDS) pump primitives views
+all: $(GDS) pump detector primitives views
 
 views: build/osdi/dickson.osdi
 
@@ -51,6 +52,23 @@ build/mag/sizes.done: $(SOURCES)
 
 build/netlist/dickson6.spice: $(SOURCES)
 	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(PUMP))"
+
+# DETECTOR
+detector: build/mag/leveldet.mag build/netlist/leveldet.spice build/lef/leveldet.lef
+
+build/mag/leveldet.mag: $(SOURCES)
+	@mkdir -p build/mag build/gds
+	rm -f $@
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; $(DETECTOR); gds write build/gds/leveldet.gds; quit -noprompt" >build/mag/leveldet.log 2>&1
+	@test -s $@ || { tail -5 build/mag/leveldet.log; echo "the generator wrote no $@"; exit 1; }
+
+build/lef/leveldet.lef: build/mag/leveldet.mag
+	@mkdir -p build/lef
+	$(MAGICRUN) <<<"addpath mag; load build/mag/leveldet; lef write build/lef/leveldet.lef -hide; quit -noprompt" >build/lef/leveldet.log 2>&1
+	@test -s $@ || { tail -5 build/lef/leveldet.log; exit 1; }
+
+build/netlist/leveldet.spice: $(SOURCES)
+	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(DETECTOR))"
 
 # PRIMITIVES
 primitives: build/mag/pair_abba.mag build/netlist/pair_abba.spice build/mag/mirror_1to4.mag build/netlist/mirror_1to4.spice \
