@@ -1,0 +1,260 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl olitile.tcl]
+set work [file join $root build test leveldet]
+set reference [file join $root tests cases leveldet.spice]
+
+proc bad {args} {
+    global root
+    set code [catch {olitile::leveldet {*}$args -name badleveldet} message]
+    catch {olitile::netlist leveldet {*}$args -name badleveldet}
+    set written [expr {[file exists [file join $root build mag badleveldet.mag]] || [file exists [file join $root build netlist badleveldet.spice]]}]
+    list $code [llength [split $message \n]] $written $message
+}
+
+proc write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    return $path
+}
+
+proc read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# BAD INPUT
+
+test leveldet-input-1 {an unknown option is named} -body {
+    bad -tripp 1.2
+} -result {1 1 0 {olitile::leveldet: unknown option -tripp}}
+
+test leveldet-input-2 {an option without a value is named} -body {
+    list [catch {olitile::leveldet -hyst 0.1 -trip} message] $message
+} -result {1 {olitile::leveldet: option -trip needs a value}}
+
+test leveldet-input-3 {a trip just off the characterised one, and garbled trips} -body {
+    list [bad -trip 1.21] [lindex [bad -trip 1.19] 3] [lindex [bad -trip 1.2V] 3] [lindex [bad -trip {}] 3]
+} -result {{1 1 0 {olitile::leveldet: -trip 1.21 is not a characterised trip (1.2 V)}} {olitile::leveldet: -trip 1.19 is not a characterised trip (1.2 V)} {olitile::leveldet: -trip 1.2V is not a characterised trip (1.2 V)} {olitile::leveldet: -trip  is not a characterised trip (1.2 V)}}
+
+test leveldet-input-4 {a hysteresis between or past the characterised ones, and a garbled one} -body {
+    list [bad -hyst 0.15] [lindex [bad -hyst 0.075] 3] [lindex [bad -hyst 0.04] 3] [lindex [bad -hyst hundred] 3]
+} -result {{1 1 0 {olitile::leveldet: -hyst 0.15 is not a characterised hysteresis (0.05, 0.1 V)}} {olitile::leveldet: -hyst 0.075 is not a characterised hysteresis (0.05, 0.1 V)} {olitile::leveldet: -hyst 0.04 is not a characterised hysteresis (0.05, 0.1 V)} {olitile::leveldet: -hyst hundred is not a characterised hysteresis (0.05, 0.1 V)}}
+
+test leveldet-input-5 {names that are not cell names} -body {
+    lmap name {2det det-a {det a}} {
+        set code [catch {olitile::leveldet -name $name} message]
+        list $code $message [file exists [file join $root build mag $name.mag]]
+    }
+} -result {{1 {olitile::leveldet: -name 2det is not a cell name} 0} {1 {olitile::leveldet: -name det-a is not a cell name} 0} {1 {olitile::leveldet: -name det a is not a cell name} 0}}
+
+test leveldet-input-6 {names follow the setting} -body {
+    lmap arguments {{} {-trip 1.2 -hyst 0.1} {-hyst 0.05} {-name det_a}} {
+        dict get [olitile::leveldet_check $arguments] name
+    }
+} -result {leveldet leveldet leveldet_1p2_0p05 det_a}
+
+# NETLIST
+
+test leveldet-netlist-1 {one instance a finger and a part, and no m=} -body {
+    set parameters [olitile::leveldet_check {}]
+    set fingers 0
+    foreach group [olitile::leveldet_groups $parameters] {
+        incr fingers [llength [olitile::leveldet_fingers $group]]
+    }
+    set text [olitile::leveldet_netlist $parameters]
+    list [lindex [split $text \n] 0] $fingers [regexp -all -line {^X} $text] [regexp -nocase {\sm\s*=} $text]
+} -result {{.subckt leveldet VDD VSS OUT OUTB VLOAD} 84 88 0}
+
+test leveldet-netlist-2 {the smaller hysteresis keeps one leg} -body {
+    set text [olitile::leveldet_netlist [olitile::leveldet_check {-hyst 0.05}]]
+    regexp -all -line {^Xhl} $text
+} -result 2
+
+# REFERENCE NETLIST
+
+test leveldet-reference-1 {the written netlist matches the reference} -body {
+    set written [olitile::netlist leveldet -trip 1.2 -hyst 0.1]
+    olitile::netlist_compare $written $reference leveldet [file join $work match]
+} -result 1
+
+test leveldet-reference-2 {a hysteresis leg ending on the sense node is caught} -body {
+    set text [read_file $reference]
+    set moved [regsub -line {^(xhystA_lo hystA OUT) ref } $text {\1 sense } text]
+    set path [write_file [file join $work moved.spice] $text]
+    list $moved [olitile::netlist_compare [olitile::netlist leveldet] $path leveldet [file join $work moved]]
+} -result {1 0}
+
+test leveldet-reference-3 {a PNP of the other size is caught} -body {
+    set text [read_file $reference]
+    set swapped [regsub -line {^(xqsense VSS VSS emit_s) \S+$} $text {\1 sky130_fd_pr__pnp_05v5_W3p40L3p40} text]
+    set path [write_file [file join $work swapped.spice] $text]
+    list $swapped [olitile::netlist_compare [olitile::netlist leveldet] $path leveldet [file join $work swapped]]
+} -result {1 0}
+
+test leveldet-reference-4 {a missing netlist is an error} -body {
+    olitile::netlist_compare [file join $work none.spice] $reference leveldet [file join $work missing]
+} -returnCodes error -match glob -result {no netlist *none.spice}
+
+test leveldet-reference-5 {a garbled netlist never matches} -body {
+    set path [write_file [file join $work garbled.spice] ".subckt leveldet VDD VSS OUT OUTB VLOAD\nxpair da ref\n.ends"]
+    set code [catch {olitile::netlist_compare [olitile::netlist leveldet] $path leveldet [file join $work garbled]} result]
+    expr {$code == 1 || $result == 0}
+} -result 1
+
+# FLOOR PLAN
+
+test leveldet-plan-1 {both settings place every finger once, with the PNP and capacitors left of the leaf} -body {
+    lmap arguments {{} {-hyst 0.05}} {
+        set layout [olitile::leveldet_plan [olitile::leveldet_check $arguments]]
+        set sense [lsearch -inline -index 1 [dict get $layout bands] sense]
+        list [llength [dict get $layout bands]] [llength [dict get $sense capacitors]] \
+            [expr {[lindex [dict get $sense capacitors] end end] < [dict get $sense leafX]}]
+    }
+} -result {{7 2 1} {7 2 1}}
+
+test leveldet-plan-2 {a floor plan that leaves out one string is refused} -body {
+    rename olitile::leveldet_bands olitile::leveldet_bands_kept
+    proc olitile::leveldet_bands {parameters} {
+        set bands [olitile::leveldet_bands_kept $parameters]
+        set band [lindex $bands 2]
+        lset bands 2 [lreplace $band 3 3 [lrange [lindex $band 3] 1 end]]
+        return $bands
+    }
+    set code [catch {olitile::leveldet_plan [olitile::leveldet_check {}]} message]
+    rename olitile::leveldet_bands {}
+    rename olitile::leveldet_bands_kept olitile::leveldet_bands
+    list $code $message
+} -result {1 {olitile::leveldet: the bands draw 82 fingers, the netlist has 84}}
+
+test leveldet-plan-3 {a detbranch schematic that lacks a finger is refused} -body {
+    set folder [file join $work short]
+    set text [read_file [file join $root cells detbranch.spice]]
+    regsub -line {^Xsd22 .*\n} $text {} text
+    write_file [file join $folder netlist detbranch.spice] $text
+    set olitile::build $folder
+    set code [catch {olitile::leveldet_plan [olitile::leveldet_check {}]} message]
+    set olitile::build [file join $root build]
+    list $code $message
+} -result {1 {olitile::leveldet: leaf detbranch does not hold the fingers of st and sd}}
+
+# LAYOUT
+
+test leveldet-layout-1 {ports are labelled in order on metal at the west edge} -body {
+    set folder [file normalize [file join $work layout]]
+    file delete -force $folder
+    olitile::magic_run [join [list \
+        "source [file join $root tcl olitile.tcl]" \
+        "set olitile::build [list $folder]" \
+        "addpath [file join $root mag]" \
+        "olitile::leveldet -hyst 0.05 -name det_small"] \n] [file join $folder magic]
+    set layout [olitile::layout_read [file join $folder mag det_small.mag]]
+    set ports {}
+    foreach label [dict get $layout labels] {
+        if {[dict get $label port] > 0} {
+            lassign [dict get $label box] x1
+            lappend ports [list [dict get $label port] [dict get $label name] [dict get $label layer] [expr {$x1 == 0}]]
+        }
+    }
+    list [lsort -integer -index 0 $ports] [lsort [lmap use [dict get $layout uses] {dict get $use cell}]]
+} -result {{{1 VDD metal2 1} {2 VSS metal1 1} {3 OUT metal2 1} {4 OUTB metal2 1} {5 VLOAD metal2 1}} {detbranch detpnp}}
+
+# EXTRACTED OPERATING POINT
+# DC operating point at VDD 1.25 V, tt 27 C, with VLOAD open.
+
+proc operating_point {netlist folder} {
+    if {![file exists $netlist]} {
+        error "no netlist $netlist"
+    }
+    file delete -force $folder
+    file mkdir $folder
+
+    # The kit's models need HSPICE compatibility before the deck is read.
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    write_file [file join $folder deck.sp] [join [list \
+        "leveldet operating point at VDD 1.25 V, tt 27 C" \
+        ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" \
+        ".include [file normalize $netlist]" \
+        ".temp 27" \
+        ".option gmin=1e-15" \
+        "Vdd vdd 0 1.25" \
+        "X1 vdd 0 out outb vload leveldet" \
+        ".control" \
+        "op" \
+        "let s1 = v(x1.s1)" \
+        "let r1 = v(x1.r1)" \
+        "let vout = v(out)" \
+        "let idd = -i(vdd)" \
+        "print s1 r1 vout idd" \
+        ".endc" \
+        ".end"] \n]
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b deck.sp 2>@1} output]
+    cd $here
+    if {$failed} {
+        set lines [split [string trim $output] \n]
+        set first [lsearch -inline -nocase $lines *error*]
+        error "ngspice did not run on $netlist: [expr {$first ne "" ? [string trim $first] : [lindex $lines end]}]"
+    }
+    olitile::sizing::bench_figures $output {s1 r1 vout idd}
+}
+
+# Problems of an extracted operating point against the schematic's: OUT must
+# be within 0.1 V of VDD and both stack tops within 2 mV.
+proc op_problems {extracted schematic} {
+    set problems {}
+    if {[dict get $extracted vout] < 1.15} {
+        lappend problems "OUT at [dict get $extracted vout] V is not high"
+    }
+    foreach node {s1 r1} {
+        set shift [expr {abs([dict get $extracted $node] - [dict get $schematic $node])}]
+        if {$shift > 2e-3 + 1e-9} {
+            lappend problems "$node moves [format %.2f [expr {$shift * 1e3}]] mV"
+        }
+    }
+    return $problems
+}
+
+proc extract_leveldet {} {
+    global root
+    set netlist [file join $root build extracted leveldet.spice]
+    file delete $netlist
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract [file join signoff olitile.toml] leveldet 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "signoff extract failed: [lindex [split [string trim $output] \n] end]"
+    }
+    return $netlist
+}
+
+test leveldet-op-1 {the extracted detector holds OUT high with its stack tops within 2 mV of the schematic's} -body {
+    set schematic [operating_point [olitile::netlist leveldet] [file join $work schematic]]
+    set extracted [operating_point [extract_leveldet] [file join $work extracted]]
+    puts "leveldet at 1.25 V: schematic $schematic, extracted $extracted"
+    op_problems $extracted $schematic
+} -result {}
+
+test leveldet-op-2 {2 mV passes, 2.1 mV and OUT just under 1.15 V fail} -body {
+    set schematic {s1 0.8200 r1 0.8480 vout 1.25 idd 2.7e-10}
+    list [op_problems {s1 0.8220 r1 0.8460 vout 1.15 idd 2.7e-10} $schematic] \
+        [op_problems {s1 0.8221 r1 0.8480 vout 1.1499 idd 2.7e-10} $schematic]
+} -result {{} {{OUT at 1.1499 V is not high} {s1 moves 2.10 mV}}}
+
+test leveldet-op-3 {a garbled netlist is an error} -body {
+    set path [write_file [file join $work garbled_op.spice] ".subckt leveldet VDD VSS OUT OUTB VLOAD\nX0 OUT VDD VSS sky130_fd_pr__nfet_01v8 W=1"]
+    operating_point $path [file join $work garbled_op]
+} -returnCodes error -match regexp -result {^(ngspice did not run on .*garbled_op|no figure s1)}
+
+test leveldet-op-4 {a missing netlist is an error} -body {
+    operating_point [file join $work none.spice] [file join $work missing_op]
+} -returnCodes error -match glob -result {no netlist *}
