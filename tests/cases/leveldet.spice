@@ -1,6 +1,5 @@
 * Supply level detector at the characterised setting of 1.2 V trip and 0.1 V hysteresis.
-* Each finger is its own device. A series string names its inner nodes, and the
-* 2 in "W=2 L=16 in two" below means two such fingers in series.
+* Each finger is its own device, and a series string names its inner nodes.
 
 .subckt leveldet VDD VSS OUT OUTB VLOAD
 
