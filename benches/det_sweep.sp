@@ -1,13 +1,20 @@
 det_sweep: leveldet trips with VDD stepped 0 -> 1.95 -> 0 V, 100 nA-class load on VLOAD
 
+* The branches carry a few pA at -10 C, where the default gmin of 1 pS would
+* add a current of the same size at every node.
+.option gmin=1e-15
+
 * VDD STAIRCASE
-* 390 steps of 5 mV up and 390 down. Each step ramps in its first tenth and is
-* then held, so that OUT settles at every level in both directions. The second
-* sweep repeats the first with twice the hold, to show the trips are static.
-.param dv=5m nsteps=390 hold=200u
-.param tsweep={2*nsteps*hold}
-.func level(t, h) {dv*min(floor(t/h) + min(1, (t/h - floor(t/h))*10), 2*nsteps - floor(t/h) - min(1, (t/h - floor(t/h))*10))}
-Bvdd VDD 0 V={time < tsweep ? level(time, hold) : level(time - tsweep, 2*hold)}
+* 103 levels up and 102 down: 50 mV steps to 0.95 V, 5 mV steps from 0.97 to
+* 1.315 V and 50 mV steps from 1.35 V. Each step ramps over the first tenth of
+* its hold. The second sweep repeats the first with twice the hold, so that a
+* trip that moves with the hold shows up as trip_shift.
+.param hold=100m levels=103
+.param pass={(2*levels - 1)*hold}
+.func level(k) {k < 20 ? 0.05*k : (k < 90 ? 0.97 + 0.005*(k - 20) : 1.35 + 0.05*(k - 90))}
+.func fold(k) {k < levels ? k : 2*levels - 2 - k}
+.func stair(t, h) {level(fold(max(floor(t/h) - 1, 0))) + (level(fold(floor(t/h))) - level(fold(max(floor(t/h) - 1, 0))))*min(1, 10*(t/h - floor(t/h)))}
+Bvdd VDD 0 V=time < pass ? stair(time, hold) : stair(time - pass, 2*hold)
 Vss VSS 0 0
 
 XDUT VDD VSS OUT OUTB VLOAD leveldet
@@ -16,32 +23,48 @@ XDUT VDD VSS OUT OUTB VLOAD leveldet
 * 12 Mohm draws 100 nA at 1.2 V; the 0 V source reads its current.
 Rload VLOAD sense 12meg
 Vsense sense 0 0
-Bhalf half 0 V=0.5*v(vdd)
+
+* OUT is compared with half of VDD plus 50 mV, so that the flat start at 0 V
+* cannot count as a crossing.
+Bhalf half 0 V=0.5*v(vdd) + 0.05
 
 .control
 set num_threads=1
-tran 2u 468m 0 10u
+* The hold and the level count above are repeated here: 100 ms and 103.
+* The step is held at 5 ms, because the stack nodes settle over tens of ms
+* at -10 C and a coarser step moved the falling trip by up to 20 mV.
+let h = 100m
+let tpass = 205*h
+let tstop = 3*tpass
+tran 5m $&tstop 0 5m
 
-* FIRST SWEEP, HOLD 200 US
+* FIRST SWEEP
 meas tran t_rise when v(out)=v(half) rise=1
 meas tran t_fall when v(out)=v(half) fall=1
 meas tran trip_rise find v(vdd) at=t_rise
 meas tran trip_fall find v(vdd) at=t_fall
-let t_below = t_rise - 400u
-meas tran i_load_max max i(vsense) from=0 to=$&t_below
-meas tran t_on when v(vdd)=1.3 rise=1
-meas tran vload_on find v(vload) at=t_on
+let hyst = trip_rise - trip_fall
 
-* SECOND SWEEP, HOLD 400 US
-meas tran t_rise2 when v(out)=v(half) rise=2
-meas tran t_fall2 when v(out)=v(half) fall=2
+* LOAD BELOW THE FALLING TRIP, ON THE WAY UP
+let below = trip_fall - 2.5m
+meas tran t_below when v(vdd)=$&below rise=1
+meas tran i_load_max max i(vsense) from=0 to=$&t_below
+let i_load_off = i_load_max*1e9
+
+* DROP ACROSS THE SWITCH
+* At the end of the 1.3 V hold on the way down, hold 118.
+let t_on = 119*h - 1m
+meas tran vdd_on find v(vdd) at=$&t_on
+meas tran vload_on find v(vload) at=$&t_on
+let vdrop_on = vdd_on - vload_on
+
+* SECOND SWEEP, TWICE THE HOLD
+meas tran t_rise2 when v(out)=v(half) rise=1 from=$&tpass
+meas tran t_fall2 when v(out)=v(half) fall=1 from=$&tpass
 meas tran trip_rise2 find v(vdd) at=t_rise2
 meas tran trip_fall2 find v(vdd) at=t_fall2
+let trip_shift = max(abs(trip_rise2 - trip_rise), abs(trip_fall2 - trip_fall))*1e3
 
-let hyst = trip_rise - trip_fall
-let i_load_off = i_load_max * 1e9
-let vdrop_on = (1.3 - vload_on) * 1e3
-let trip_shift = max(abs(trip_rise2 - trip_rise), abs(trip_fall2 - trip_fall)) * 1e3
 echo "hyst = $&hyst"
 echo "i_load_off = $&i_load_off"
 echo "vdrop_on = $&vdrop_on"

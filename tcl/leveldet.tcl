@@ -68,8 +68,10 @@ proc olitile::leveldet_groups {parameters} {
     lappend groups {bias pfet_01v8 1 2 1 1 pb pb VDD VDD}
     lappend groups {ls pfet_01v8 1 2 1 4 ts pb VDD VDD}
     lappend groups {lr pfet_01v8 1 2 1 4 tr pb VDD VDD}
-    lappend groups {bys pfet_01v8 1 1 2 1 ts ts VDD VDD}
-    lappend groups {byr pfet_01v8 1 1 2 1 tr tr VDD VDD}
+    lappend groups {bysa pfet_01v8 1 1 1 1 bys bys VDD VDD}
+    lappend groups {bysb pfet_01v8 1 1 1 1 ts ts bys VDD}
+    lappend groups {byra pfet_01v8 1 1 1 1 byr byr VDD VDD}
+    lappend groups {byrb pfet_01v8 1 1 1 1 tr tr byr VDD}
 
     # SENSE STACK
     lappend groups {st nfet_01v8 1 2 2 2 ts VDD s1 VSS}
@@ -288,7 +290,7 @@ proc olitile::leveldet_bands {parameters} {
         [olitile::leveldet_string $p lat 1] [olitile::leveldet_string $p i2p 1 1] [olitile::leveldet_string $p sw 1]]]
 
     # PMOS BIAS BANK
-    set bank [list [olitile::leveldet_string $p bys 1]]
+    set bank [list [olitile::leveldet_string $p bysa 1] [olitile::leveldet_string $p bysb 1 1]]
     foreach {name index} {ls 1 lr 1 pt 1 ls 2 lr 2 pt 2} {
         lappend bank [olitile::leveldet_string $p $name $index]
     }
@@ -296,7 +298,7 @@ proc olitile::leveldet_bands {parameters} {
     foreach {name index} {pt 3 lr 3 ls 3 pt 4 lr 4 ls 4} {
         lappend bank [olitile::leveldet_string $p $name $index 1]
     }
-    lappend bank [olitile::leveldet_string $p byr 1 1] [olitile::leveldet_string $p hd 1 1]
+    lappend bank [olitile::leveldet_string $p byrb 1] [olitile::leveldet_string $p byra 1 1] [olitile::leveldet_string $p hd 1 1]
     lappend bands [list row bank VDD $bank]
     return $bands
 }

@@ -18,7 +18,7 @@ xlimsense2 lim_s pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
 xlimsense3 lim_s pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
 xlimsense4 lim_s pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
 xbypsense_hi lim_s lim_s bypsense_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=1
-xbypsense_lo bypsense_mid lim_s VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
+xbypsense_lo bypsense_mid bypsense_mid VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
 
 * REFERENCE LIMIT AND ITS BYPASS DIODES
 xlimref1 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
@@ -26,7 +26,7 @@ xlimref2 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
 xlimref3 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
 xlimref4 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
 xbypref_hi lim_r lim_r bypref_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=1
-xbypref_lo bypref_mid lim_r VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
+xbypref_lo bypref_mid bypref_mid VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
 
 * SENSE STACK
 * Two VDD-gated top strings, two diode strings and the small PNP.
