@@ -1,0 +1,44 @@
+frontend_load: storage node with dickson6 at VIN {vdd}, leveldet and a 100 nA-class load behind its switch
+
+.param vin={vdd} period=10u
+.option gmin=1e-15
+
+* SUPPLIES AND CLOCKS
+Vin VIN 0 pwl(0 0 1u {vin})
+Vph1 PH1 0 pulse(0 {vin} 0 50n 50n {period/2-50n} {period})
+Vph2 PH2 0 pulse(0 {vin} {period/2} 50n 50n {period/2-50n} {period})
+Vss VSS 0 0
+
+XPUMP VIN PH1 PH2 VOUT VSS dickson6
+XDET VOUT VSS OUT OUTB VLOAD leveldet
+Cstore VOUT 0 20p
+
+* LOAD
+* 12 Mohm draws 100 nA at 1.2 V.
+Rload VLOAD 0 12meg
+
+.control
+set num_threads=1
+tran 0.1u 6m 0 0.25u
+
+* SETTLED WINDOW
+* The last 200 cycles, from 4 ms. OUT is compared with half of the storage node, and a
+* crossing in either direction counts as one transition.
+meas tran vout_avg avg v(vout) from=5.9m to=6m
+meas tran out_end find v(out) at=5.999m
+let high = v(out) gt 0.5*v(vout)
+let n = length(time)
+let change = abs(high[1,n-1] - high[0,n-2])
+let late = time[1,n-1] ge 4m
+let toggles = mean(change*late)*(n - 1)
+echo "toggles = $&toggles"
+
+* The row holds the storage node with the load connected, so a run that
+* ends with OUT low prints no vout and fails.
+if out_end > 0.5*vout_avg
+  echo "vout = $&vout_avg"
+else
+  echo "frontend_load: the load is not connected at the end of the run"
+end
+.endc
+.end
