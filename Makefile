@@ -156,7 +156,7 @@ mc-long-pump:
 	$(SIGNOFF) sim $(CONFIG) pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 500
 
 mc-long-detector:
-	@echo "mc-long: the detector bench det_sweep is not built yet"; exit 1
+	$(SIGNOFF) sim $(CONFIG) det_sweep --corner tt --at temp=27 --samples 500
 
 clean:
 	rm -rf build
