@@ -13,23 +13,31 @@ XPUMP VIN PH1 PH2 VOUT VSS dickson6
 XDET VOUT VSS OUT OUTB VLOAD leveldet
 Cstore VOUT 0 20p
 
+* START
+* The storage node starts at 1.3 V, above the rising trip at every corner, and
+* the operating point sets the detector from it. From 0 V the detector takes
+* 20 to 73 ms at -10 C to connect the load, far beyond the cycle cap.
+.ic v(VOUT)=1.3
+
 * LOAD
 * 12 Mohm draws 100 nA at 1.2 V.
 Rload VLOAD 0 12meg
 
 .control
 set num_threads=1
-tran 0.1u 6m 0 0.25u
+tran 0.1u 3m 0 0.25u
 
 * SETTLED WINDOW
-* The last 200 cycles, from 4 ms. OUT is compared with half of the storage node, and a
-* crossing in either direction counts as one transition.
-meas tran vout_avg avg v(vout) from=5.9m to=6m
-meas tran out_end find v(out) at=5.999m
+* The last 100 cycles, from 2 ms. Started at 1.3 V, the storage node settles
+* within 2 ms at ss -10 C, where a 6 ms run moves vout by 0.2 mV. OUT is
+* compared with half of the storage node, and a crossing in either direction
+* counts as one transition.
+meas tran vout_avg avg v(vout) from=2.9m to=3m
+meas tran out_end find v(out) at=2.999m
 let high = v(out) gt 0.5*v(vout)
 let n = length(time)
 let change = abs(high[1,n-1] - high[0,n-2])
-let late = time[1,n-1] ge 4m
+let late = time[1,n-1] ge 2m
 let toggles = mean(change*late)*(n - 1)
 echo "toggles = $&toggles"
 

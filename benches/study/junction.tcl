@@ -1,0 +1,206 @@
+#!/usr/bin/env tclsh
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname [file dirname $here]]
+source [file join $here study.tcl]
+source [file join $root tcl olitile.tcl]
+
+# Forced imbalance: the step of r1 when the reference stack carries 10 % more
+# or less current, three diodes and the junction, (3n + 1)*kT/q*ln(1.1) with the
+# slope factor n taken as 1.3 (12.1 mV at 27 C). The pair alone needs about
+# 6 mV at tt 27 C, because the fail-safe leg ne sinks a share of the tail.
+set slopeFactor 1.3
+
+set corners {tt ss ff sf fs}
+set temperatures {-10 27 85}
+
+# BENCHES
+
+set benches {
+    vddmin {
+        deck det_vddmin.spice
+        figures {vdd_up vdd_min low_excess}
+        hold 0.04
+        steps 8
+    }
+}
+
+# NETLIST
+# Two copies of the writer's netlist, with the gates of mb cut from s1 and
+# driven from r1 less (high) or plus (low) DELTA volts.
+
+proc forced_netlist {delta} {
+    set parameters [olitile::leveldet_check {-trip 1.2 -hyst 0.1}]
+    set text [olitile::leveldet_netlist $parameters]
+    set copies {}
+    foreach {suffix sign} {high - low +} {
+        set lines {}
+        set cut 0
+        foreach line [split $text \n] {
+            if {[regexp {^\.subckt leveldet } $line]} {
+                set line [string map [list ".subckt leveldet " ".subckt leveldet_$suffix "] $line]
+            } elseif {[regexp {^\.ends} $line]} {
+                lappend lines "Bforce sforce VSS V=v(r1)$sign[format %.6g $delta]"
+                set line ".ends leveldet_$suffix"
+            } elseif {[regexp {^(Xmb\S*) (\S+) s1 (.*)$} $line -> name drain rest]} {
+                set line "$name $drain sforce $rest"
+                incr cut
+            }
+            lappend lines $line
+        }
+        if {$cut == 0} {
+            error "the netlist has no mb device on s1"
+        }
+        lappend copies [join $lines \n]
+    }
+    return [join $copies \n]
+}
+
+# STAIRCASE
+
+proc levels {} {
+    set up {}
+    for {set mv 0} {$mv < 300} {incr mv 50} {
+        lappend up $mv
+    }
+    for {set mv 300} {$mv < 1400} {incr mv 10} {
+        lappend up $mv
+    }
+    for {set mv 1400} {$mv <= 1950} {incr mv 50} {
+        lappend up $mv
+    }
+    return [concat $up [lreverse [lrange $up 0 end-1]]]
+}
+
+proc staircase {hold edge} {
+    set points {}
+    set time 0.0
+    set index 0
+    foreach mv [levels] {
+        if {$index > 0} {
+            set time [expr {$time + $edge}]
+        }
+        lappend points [format "%.6g %.4f" $time [expr {$mv/1000.0}]]
+        set time [expr {$time + $hold}]
+        lappend points [format "%.6g %.4f" $time [expr {$mv/1000.0}]]
+        incr index
+    }
+    return [list [join $points " "] $time]
+}
+
+# COMMAND LINE
+
+proc usage {} {
+    puts stderr "usage: tclsh benches/study/junction.tcl BENCH ?-points tt/27,ss/-10? ?-hold FACTOR? ?-tag NAME? ?-parallel N?"
+    exit 2
+}
+
+if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
+    usage
+}
+set bench [lindex $argv 0]
+if {![dict exists $benches $bench]} {
+    puts stderr "unknown bench $bench, known: [dict keys $benches]"
+    exit 2
+}
+set options [dict create -points {} -hold 1 -tag $bench -parallel 3]
+foreach {option value} [lrange $argv 1 end] {
+    if {![dict exists $options $option]} {
+        usage
+    }
+    dict set options $option $value
+}
+set factor [dict get $options -hold]
+if {![string is double -strict $factor] || $factor <= 0} {
+    puts stderr "bad -hold $factor"
+    exit 2
+}
+set parallel [dict get $options -parallel]
+if {![string is integer -strict $parallel] || $parallel < 1} {
+    puts stderr "bad -parallel $parallel"
+    exit 2
+}
+if {![info exists env(PDK_ROOT)]} {
+    puts stderr "PDK_ROOT is not set"
+    exit 2
+}
+
+set points {}
+if {[dict get $options -points] eq ""} {
+    foreach corner $corners {
+        foreach temperature $temperatures {
+            lappend points [list $corner $temperature]
+        }
+    }
+} else {
+    foreach point [split [dict get $options -points] ,] {
+        if {[llength [split $point /]] != 2} {
+            puts stderr "bad point $point"
+            exit 2
+        }
+        lappend points [split $point /]
+    }
+}
+
+# JOBS
+
+set setting [dict get $benches $bench]
+set hold [expr {[dict get $setting hold]*$factor}]
+set step [expr {$hold/([dict get $setting steps]*$factor)}]
+lassign [staircase $hold $step] pwl stop
+set channel [open [file join $here [dict get $setting deck]]]
+set template [read $channel]
+close $channel
+
+set runFolder [file join $root build study junction [dict get $options -tag]]
+set jobs {}
+foreach point $points {
+    lassign $point corner temperature
+    set folder [file join $runFolder "${corner}_$temperature"]
+    file delete -force $folder
+    file mkdir $folder
+    set delta [expr {(3*$slopeFactor + 1)*8.617333e-5*($temperature + 273.15)*log(1.1)}]
+    set map [dict create PDK_ROOT $env(PDK_ROOT) CORNER $corner TEMP $temperature \
+        STAIRCASE $pwl TSTOP [format %.6g $stop] TSTEP [format %.6g $step] HOLD [format %g $hold]]
+    set channel [open [file join $folder deck.spice] w]
+    puts -nonewline $channel [study::substitute $template $map]
+    close $channel
+    set channel [open [file join $folder forced.spice] w]
+    puts $channel [forced_netlist $delta]
+    close $channel
+
+    # The kit's models expect ngspice in HSPICE compatibility mode, set before
+    # the deck is read.
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+    lappend jobs [dict create name "${corner}_$temperature" corner $corner temperature $temperature folder $folder]
+}
+
+set finished [study::run_jobs $jobs $parallel]
+
+# REPORT
+# A crashed run or a missing figure shows as failed in the table.
+
+set cells [dict create]
+set slowest 0
+foreach job $finished {
+    set key "[dict get $job corner] [dict get $job temperature]"
+    set slowest [expr {max($slowest, [dict get $job seconds])}]
+    set figuresFile [file join [dict get $job folder] figures.txt]
+    set text failed
+    if {[dict get $job status] eq "ok" && [file exists $figuresFile]} {
+        set channel [open $figuresFile]
+        set content [read $channel]
+        close $channel
+        if {![catch {study::require [study::figures $content] [dict get $setting figures]} figures]} {
+            set text ""
+            foreach name [dict get $setting figures] {
+                append text [format "%s %.3f " $name [dict get $figures $name]]
+            }
+        }
+    }
+    dict set cells $key [string trim $text]
+}
+puts "# $bench, hold factor $factor, [llength $points] points, slowest run [format %.1f $slowest] s"
+puts [study::grid $cells $corners $temperatures]
