@@ -19,3 +19,21 @@ Row 1 is `pump_load` (100 nA, 20 pF, 800 cycles) and the start-up is `pump_start
 Every crossing holds row 1 (at least 1.8 V) and starts within 117 of the 500 cycles. The lowest output is ff 85 °C at VIN 0.40 V, 123 mV above the limit, where the hot leakage meets the smallest boost. Low MiM capacitance costs 130 to 160 mV against high at fs and sf 85 °C, through the droop N·IL/(f·C).
 
 Commands: `signoff sim signoff/crossings.toml pump_load -j 3` and `signoff sim signoff/crossings.toml pump_start -j 3`, on the pump of commit 799678a (8/1 NMOS in the S1 inverter, 6/1 pass devices). On the pump of commit 0052741 the lowest output was 1.966 V, at the same crossing.
+
+## leveldet
+
+The detector's benches sweep their own supply, so the VIN of a crossing does not reach them and ff 85 °C is run once. `det_sweep` steps VDD 0 → 1.95 → 0 V with a 100 nA-class load, and `det_iq` reads the supply current at 1.2 V from both sides and at 1.8 V with OUT high. The crossings are the corners of `signoff/crossings_leveldet.toml`, whose rows carry the limits of the specification.
+
+| Crossing | Process | Temperature | MiM | trip_rise (V) | hyst (mV) | i_load_off (nA) | vdrop_on (mV) | iq (nA) | iq_high (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| reference | tt | 27 °C | typical | 1.215 | 155 | 0.00003 | 1.20 | 0.265 | 0.353 |
+| ss cold, low MiM | ss | −10 °C | low | 1.210 | 165 | 0.00003 | 1.45 | 0.0087 | 0.0124 |
+| ff hot | ff | 85 °C | typical | 1.277 | 150 | 0.0059 | 0.99 | 9.85 | 13.23 |
+| fs hot, high MiM | fs | 85 °C | high | 1.265 | 153 | 0.0014 | 0.96 | 3.03 | 4.04 |
+| fs hot, low MiM | fs | 85 °C | low | 1.253 | 148 | 0.0014 | 0.96 | 3.07 | 4.08 |
+| sf hot, high MiM | sf | 85 °C | high | 1.277 | 167 | 0.0065 | 1.24 | 11.88 | 15.98 |
+| sf hot, low MiM | sf | 85 °C | low | 1.267 | 164 | 0.0065 | 1.23 | 12.01 | 16.01 |
+
+Every crossing holds the trip window (1.05 to 1.35 V), the hysteresis (at least 50 mV), the load rows and `det_iq_high` (at most 20 nA). The highest trip is 73 mV under the upper limit, at ff and sf 85 °C, and the largest current at 1.8 V is 16.0 nA at sf 85 °C, 4.0 nA under its limit. The high and low MiM crossings differ by at most 12 mV in trip and 5 mV in hysteresis at the same process and temperature.
+
+Commands: `signoff sim signoff/crossings_leveldet.toml det_sweep -j 2` and `signoff sim signoff/crossings_leveldet.toml det_iq -j 2`, on the detector of commit 31767b2.
