@@ -29,6 +29,54 @@ proc olitile::views::symbol_pins {path} {
     return $pins
 }
 
+# Pin names of a LEF macro in the order of its PIN statements.
+proc olitile::views::lef_pins {path macro} {
+    if {![file exists $path]} {
+        error "no LEF $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set inside 0
+    set closed 0
+    set pins {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq [list MACRO $macro]} {
+            set inside 1
+        } elseif {$inside && $words eq [list END $macro]} {
+            set closed 1
+            break
+        } elseif {$inside && [lindex $words 0] eq "PIN" && [llength $words] == 2} {
+            lappend pins [lindex $words 1]
+        }
+    }
+    if {!$closed} {
+        error "no macro $macro in $path"
+    }
+    if {[llength $pins] == 0} {
+        error "macro $macro in $path has no pins"
+    }
+    return $pins
+}
+
+# Mismatches of a symbol with its cell: the pins must follow the .subckt ports
+# in order, because @pinlist is written in that order, and must be the LEF
+# macro's pins as a set. An empty list means none.
+proc olitile::views::symbol_mismatches {symbol netlist lef cell} {
+    set pins [olitile::views::symbol_pins $symbol]
+    set ports [olitile::subckt_ports $netlist $cell]
+    set layout [olitile::views::lef_pins $lef $cell]
+    set mismatches {}
+    if {$pins ne $ports} {
+        lappend mismatches "symbol pins {$pins} are not the ports {$ports} of the netlist"
+    }
+    if {[lsort $pins] ne [lsort $layout]} {
+        lappend mismatches "symbol pins {$pins} are not the pins {$layout} of the LEF"
+    }
+    return $mismatches
+}
+
 # Netlists a schematic with the kit's xschemrc in batch and returns the text.
 proc olitile::views::xschem_netlist {schematic workdir} {
     set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]

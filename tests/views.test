@@ -39,10 +39,61 @@ test views-symbol-4 {a garbled symbol is an error} -body {
     olitile::views::symbol_pins [write [file join $work garbled.sym] "v {xschem version=3.4.5}\nB 5 0 0 1 1 {VIN}\n"]
 } -returnCodes error -match glob -result {unreadable pin line *}
 
+test views-symbol-5 {both symbols follow their netlist ports and LEF pins} -body {
+    lmap cell {dickson6 leveldet} {
+        olitile::views::symbol_mismatches [file join $root views xschem $cell.sym] \
+            [file join $root build netlist $cell.spice] [file join $root views lef $cell.lef] $cell
+    }
+} -result {{} {}}
+
+test views-symbol-6 {a detector symbol with OUT and OUTB swapped breaks the port order only} -body {
+    set handle [open [file join $root views xschem leveldet.sym]]
+    set text [read $handle]
+    close $handle
+    set text [string map {name=OUTB name=TMP} $text]
+    set text [string map {name=OUT name=OUTB} $text]
+    set text [string map {name=TMP name=OUT} $text]
+    set path [write [file join $work swapped_det.sym] $text]
+    olitile::views::symbol_mismatches $path [file join $root build netlist leveldet.spice] [file join $root views lef leveldet.lef] leveldet
+} -result {{symbol pins {VDD VSS OUTB OUT VLOAD} are not the ports {VDD VSS OUT OUTB VLOAD} of the netlist}}
+
+test views-symbol-7 {a detector symbol with a renamed pin differs from the netlist and the LEF} -body {
+    set handle [open [file join $root views xschem leveldet.sym]]
+    set text [string map {name=VLOAD name=VLD} [read $handle]]
+    close $handle
+    set path [write [file join $work renamed_det.sym] $text]
+    llength [olitile::views::symbol_mismatches $path [file join $root build netlist leveldet.spice] [file join $root views lef leveldet.lef] leveldet]
+} -result 2
+
+test views-symbol-8 {a LEF without the macro, a missing LEF and a macro without pins are errors} -body {
+    set empty [write [file join $work empty.lef] "VERSION 5.7 ;\nMACRO leveldet\n  CLASS BLOCK ;\nEND leveldet\nEND LIBRARY\n"]
+    lmap arguments [list \
+        [list [file join $root views lef dickson6.lef] leveldet] \
+        [list [file join $work none.lef] leveldet] \
+        [list $empty leveldet]] {
+        list [catch {olitile::views::lef_pins {*}$arguments} message] [lindex $message 0]
+    }
+} -result {{1 no} {1 no} {1 macro}}
+
 test views-xschem-1 {the testbench netlists in batch and instantiates the pump by its ports} -body {
     set text [olitile::views::xschem_netlist [file join $root views xschem dickson6_tb.sch] [file join $work xschem]]
     regexp -line -inline {^x1 .*$} $text
 } -result {{x1 VIN PH1 PH2 VOUT GND dickson6}}
+
+test views-xschem-2 {the detector testbench netlists in batch and instantiates the detector by its ports} -body {
+    set text [olitile::views::xschem_netlist [file join $root views xschem leveldet_tb.sch] [file join $work xschem_det]]
+    regexp -line -inline {^x1 .*$} $text
+} -result {{x1 VDD GND OUT OUTB VLOAD leveldet}}
+
+test views-xschem-3 {a testbench whose symbol is missing is an error} -body {
+    set folder [file join $work lost]
+    file mkdir $folder
+    set handle [open [file join $root views xschem leveldet_tb.sch]]
+    set text [read $handle]
+    close $handle
+    write [file join $folder lost_tb.sch] $text
+    olitile::views::xschem_netlist [file join $folder lost_tb.sch] [file join $work xschem_lost]
+} -returnCodes error -match glob -result {xschem wrote no netlist of *}
 
 # VERILOG-A PUMP MODEL
 
