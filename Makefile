@@ -21,7 +21,7 @@ DETECTOR := olitile::leveldet -trip 1.2 -hyst 0.1
 
 all: $(GDS) pump detector primitives views
 
-views: build/osdi/dickson.osdi
+views: build/osdi/dickson.osdi build/osdi/leveldet.osdi
 
 build/osdi/%.osdi: views/veriloga/%.va
 	@mkdir -p build/osdi

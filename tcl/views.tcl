@@ -1,4 +1,14 @@
-namespace eval olitile::views {}
+namespace eval olitile::views {
+    # Tolerance of each detector figure, model against extracted bench:
+    # {limit absolute} in V or {limit relative} as a fraction.
+    variable detectorTolerances {
+        trip_rise {0.020 absolute}
+        hyst {0.020 absolute}
+        iq {0.20 relative}
+        vdrop_on {0.20 relative}
+    }
+    variable detectorParameters {trip hyst iq ron roff rout cout}
+}
 
 # XSCHEM SYMBOLS
 # Pin names of a symbol in the order of its B lines, which is the order of
@@ -159,4 +169,109 @@ proc olitile::views::pump_model_vout {osdi vin load workdir} {
         error "ngspice gave no output voltage for the pump model"
     }
     return $vout
+}
+
+# Figures of the detector model measured as the benches define them:
+# trip_rise and hyst where OUT crosses VDD/2 + 50 mV with VDD ramped 0 -> 1.5
+# -> 0 V at 1 mV/ms, vdrop_on at the end of a 1.3 V hold on the way down with
+# 12 Mohm on VLOAD (det_sweep), and iq in nA at 1.2 V with VLOAD open (det_iq).
+# PARAMETERS overrides the model's defaults.
+proc olitile::views::detector_model_figures {osdi parameters workdir} {
+    variable detectorParameters
+    if {![file exists $osdi]} {
+        error "no compiled model $osdi"
+    }
+    if {[llength $parameters] % 2 != 0} {
+        error "detector model parameters are not name value pairs: $parameters"
+    }
+    set card ".model det leveldet"
+    dict for {name value} $parameters {
+        if {$name ni $detectorParameters} {
+            error "the detector model has no parameter $name"
+        }
+        olitile::sizing::numbers $name $value
+        append card " $name=$value"
+    }
+    file delete -force $workdir
+    file mkdir $workdir
+    set handle [open [file join $workdir .spiceinit] w]
+    puts $handle "osdi [file normalize $osdi]"
+    close $handle
+
+    # The ramp takes 16,000 steps of 0.2 ms, so a trip reads to 0.2 mV.
+    set handle [open [file join $workdir model.sp] w]
+    puts $handle [join [list \
+        "leveldet model: VDD ramped 0 -> 1.5 -> 0 V at 1 mV/ms, 12 Mohm load on VLOAD" \
+        ".option gmin=1e-15" \
+        $card \
+        "Vdd VDD 0 pwl(0 0 1.5 1.5 1.6 1.5 1.8 1.3 1.9 1.3 3.2 0)" \
+        "N1 VDD 0 OUT OUTB VLOAD det" \
+        "Rload VLOAD 0 12meg" \
+        "Bhalf half 0 V=0.5*v(vdd) + 0.05" \
+        "Vq VQ 0 pwl(0 0 1.2 1.2)" \
+        "N2 VQ 0 OUTQ OUTBQ VLOADQ det" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 0.2m 3.2 0 0.2m" \
+        "meas tran t_rise when v(out)=v(half) rise=1" \
+        "meas tran t_fall when v(out)=v(half) fall=1" \
+        "meas tran trip_rise find v(vdd) at=t_rise" \
+        "meas tran trip_fall find v(vdd) at=t_fall" \
+        "meas tran vdd_on find v(vdd) at=1.899" \
+        "meas tran vload_on find v(vload) at=1.899" \
+        "meas tran i_q avg i(vq) from=1.5 to=1.9" \
+        "let hyst = trip_rise - trip_fall" \
+        "let vdrop_on = vdd_on - vload_on" \
+        "let iq = -i_q*1e9" \
+        "echo \"hyst = \$&hyst\"" \
+        "echo \"vdrop_on = \$&vdrop_on\"" \
+        "echo \"iq = \$&iq\"" \
+        ".endc" \
+        ".end"] \n]
+    close $handle
+
+    set here [pwd]
+    cd $workdir
+    set failed [catch {exec ngspice -b model.sp 2>@1} output]
+    cd $here
+    if {$failed} {
+        error "ngspice could not run the detector model: [lindex [split [string trim $output] \n] end]"
+    }
+    if {[catch {olitile::sizing::bench_figures $output {trip_rise hyst vdrop_on iq}} figures]} {
+        error "the detector model run gave no figures: $figures"
+    }
+    return $figures
+}
+
+# Model figures against the extracted bench's, each within its tolerance.
+# Returns pass and, for each figure, {bench model error pass}.
+proc olitile::views::detector_compare {bench model} {
+    variable detectorTolerances
+    set result [dict create pass 1]
+    dict for {name tolerance} $detectorTolerances {
+        lassign $tolerance limit kind
+        foreach {source figures} [list bench $bench model $model] {
+            if {![dict exists $figures $name]} {
+                error "no $name from the $source"
+            }
+        }
+        set reference [dict get $bench $name]
+        set value [dict get $model $name]
+        olitile::sizing::numbers "bench $name" $reference "model $name" $value
+        if {$kind eq "absolute"} {
+            set error [expr {$value - $reference}]
+            set pass [expr {abs($error) <= $limit}]
+        } else {
+            if {$reference <= 0} {
+                error "bench $name $reference is not positive"
+            }
+            set error [expr {($value - $reference) / $reference}]
+            set pass [expr {abs($error) <= $limit && $value > 0}]
+        }
+        dict set result $name [list $reference $value $error $pass]
+        if {!$pass} {
+            dict set result pass 0
+        }
+    }
+    return $result
 }
