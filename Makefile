@@ -13,7 +13,11 @@ MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 PUMP := olitile::dickson -stages 6 -cfly 10p -dcts pmos
 PAIR := olitile::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -m 4 -pattern ABBA -dummies 1 -name pair_abba
 MIRROR := olitile::mirror -dev pfet_01v8 -ratio 1:4 -l 2
-RING := olitile::guardring -cell pair_abba -type p+ -width 0.5
+RINGS := olitile::guardring -cell pair_abba -type p+ -width 0.5; \
+	olitile::guardring -cell pair_abba -type n+ -width 0.5 -name pair_abba_nring; \
+	olitile::guardring -cell mirror_1to4 -type p+ -width 0.5; \
+	olitile::guardring -cell mirror_1to4 -type n+ -width 0.5 -name mirror_1to4_nring
+RINGED := pair_abba_ring pair_abba_nring mirror_1to4_ring mirror_1to4_nring
 MIMARRAY := olitile::mimarray -unit 2p -n 5
 DETECTOR := olitile::leveldet -trip 1.2 -hyst 0.1
 
@@ -74,7 +78,7 @@ build/netlist/leveldet.spice: $(SOURCES)
 primitives: build/mag/pair_abba.mag build/netlist/pair_abba.spice build/mag/mirror_1to4.mag build/netlist/mirror_1to4.spice \
 	ring build/mag/mimarray_2p5.mag build/netlist/mimarray_2p5.spice
 
-ring: build/mag/pair_abba_ring.mag build/netlist/pair_abba_ring.spice
+ring: build/mag/rings.done
 
 build/mag/pair_abba.mag: $(SOURCES)
 	@mkdir -p build/mag build/gds
@@ -94,15 +98,17 @@ build/mag/mirror_1to4.mag: $(SOURCES)
 build/netlist/mirror_1to4.spice: $(SOURCES)
 	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(MIRROR))"
 
-# The ring generator reads the enclosed cell's layout and schematic.
-build/mag/pair_abba_ring.mag: build/mag/pair_abba.mag build/netlist/pair_abba.spice $(SOURCES)
+# RINGS
+# The ring generator reads the enclosed cell's layout and schematic. Every
+# ring is drawn in one Magic run, because each run adds its ring to the list
+# build/ringed and two runs at once could lose an entry.
+build/mag/rings.done: build/mag/pair_abba.mag build/netlist/pair_abba.spice build/mag/mirror_1to4.mag build/netlist/mirror_1to4.spice $(SOURCES)
 	@mkdir -p build/mag build/gds
-	rm -f $@
-	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; addpath build/mag; $(RING); gds write build/gds/pair_abba_ring.gds; quit -noprompt" >build/mag/pair_abba_ring.log 2>&1
-	@test -s $@ || { tail -5 build/mag/pair_abba_ring.log; echo "the generator wrote no $@"; exit 1; }
-
-build/netlist/pair_abba_ring.spice: build/mag/pair_abba.mag build/netlist/pair_abba.spice $(SOURCES)
-	$(TCLSH) <<<"source tcl/olitile.tcl; olitile::netlist $(subst olitile::,,$(RING))"
+	rm -f $@ build/ringed $(patsubst %,build/mag/%.mag,$(RINGED))
+	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; addpath build/mag; $(RINGS); foreach ring {$(RINGED)} {load \$$ring; gds write build/gds/\$$ring.gds}; quit -noprompt" >build/mag/rings.log 2>&1
+	$(TCLSH) <<<"source tcl/olitile.tcl; $(subst olitile::,olitile::netlist ,$(RINGS))"
+	@for ring in $(RINGED); do test -s build/mag/$$ring.mag || { tail -5 build/mag/rings.log; echo "the generator wrote no build/mag/$$ring.mag"; exit 1; }; done
+	touch $@
 
 build/mag/mimarray_2p5.mag: $(SOURCES)
 	@mkdir -p build/mag build/gds

@@ -211,7 +211,9 @@ proc olitile::row_draw {dev w l fingers body top bottom} {
         dict set trackY $net $y
         set y [expr {$y - $trackPitch}]
     }
-    set tapY [expr {$y + $trackPitch - $tapGap - 0.145}]
+    # The tap takes the place of one more track, so that a ring can bring out
+    # the tap pin beside the last track on the same side.
+    set tapY $y
 
     # pad of the gate contact, as y limits
     set padBottom [expr {$w + $padGap}]

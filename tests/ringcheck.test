@@ -112,6 +112,10 @@ test ringcheck-3 {the ring built by make around pair_abba passes} -body {
     olitile::ring_check [file join $root build mag pair_abba_ring.mag]
 } -result {}
 
+test ringcheck-23 {every ring built by make passes, both types around the pair and the mirror} -body {
+    olitile::ring_check_all
+} -result {pair_abba_ring {} pair_abba_nring {} mirror_1to4_ring {} mirror_1to4_nring {}}
+
 test ringcheck-4 {a slit cut and painted again leaves the ring closed} -body {
     olitile::ring_check [ring_edit dcts_ring refilled {slit {psubdiff 0 psubdiffcont 0.165 metal1 0 viali 0.165} 1}]
 } -result {}
