@@ -30,9 +30,13 @@ proc olitile::assemble_netlist {name instances ports} {
 }
 
 proc olitile::assemble_draw {name instances ports} {
-    variable pump
-    variable build
-    set pitch [dict get $pump trackPitch]
+    olitile::draw_cell $name {olitile::assemble_paint $name $instances $ports}
+    return $name
+}
+
+proc olitile::assemble_paint {name instances ports} {
+    variable placement
+    set pitch [dict get $placement trackPitch]
 
     set trackY [dict create]
     set y 1.0
@@ -41,9 +45,6 @@ proc olitile::assemble_draw {name instances ports} {
         set y [expr {$y + $pitch}]
     }
     set rowBottom [expr {$y + 2.0}]
-
-    magic::cellname create $name
-    magic::load $name
 
     set x 3.0
     set previous ""
@@ -75,8 +76,4 @@ proc olitile::assemble_draw {name instances ports} {
     dict for {net xs} $taps {
         olitile::track [dict get $trackY $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
     }
-
-    file mkdir [file join $build mag]
-    magic::save [file join $build mag $name]
-    return $name
 }

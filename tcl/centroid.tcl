@@ -9,6 +9,12 @@ namespace eval olitile {}
 # of each transistor. A device is every transistor whose gate is the named net
 # (-by gate), or whose source or drain is (-by diffusion, for a mirror with one
 # shared gate). The centroids may differ by one 5 nm grid step in x and in y.
+#
+# The check holds a layout to a common centroid. Of the pair patterns only
+# ABBA meets it, with an even finger count. ABAB interleaves the devices and
+# leaves B one finger pitch from A, and AABB groups them, so both fail by
+# design. A mirror meets it, its diode finger sitting at the centre of the
+# outputs, for an even output count.
 
 proc olitile::centroid_check {path first second args} {
     variable build
@@ -37,7 +43,7 @@ proc olitile::centroid_check {path first second args} {
     foreach region $regions {
         set owners {}
         foreach device $devices index [lsearch -all $devices *] {
-            lassign [dict get $device corner] x y
+            lassign [olitile::box_scale [dict get $device corner] $step] x y
             foreach rect $region {
                 lassign $rect x1 y1 x2 y2
                 if {$x >= $x1 && $x < $x2 && $y >= $y1 && $y < $y2} {
@@ -86,7 +92,7 @@ proc olitile::centroid_check {path first second args} {
         if {$area == 0} {
             error "olitile::centroid_check: no transistor with $net as its [expr {$by eq "gate" ? "gate" : "source or drain"}] in $path"
         }
-        set centre [list [expr {$xSum / $area * $step}] [expr {$ySum / $area * $step}]]
+        set centre [list [expr {$xSum / $area}] [expr {$ySum / $area}]]
         lappend centres $centre
         dict set result $net [lmap value $centre {format %.4f $value}]
     }
@@ -100,50 +106,25 @@ proc olitile::centroid_check {path first second args} {
     return $result
 }
 
-# Transistor channel rectangles of a flat .mag file, in its own units, and the
-# size of one unit in um. Anything the reader does not understand is an error.
+# Transistor channel rectangles of a flat layout in um, and the size of one
+# unit of the file, in which Magic gives the device corners of its extraction.
 proc olitile::channel_rects {path} {
-    if {![file exists $path]} {
-        error "olitile::centroid_check: no layout $path"
+    if {[catch {olitile::layout_read $path} layout]} {
+        error "olitile::centroid_check: $layout"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    if {[lindex $lines 0] ne "magic"} {
-        error "olitile::centroid_check: $path is not a Magic layout"
+    if {[llength [dict get $layout uses]] > 0} {
+        error "olitile::centroid_check: $path places subcells, and only flat layouts are read"
     }
-    set step 0.01
-    set layer ""
     set rects {}
-    set ended 0
-    set number 0
-    foreach line $lines {
-        incr number
-        if {[regexp {^magscale\s+(\d+)\s+(\d+)$} $line -> numerator denominator]} {
-            set step [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            if {$layer eq "end"} {
-                set ended 1
-                break
-            }
-        } elseif {[regexp {^rect } $line]} {
-            if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2] || $x1 >= $x2 || $y1 >= $y2} {
-                error "olitile::centroid_check: unreadable line $number of $path: $line"
-            }
-            if {[regexp {^(mv|sc)?n?[np]mos[a-z]*$} $layer]} {
-                lappend rects [list $x1 $y1 $x2 $y2]
-            }
-        } elseif {[regexp {^use } $line]} {
-            error "olitile::centroid_check: $path places subcells, and only flat layouts are read"
+    dict for {layer boxes} [dict get $layout layers] {
+        if {[regexp {^(mv|sc)?n?[np]mos[a-z]*$} $layer]} {
+            lappend rects {*}$boxes
         }
-    }
-    if {!$ended} {
-        error "olitile::centroid_check: $path ends before its << end >> line"
     }
     if {[llength $rects] == 0} {
         error "olitile::centroid_check: $path has no transistor channels"
     }
-    return [dict create step $step rects $rects]
+    return [dict create step [dict get $layout unit] rects $rects]
 }
 
 # Channel rectangles grouped into connected regions. Magic cuts a channel into
@@ -158,20 +139,11 @@ proc olitile::channel_regions {rects} {
 # Transistors of the top cell as Magic extracts them: the corner of one of its
 # tiles, the gate net and the source and drain nets.
 proc olitile::extracted_devices {path workdir} {
-    set workdir [file normalize $workdir]
-    set cell [file rootname [file tail $path]]
-    file delete -force $workdir
-    set output [olitile::magic_run [join [list \
-        "load [file rootname [file normalize $path]]" \
-        "extract path $workdir" \
-        "extract all"] \n] $workdir]
-    set extFile [file join $workdir $cell.ext]
-    if {![file exists $extFile]} {
-        error "olitile::centroid_check: Magic wrote no extraction of $path: [lindex [split [string trim $output] \n] end]"
+    if {[catch {olitile::extract $path $workdir} extraction]} {
+        error "olitile::centroid_check: $extraction"
     }
-    set handle [open $extFile]
-    set text [read $handle]
-    close $handle
+    set extFile [dict get $extraction file]
+    set text [dict get $extraction ext]
 
     set devices {}
     foreach line [split $text \n] {

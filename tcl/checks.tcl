@@ -1,49 +1,13 @@
 namespace eval olitile {}
 
-# MAGIC FROM TCLSH
-
-proc olitile::magic_run {script workdir} {
-    variable root
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    if {![file exists $rcfile]} {
-        error "no Magic set-up at $rcfile"
-    }
-    file mkdir $workdir
-    set scriptFile [file join $workdir run.tcl]
-    set handle [open $scriptFile w]
-    puts $handle $script
-    puts $handle "quit -noprompt"
-    close $handle
-    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $scriptFile 2>@1} output]} {
-        error "magic failed: [lindex [split $output \n] end]"
-    }
-    return $output
-}
-
 # EXTRACTED NODES OF ONE CELL
 # Returns a dict: ports (in the order of the .ext file), substrate, and for each
 # node its area in each resist class, keyed by class name.
 
 proc olitile::extract_nodes {cell magdir workdir} {
-    set magFile [file join $magdir $cell.mag]
-    if {![file exists $magFile]} {
-        error "no layout $magFile"
-    }
-    set magdir [file normalize $magdir]
-    set workdir [file normalize $workdir]
-    file delete -force $workdir
-    set output [olitile::magic_run [join [list \
-        "addpath $magdir" \
-        "load $cell" \
-        "extract path $workdir" \
-        "extract all"] \n] $workdir]
-    set extFile [file join $workdir $cell.ext]
-    if {![file exists $extFile]} {
-        error "magic wrote no extraction of $cell: [lindex [split $output \n] end]"
-    }
+    set extraction [olitile::extract [file join $magdir $cell.mag] $workdir]
+    set extFile [dict get $extraction file]
+    set output [dict get $extraction output]
     set result [dict create ports {} substrate "" nodes {} shorts {}]
     foreach line [split $output \n] {
         if {[regexp {Ports "([^"]+)" and "([^"]+)" are electrically shorted} $line -> one two]} {
@@ -51,11 +15,8 @@ proc olitile::extract_nodes {cell magdir workdir} {
         }
     }
 
-    set handle [open $extFile]
-    set text [read $handle]
-    close $handle
     set classes {}
-    foreach line [split $text \n] {
+    foreach line [split [dict get $extraction ext] \n] {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             resistclasses {

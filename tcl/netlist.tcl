@@ -58,3 +58,32 @@ proc olitile::subckt_ports {path cell} {
     }
     return [regexp -all -inline {\S+} $ports]
 }
+
+# Port order and device lines of one .subckt, continuation lines joined.
+proc olitile::subckt_read {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n\+} $text " " text
+    set found 0
+    set ports {}
+    set devices {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports [lrange $words 2 end]
+            set found 1
+            set inside 1
+        } elseif {$first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [llength $words] > 0 && ![string match {[*$]*} $first]} {
+            lappend devices $words
+        }
+    }
+    if {!$found} {
+        error "no .subckt $cell in $path"
+    }
+    return [dict create ports $ports devices $devices]
+}

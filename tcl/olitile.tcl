@@ -30,18 +30,27 @@ proc olitile::options {command defaults arguments} {
 }
 
 # CAPACITANCE IN PICOFARADS
-# Accepts "10p", "10pF" or "10e-12" and returns the value in pF.
+# Accepts "10p", "10pF" or "10e-12" and returns the value in pF. The error
+# names what is wrong, to follow the option in a message.
 
 proc olitile::picofarads {text} {
-    if {[regexp {^([0-9]*\.?[0-9]+)(p|pF)$} $text -> number]} {
-        return [expr {double($number)}]
+    set number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
+    if {[regexp "^($number)(p|pF)\$" $text -> value]} {
+        set picofarads [expr {double($value)}]
+    } elseif {[regexp "^$number\$" $text]} {
+        if {$text >= 1e-6} {
+            error "has no unit (${text}p for picofarads)"
+        }
+        set picofarads [expr {$text * 1e12}]
+    } else {
+        error "is not a capacitance"
     }
-    if {[string is double -strict $text] && $text > 0 && $text < 1e-6} {
-        return [expr {$text * 1e12}]
+    if {$picofarads <= 0} {
+        error "is not positive"
     }
-    error "not a capacitance"
+    return $picofarads
 }
 
-foreach part {checks leaf netlist dickson sizing views pair mirror centroid guardring mimarray ringcheck assemble leveldet} {
+foreach part {layout place checks netlist dickson sizing views pair mirror centroid guardring mimarray ringcheck assemble leveldet} {
     source [file join $olitile::root tcl $part.tcl]
 }

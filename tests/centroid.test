@@ -12,8 +12,10 @@ set mag [file join $root build mag]
 set pairCommand {olitile::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -m 4 -pattern ABBA -dummies 1 -name pair_abba}
 set groupedCommand {olitile::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -m 2 -pattern AABB -dummies 1}
 set mirrorCommand {olitile::mirror -dev pfet_01v8 -ratio 1:4 -l 2}
-olitile::magic_run [join [list "source [file join $root tcl olitile.tcl]" $pairCommand $groupedCommand $mirrorCommand] \n] [file join $work build]
+set interleavedCommand {olitile::pair -dev nfet_01v8_lvt -w 2 -l 0.5 -m 4 -pattern ABAB -dummies 1}
+olitile::magic_run [join [list "source [file join $root tcl olitile.tcl]" $pairCommand $groupedCommand $mirrorCommand $interleavedCommand] \n] [file join $work build]
 set grouped [file join $mag [dict get [olitile::pair_check [lrange $groupedCommand 1 end]] name].mag]
+set interleaved [file join $mag [dict get [olitile::pair_check [lrange $interleavedCommand 1 end]] name].mag]
 
 # Copy of pair_abba with every A finger moved by STEPS grid steps to the east
 # or north. An east move takes the finger from below its diffusion to above its
@@ -77,6 +79,10 @@ test centroid-3 {the mirror's diode finger sits at the centre of its outputs} -b
     olitile::centroid_check [file join $mag mirror_1to4.mag] IN OUT -by diffusion
 } -result {IN {10.3300 1.0000} OUT {10.3300 1.0000} dx 0.0000 dy 0.0000 verdict pass}
 
+test centroid-4 {an ABAB pair is not common-centroid: its B fingers sit one finger pitch east of its A fingers} -body {
+    list [olitile::centroid_check $interleaved GA GB] [olitile::centroid_check $interleaved GB GA]
+} -result {{GA {6.4600 1.0000} GB {7.8400 1.0000} dx 1.3800 dy 0.0000 verdict fail} {GB {7.8400 1.0000} GA {6.4600 1.0000} dx 1.3800 dy 0.0000 verdict fail}}
+
 # AT THE LIMIT
 
 test centroid-limit-1 {A moved one grid step east passes} -body {
@@ -112,8 +118,9 @@ test centroid-input-2 {a garbled rectangle is an error} -body {
 } -returnCodes error -match glob -result {olitile::centroid_check: unreadable line * rect 138 zero 238 400}
 
 test centroid-input-3 {a cut-off layout is an error} -body {
-    olitile::centroid_check [damaged_copy truncated {string range $text 0 [expr {[string length $text] / 2}]}] GA GB
-} -returnCodes error -match glob -result {olitile::centroid_check: * ends before its << end >> line}
+    set cut {string range $text 0 [string last \n $text [expr {[string length $text] / 2}]]}
+    olitile::centroid_check [damaged_copy truncated $cut] GA GB
+} -returnCodes error -match glob -result {olitile::centroid_check: * ends before << end >>}
 
 test centroid-input-4 {a layout Magic cannot read is an error} -body {
     olitile::centroid_check [damaged_copy notech {string map {"tech sky130A" "tech nosuchtech"} $text}] GA GB

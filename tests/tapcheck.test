@@ -51,4 +51,4 @@ test tapcheck-7 {a garbled layout is an error} -body {
     puts $handle "magic\ntech sky130A\n<< metal1 >>\nrect 0 zero 10"
     close $handle
     olitile::tap_check garbled $dir [file join $work garbled_run] $wells
-} -returnCodes error -match glob -result {magic wrote no extraction of garbled*}
+} -returnCodes error -match glob -result {Magic wrote no extraction of *garbled.mag: *}
