@@ -1,5 +1,6 @@
 namespace eval olitile {
     variable unitPicofarads 2.0
+    variable cflyMaximum 20.0 ;# pF, ten units a column
 }
 
 # PARAMETERS
@@ -10,6 +11,7 @@ proc olitile::dickson_defaults {} {
 
 proc olitile::dickson_check {arguments} {
     variable unitPicofarads
+    variable cflyMaximum
     set parameters [olitile::options olitile::dickson [olitile::dickson_defaults] $arguments]
     dict with parameters {}
 
@@ -17,7 +19,10 @@ proc olitile::dickson_check {arguments} {
         error "olitile::dickson: -stages $stages is not a whole number from 2 to 12"
     }
     if {[catch {olitile::picofarads $cfly} picofarads]} {
-        error "olitile::dickson: -cfly $cfly is not a capacitance"
+        error "olitile::dickson: -cfly $cfly $picofarads"
+    }
+    if {$picofarads > $cflyMaximum + 1e-9} {
+        error "olitile::dickson: -cfly $cfly is over the [format %g $cflyMaximum]p limit"
     }
     set units [expr {round($picofarads / $unitPicofarads)}]
     if {$units < 1 || abs($units * $unitPicofarads - $picofarads) > 1e-9} {
@@ -109,7 +114,7 @@ proc olitile::dickson_netlist {parameters} {
 
 proc olitile::dickson {args} {
     set parameters [olitile::dickson_check $args]
-    olitile::dickson_draw $parameters
+    olitile::draw_cell [dict get $parameters name] {olitile::dickson_draw $parameters}
     return [dict get $parameters name]
 }
 
@@ -121,14 +126,12 @@ proc olitile::dickson {args} {
 namespace eval olitile {
     variable pump [dict create \
         pitch 34.8 unitHeight 33.0 ring 2.0 columnLeft 6.0 columnBottom 7.5 \
-        railBottom 4.0 railHeight 2.0 trackPitch 0.8 trackHeight 0.4 jumper 0.3 \
-        viaPad 0.4 stub 0.5 leafGap 2.5 coreInset 1.5 \
+        railBottom 4.0 railHeight 2.0 trackPitch 0.8 coreInset 1.5 \
         padLeft 33.105 padRight 33.595 dropY 3.0]
 }
 
 proc olitile::dickson_draw {parameters} {
     variable pump
-    variable build
     dict with parameters {}
     dict with pump {}
 
@@ -149,9 +152,6 @@ proc olitile::dickson_draw {parameters} {
     }
     set rowBottom [expr {$y + 1.2}]
     set taps [dict create]
-
-    magic::cellname create $name
-    magic::load $name
 
     # STAGE CORES
     # The inverter sits left of its switch so that its output and the switch
@@ -239,107 +239,6 @@ proc olitile::dickson_draw {parameters} {
     # SUBSTRATE RING
     olitile::substrate_ring 0 0 $right $top $ring
     olitile::pin VSS 5 metal1 0 0 $ring $ring
-
-    file mkdir [file join $build mag]
-    magic::save [file join $build mag $name]
-    return $name
-}
-
-# DRAWING PRIMITIVES
-
-proc olitile::grid {value} {
-    format %.3f [expr {round($value * 200.0) / 200.0}]
-}
-
-proc olitile::paint {layer x1 y1 x2 y2} {
-    magic::box [olitile::grid $x1]um [olitile::grid $y1]um [olitile::grid $x2]um [olitile::grid $y2]um
-    magic::paint $layer
-}
-
-proc olitile::via {type x y size} {
-    set half [expr {$size / 2}]
-    olitile::paint $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc olitile::place {x y cell {orientation ""}} {
-    magic::box [olitile::grid $x]um [olitile::grid $y]um [olitile::grid $x]um [olitile::grid $y]um
-    if {$orientation eq ""} {
-        magic::getcell $cell
-    } else {
-        magic::getcell $cell $orientation
-    }
-}
-
-proc olitile::pin {name index layer x1 y1 x2 y2} {
-    olitile::paint $layer $x1 $y1 $x2 $y2
-    magic::label $name c $layer
-    magic::port make $index
-}
-
-# Metal1 track with a via1 at each end of the jumpers that land on it.
-proc olitile::track {y x1 x2} {
-    variable pump
-    set half [expr {[dict get $pump trackHeight] / 2}]
-    olitile::paint metal1 [expr {$x1 - 0.3}] [expr {$y - $half}] [expr {$x2 + 0.3}] [expr {$y + $half}]
-}
-
-# Metal2 jumper from a via at (x, y1) down to a via1 on the track at y2.
-proc olitile::jumper {x y1 y2} {
-    variable pump
-    set half [expr {[dict get $pump jumper] / 2}]
-    set pad [expr {[dict get $pump viaPad] / 2}]
-    olitile::paint metal2 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-    olitile::paint metal2 [expr {$x - $pad}] [expr {$y2 - $pad}] [expr {$x + $pad}] [expr {$y2 + $pad}]
-    olitile::paint metal1 [expr {$x - $pad}] [expr {$y2 - $pad}] [expr {$x + $pad}] [expr {$y2 + $pad}]
-    olitile::via via1 $x $y2 0.26
-}
-
-proc olitile::track_y {trackY net} {
-    if {[dict exists $trackY $net]} {
-        return [dict get $trackY $net]
-    }
-    if {[regexp {^g[0-9]+$} $net] && [dict exists $trackY gate]} {
-        return [dict get $trackY gate]
-    }
-    error "no track for net $net"
-}
-
-# LEAF PLACEMENT
-# Places a leaf at (x, y) and brings each pin to its track: a metal1 stub out
-# of the cell edge, a via1, and a metal2 jumper down to the band. Returns the
-# jumper positions by net.
-
-proc olitile::place_leaf {cell x y nets trackY {localNets {^g[0-9]+$}}} {
-    olitile::place $x $y $cell
-    set taps [dict create]
-    set local [dict create]
-    foreach route [olitile::leaf_routes $cell] {
-        lassign $route pin stubs viaX viaY
-        set net [dict get $nets $pin]
-        foreach stub $stubs {
-            lassign $stub x1 y1 x2 y2
-            olitile::paint [dict get [olitile::leaf $cell] pins $pin layer] [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
-        }
-        set jumperX [expr {$x + $viaX}]
-        set jumperY [expr {$y + $viaY}]
-        set layer [dict get [olitile::leaf $cell] pins $pin layer]
-        if {$layer eq "metal2"} {
-            olitile::paint metal2 [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
-            olitile::jumper $jumperX $jumperY [olitile::track_y $trackY $net]
-            dict lappend taps $net $jumperX
-            continue
-        }
-        olitile::paint metal1 [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
-        if {[regexp $localNets $net]} {
-            dict set local $net [list $jumperX $jumperY]
-            continue
-        }
-        olitile::via via1 $jumperX $jumperY 0.26
-        olitile::paint metal2 [expr {$jumperX - 0.2}] [expr {$jumperY - 0.2}] [expr {$jumperX + 0.2}] [expr {$jumperY + 0.2}]
-        olitile::jumper $jumperX $jumperY [olitile::track_y $trackY $net]
-        dict lappend taps $net $jumperX
-    }
-    return [dict create taps $taps local $local]
 }
 
 # Metal1 path from the inverter output up beside the switch and over to its
@@ -351,159 +250,3 @@ proc olitile::gate_route {output gate} {
     olitile::paint metal1 [expr {min($x1, $x2) - 0.15}] [expr {$y2 - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y2 + 0.15}]
 }
 
-# Stub and via of every pin of a leaf, in the leaf's own coordinates. Side pins
-# step outward so that their jumpers keep apart, top pins drop their jumper
-# through the cell and jog sideways where another jumper is in the way.
-
-proc olitile::leaf_routes {cell} {
-    variable pump
-    set leaf [olitile::leaf $cell]
-    lassign [dict get $leaf box] left bottom right top
-    set width [expr {$right - $left}]
-    set height [expr {$top - $bottom}]
-    set stub [dict get $pump stub]
-    set clearance 0.75
-    set used {}
-    set routes {}
-
-    # Pin boxes relative to the cell's lower-left corner, where it is placed.
-    set pins [dict create]
-    dict for {pin info} [dict get $leaf pins] {
-        lassign [dict get $info box] x1 y1 x2 y2
-        dict set info box [list [expr {$x1 - $left}] [expr {$y1 - $bottom}] [expr {$x2 - $left}] [expr {$y2 - $bottom}]]
-        dict set pins $pin $info
-    }
-
-    set sides [dict create left {} right {} top {} bottom {}]
-    dict for {pin info} $pins {
-        set pinSides [dict get $info sides]
-        lassign [dict get $info box] x1 - x2 -
-        set oneSide [expr {("left" in $pinSides) != ("right" in $pinSides)}]
-        if {$oneSide && $x2 - $x1 < $width / 2} {
-            dict lappend sides [expr {"left" in $pinSides ? "left" : "right"}] $pin
-        } elseif {"bottom" in $pinSides} {
-            dict lappend sides bottom $pin
-        } elseif {"top" in $pinSides} {
-            dict lappend sides top $pin
-        } elseif {[llength $pinSides] == 1} {
-            dict lappend sides [lindex $pinSides 0] $pin
-        } else {
-            error "pin $pin of $cell is not on one edge"
-        }
-    }
-
-    # The lowest pin of a side steps out least, so that no jumper crosses
-    # the stub of a pin below it.
-    foreach side {left right} direction {-1 1} edge [list 0 $width] {
-        set step 0
-        set ordered [lsort -real -index 1 [lmap pin [dict get $sides $side] {
-            list $pin [lindex [dict get $pins $pin box] 1]
-        }]]
-        foreach pin [lmap entry $ordered {lindex $entry 0}] {
-            lassign [dict get $pins $pin box] x1 y1 x2 y2
-            set viaX [expr {$edge + $direction * ($stub + 0.6 * $step)}]
-            set middle [expr {($y1 + $y2) / 2}]
-            set half [expr {min(0.2, ($y2 - $y1) / 2)}]
-            lappend routes [list $pin [list [list [expr {min($edge, $viaX)}] [expr {$middle - $half}] [expr {max($edge, $viaX)}] [expr {$middle + $half}]]] $viaX $middle]
-            lappend used $viaX
-            incr step
-        }
-    }
-
-    foreach pin [dict get $sides top] {
-        lassign [dict get $pins $pin box] x1 y1 x2 y2
-        set center [expr {($x1 + $x2) / 2}]
-        set viaX [olitile::free_x $center $used $clearance 0.3 [expr {$width - 0.3}]]
-        if {abs($viaX - $center) < 1e-6} {
-            set viaY [expr {$height + $stub}]
-            set stubs [list [list $x1 $y1 $x2 [expr {$viaY + 0.2}]]]
-        } else {
-            set viaY [expr {$height + $stub + 0.6}]
-            set stubs [list [list $x1 $y1 $x2 [expr {$viaY + 0.2}]] \
-                [list [expr {min($x1, $viaX - 0.2)}] [expr {$viaY - 0.2}] [expr {max($x2, $viaX + 0.2)}] [expr {$viaY + 0.2}]]]
-        }
-        lappend routes [list $pin $stubs $viaX $viaY]
-        lappend used $viaX
-    }
-
-    foreach pin [dict get $sides bottom] {
-        lassign [dict get $pins $pin box] x1 y1 x2 y2
-        set center [expr {($x1 + $x2) / 2}]
-        set viaX [olitile::free_x $center $used $clearance 0.3 [expr {$width - 0.3}]]
-        set viaY [expr {-$stub}]
-        if {$viaX - 0.2 >= $x1 - 1e-9 && $viaX + 0.2 <= $x2 + 1e-9} {
-            set stubs [list [list [expr {$viaX - 0.2}] [expr {$viaY - 0.2}] [expr {$viaX + 0.2}] $y2]]
-        } else {
-            set viaY [expr {-$stub - 0.6}]
-            set stubs [list [list $x1 [expr {$viaY - 0.2}] $x2 $y2] \
-                [list [expr {min($x1, $viaX - 0.2)}] [expr {$viaY - 0.2}] [expr {max($x2, $viaX + 0.2)}] [expr {$viaY + 0.2}]]]
-        }
-        lappend routes [list $pin $stubs $viaX $viaY]
-        lappend used $viaX
-    }
-    return $routes
-}
-
-# Nearest x to CENTER within LOW..HIGH that keeps CLEARANCE from every USED x.
-proc olitile::free_x {center used clearance low high} {
-    for {set step 0} {$step < 400} {incr step} {
-        foreach candidate [list [expr {$center + 0.05 * $step}] [expr {$center - 0.05 * $step}]] {
-            if {$candidate < $low - 1e-9 || $candidate > $high + 1e-9} continue
-            set free 1
-            foreach x $used {
-                if {abs($candidate - $x) < $clearance} {
-                    set free 0
-                    break
-                }
-            }
-            if {$free} {
-                return [expr {round($candidate * 200.0) / 200.0}]
-            }
-        }
-    }
-    error "no room for a jumper near $center"
-}
-
-# Offset from one leaf's origin to the next one's, keeping the well spacings
-# (deep n-well to deep n-well 6.3 um, n-well to deep n-well 4.5 um).
-proc olitile::leaf_gap {first second} {
-    variable pump
-    set a [olitile::leaf $first]
-    set b [olitile::leaf $second]
-    lassign [dict get $a box] left - right -
-    set width [expr {$right - $left}]
-    set offset [expr {$width + [dict get $pump leafGap]}]
-
-    # Room for the side-pin jumpers of both cells, with their pads.
-    set reachA 0.0
-    foreach route [olitile::leaf_routes $first] {
-        set reachA [expr {max($reachA, [lindex $route 2] - $width)}]
-    }
-    set reachB 0.0
-    foreach route [olitile::leaf_routes $second] {
-        set reachB [expr {max($reachB, -[lindex $route 2])}]
-    }
-    set offset [expr {max($offset, $width + $reachA + $reachB + 0.8)}]
-    foreach {layerA layerB spacing} {dnwell dnwell 6.3 nwell dnwell 4.5 dnwell nwell 4.5 nwell nwell 1.27} {
-        if {![dict exists $a layers $layerA] || ![dict exists $b layers $layerB]} continue
-        set rightA [expr {[lindex [dict get $a layers $layerA] 2] - $left}]
-        set leftB [expr {[lindex [dict get $b layers $layerB] 0] - [lindex [dict get $b box] 0]}]
-        set offset [expr {max($offset, $rightA + $spacing - $leftB)}]
-    }
-    return [expr {ceil($offset * 200.0) / 200.0}]
-}
-
-# P+ substrate ring, tapped along its length, metal1 on top.
-proc olitile::substrate_ring {x1 y1 x2 y2 width} {
-    foreach side [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        [list [expr {$x2 - $width}] $y1 $x2 $y2]] {
-        lassign $side a b c d
-        olitile::paint metal1 $a $b $c $d
-        foreach {layer inset} {psubdiff 0.5 locali 0.4 psubdiffcont 0.7 viali 0.75} {
-            olitile::paint $layer [expr {$a + $inset}] [expr {$b + $inset}] [expr {$c - $inset}] [expr {$d - $inset}]
-        }
-    }
-}

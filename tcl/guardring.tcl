@@ -2,230 +2,7 @@ namespace eval olitile {
     variable ring [dict create \
         minimumWidth 0.29 contact 0.17 liWidth 0.33 clearance 1.0 reach 0.6 \
         wellEnclosure 0.18 wellWidth 0.84 nwellSpacing 1.27 dnwellSpacing 4.5 \
-        stubWidth 0.4 padLength 0.5 viaOffset 0.25]
-}
-
-# CELL FILES
-# A generated cell is looked up under build/ first, then among the drawn leaves.
-
-proc olitile::cell_layout {cell} {
-    variable root
-    variable build
-    foreach directory [list [file join $build mag] [file join $root mag]] {
-        set path [file join $directory $cell.mag]
-        if {[file exists $path]} {
-            return $path
-        }
-    }
-    return ""
-}
-
-proc olitile::cell_schematic {cell} {
-    variable root
-    variable build
-    foreach directory [list [file join $build netlist] [file join $root cells]] {
-        set path [file join $directory $cell.spice]
-        if {[file exists $path]} {
-            return $path
-        }
-    }
-    return ""
-}
-
-# Port order and device lines of one .subckt, continuation lines joined.
-proc olitile::subckt_read {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set found 0
-    set ports {}
-    set devices {}
-    set inside 0
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set ports [lrange $words 2 end]
-            set found 1
-            set inside 1
-        } elseif {$first eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [llength $words] > 0 && ![string match {[*$]*} $first]} {
-            lappend devices $words
-        }
-    }
-    if {!$found} {
-        error "no .subckt $cell in $path"
-    }
-    return [dict create ports $ports devices $devices]
-}
-
-# LAYOUT READER
-# Reads one .mag file into microns: the rectangles of each layer, the labels
-# with their port numbers, the subcell uses and the string properties. Uses
-# and their boxes are in the parent's units in every file Magic writes.
-
-proc olitile::layout_read {path} {
-    if {![file exists $path]} {
-        error "no layout $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
-    if {[string trim [lindex $lines 0]] ne "magic"} {
-        error "$path is not a Magic layout"
-    }
-
-    set unit 0.01
-    set section ""
-    set layers [dict create]
-    set labels {}
-    set uses {}
-    set properties [dict create]
-    set ended 0
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq ""} continue
-        set words [regexp -all -inline {\S+} $line]
-        set keyword [lindex $words 0]
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
-            if {$section eq "end"} {
-                set ended 1
-                break
-            }
-            continue
-        }
-        switch -- $keyword {
-            magic - tech - timestamp - checkpaint {}
-            magscale {
-                lassign [lrange $words 1 2] numerator denominator
-                if {![string is integer -strict $numerator] || ![string is integer -strict $denominator] || $denominator == 0} {
-                    error "unreadable line $number of $path: $line"
-                }
-                set unit [expr {0.01 * $numerator / $denominator}]
-            }
-            rect {
-                set box [lrange $words 1 4]
-                if {[llength $words] != 5 || ![olitile::integers $box]} {
-                    error "unreadable line $number of $path: $line"
-                }
-                if {$section ni {checkpaint labels properties}} {
-                    dict lappend layers $section [olitile::box_scale $box $unit]
-                }
-            }
-            rlabel - flabel {
-                if {![regexp {^[rf]label\s+(\S+)\s+(?:\S+\s+)?(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+.*\s(\S+)$} $line -> layer x1 y1 x2 y2 name]} {
-                    error "unreadable line $number of $path: $line"
-                }
-                lappend labels [dict create name $name layer $layer \
-                    box [olitile::box_scale [list $x1 $y1 $x2 $y2] $unit] port 0]
-            }
-            port {
-                set index [lindex $words 1]
-                if {[llength $labels] == 0 || ![string is integer -strict $index]} {
-                    error "unreadable line $number of $path: $line"
-                }
-                set last [lindex $labels end]
-                dict set last port $index
-                lset labels end $last
-            }
-            use {
-                lappend uses [dict create cell [lindex $words 1] id [lindex $words 2]]
-            }
-            transform - box {
-                set values [lrange $words 1 end]
-                set count [expr {$keyword eq "box" ? 4 : 6}]
-                if {[llength $uses] == 0 || [llength $values] != $count || ![olitile::integers $values]} {
-                    error "unreadable line $number of $path: $line"
-                }
-                if {$keyword eq "transform"} {
-                    set values [lreplace $values 2 2 [expr {[lindex $values 2] * $unit}]]
-                    set values [lreplace $values 5 5 [expr {[lindex $values 5] * $unit}]]
-                } else {
-                    set values [olitile::box_scale $values $unit]
-                }
-                set last [lindex $uses end]
-                dict set last $keyword $values
-                lset uses end $last
-            }
-            string {
-                if {$section eq "properties"} {
-                    dict set properties [lindex $words 1] [lrange $words 2 end]
-                }
-            }
-        }
-    }
-    if {!$ended} {
-        error "$path ends before << end >>"
-    }
-    foreach use $uses {
-        if {![dict exists $use transform] || ![dict exists $use box]} {
-            error "use [dict get $use id] in $path has no transform or box"
-        }
-    }
-    return [dict create layers $layers labels $labels uses $uses properties $properties]
-}
-
-proc olitile::integers {values} {
-    foreach value $values {
-        if {![string is integer -strict $value]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# Box of a use in the parent, after its transform.
-proc olitile::use_box {use} {
-    lassign [dict get $use transform] a b c d e f
-    lassign [dict get $use box] x1 y1 x2 y2
-    set xs {}
-    set ys {}
-    foreach {x y} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2] {
-        lappend xs [expr {$a * $x + $b * $y + $c}]
-        lappend ys [expr {$d * $x + $e * $y + $f}]
-    }
-    lmap value [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] {
-        expr {round($value * 1000) / 1000.0}
-    }
-}
-
-# Outline of a layout: every layer and every use.
-proc olitile::layout_box {layout} {
-    set all ""
-    dict for {layer boxes} [dict get $layout layers] {
-        foreach box $boxes {
-            set all [expr {$all eq "" ? $box : [olitile::box_union $all $box]}]
-        }
-    }
-    foreach use [dict get $layout uses] {
-        set box [olitile::use_box $use]
-        set all [expr {$all eq "" ? $box : [olitile::box_union $all $box]}]
-    }
-    return $all
-}
-
-# Layers drawn anywhere in a cell's hierarchy.
-proc olitile::layout_layers {cell {seen {}}} {
-    set path [olitile::cell_layout $cell]
-    if {$path eq "" || $cell in $seen} {
-        return {}
-    }
-    lappend seen $cell
-    set layout [olitile::layout_read $path]
-    set layers [dict keys [dict get $layout layers]]
-    foreach use [dict get $layout uses] {
-        foreach layer [olitile::layout_layers [dict get $use cell] $seen] {
-            if {$layer ni $layers} {
-                lappend layers $layer
-            }
-        }
-    }
-    return $layers
+        stubWidth 0.4 padLength 0.5 viaOffset 0.25 maximumWidth 5.0]
 }
 
 # PARAMETERS
@@ -258,6 +35,9 @@ proc olitile::guardring_check {arguments} {
     }
     if {$width < [dict get $ring minimumWidth] - 1e-9} {
         error "olitile::guardring: -width $width is under the [dict get $ring minimumWidth] um tap minimum"
+    }
+    if {$width > [dict get $ring maximumWidth] + 1e-9} {
+        error "olitile::guardring: -width $width is over the [format %g [dict get $ring maximumWidth]] um limit"
     }
     if {abs($width * 200 - round($width * 200)) > 1e-6} {
         error "olitile::guardring: -width $width is off the 0.005 um grid"
@@ -322,6 +102,16 @@ proc olitile::guardring_check {arguments} {
     dict set parameters ports $ports
     dict set parameters joined [expr {$net in $ports}]
     dict set parameters wells [lsearch -all -inline -regexp $layers {^(nwell|dnwell)$}]
+
+    # The pins are brought out on paper first, so that a cell the ring cannot
+    # go around is refused before anything is drawn or written.
+    if {[catch {olitile::layout_read $layoutPath} layout]} {
+        error "olitile::guardring: -cell $cell: $layout"
+    }
+    dict set parameters layout $layout
+    dict set parameters geometry [olitile::ring_geometry $parameters]
+    dict with parameters geometry {}
+    olitile::ring_escapes $layout [list $dx $dy] $core $ports $cell
     return $parameters
 }
 
@@ -343,21 +133,22 @@ proc olitile::guardring_netlist {parameters} {
 
 proc olitile::guardring {args} {
     set parameters [olitile::guardring_check $args]
-    olitile::guardring_draw $parameters
-    return [dict get $parameters name]
+    set name [dict get $parameters name]
+    olitile::draw_cell $name {olitile::guardring_draw $parameters}
+    olitile::ringed_add $name
+    return $name
 }
 
 # LAYOUT
 # The ring sits a clearance outside the enclosed cell's outline, wide enough for
 # the kit's spacings to the wells the cell contains. Every pin of the cell on
 # its outline is brought out over the ring on metal2 (metal3 and up keep their
-# own layer) and labelled again at the edge of the ring cell.
+# own layer) and labelled again at the edge of the ring cell. The enclosed cell
+# is shifted so that the ring cell starts at the origin.
 
-proc olitile::guardring_draw {parameters} {
+proc olitile::ring_geometry {parameters} {
     variable ring
     dict with parameters {}
-
-    set layout [olitile::layout_read [olitile::cell_layout $cell]]
     lassign [olitile::layout_box $layout] left bottom right top
 
     set clearance [dict get $ring clearance]
@@ -373,15 +164,25 @@ proc olitile::guardring_draw {parameters} {
     set clearance [expr {ceil($clearance * 200.0 - 1e-6) / 200.0}]
     set distance [expr {$clearance + $width + [dict get $ring reach]}]
 
-    # The enclosed cell is shifted so that the ring cell starts at the origin.
-    olitile::new_cell $name
-    olitile::place $distance $distance $cell
     set dx [expr {$distance - $left}]
     set dy [expr {$distance - $bottom}]
-    set core [list $distance $distance [expr {$right + $dx}] [expr {$top + $dy}]]
-    set inner [list [expr {$distance - $clearance}] [expr {$distance - $clearance}] \
-        [expr {$right + $dx + $clearance}] [expr {$top + $dy + $clearance}]]
-    set outline [list 0 0 [expr {$right + $dx + $distance}] [expr {$top + $dy + $distance}]]
+    dict create dx $dx dy $dy distance $distance \
+        core [list $distance $distance [expr {$right + $dx}] [expr {$top + $dy}]] \
+        inner [list [expr {$distance - $clearance}] [expr {$distance - $clearance}] \
+            [expr {$right + $dx + $clearance}] [expr {$top + $dy + $clearance}]] \
+        outline [list 0 0 [expr {$right + $dx + $distance}] [expr {$top + $dy + $distance}]]
+}
+
+proc olitile::guardring_draw {parameters} {
+    dict with parameters {}
+    dict with geometry {}
+
+    # A cell that Magic cannot find is placed as an empty box, so the search
+    # path is looked at first.
+    if {[magic::cellname list exists $cell] eq "0" && ![olitile::on_search_path $cell]} {
+        error "olitile::guardring: Magic cannot find $cell on its search path; give addpath [olitile::shown_path [file dirname [olitile::cell_layout $cell]]] first"
+    }
+    olitile::place $distance $distance $cell
 
     # Magic's outline of the instance must be the one read from the file, or
     # the ring and the pin escapes would miss it.
@@ -391,7 +192,7 @@ proc olitile::guardring_draw {parameters} {
     magic::units {*}$units
     foreach value $placed expected $core {
         if {abs($value - $expected) > 0.003} {
-            error "olitile::guardring: Magic places $cell at $placed, not at $core"
+            error "olitile::guardring: Magic's $cell is not the layout in [olitile::shown_path [olitile::cell_layout $cell]] (placed at $placed, not at $core); put its folder first on the search path"
         }
     }
 
@@ -399,30 +200,25 @@ proc olitile::guardring_draw {parameters} {
     olitile::ring_pins $layout [list $dx $dy] $core $outline $ports $cell
 
     magic::property olitile_ring [list $type $net $cell]
-    olitile::save_cell $name
-    olitile::ringed_add $name
-    return $name
 }
 
-# Starts NAME empty, dropping a copy left in memory by an earlier call.
-proc olitile::new_cell {name} {
-    if {[magic::cellname list exists $name] ne "0"} {
-        magic::cellname create olitile_blank
-        magic::load olitile_blank
-        magic::cellname delete $name
+proc olitile::on_search_path {cell} {
+    foreach directory [magic::path search] {
+        if {[file exists [file join $directory $cell.mag]]} {
+            return 1
+        }
     }
-    magic::cellname create $name
-    magic::load $name
+    return 0
 }
 
-# A second save of one name in a session fails when given as a path, so the
-# cell's file path is set first.
-proc olitile::save_cell {name} {
-    variable build
-    set directory [file join $build mag]
-    file mkdir $directory
-    magic::cellname filepath $name $directory
-    magic::save
+# Path relative to the folder Magic runs in, where it lies below it.
+proc olitile::shown_path {path} {
+    set here [file normalize [pwd]]
+    set path [file normalize $path]
+    if {[string first $here/ $path] == 0} {
+        return [string range $path [string length $here/] end]
+    }
+    return $path
 }
 
 # Tap, contacts, li and metal1 around INNER, then a metal1 tab out to the left
@@ -487,6 +283,22 @@ proc olitile::loop {layer x1 y1 x2 y2 width} {
 # labelled where it is.
 
 proc olitile::ring_pins {layout shift core outline ports cell} {
+    lassign [olitile::ring_escapes $layout $shift $core $ports $cell] escapes inPlace
+    dict for {side pins} $escapes {
+        foreach escape $pins {
+            olitile::ring_escape $side {*}$escape $core $outline
+        }
+    }
+    foreach pin $inPlace {
+        lassign $pin name index layer box
+        olitile::pin $name $index $layer {*}$box
+    }
+}
+
+# Escapes by side, each {pin index layer centre half-width} in order along the
+# side, and the pins labelled where they are. Two escapes on one side closer
+# than 0.3 um are an error.
+proc olitile::ring_escapes {layout shift core ports cell} {
     variable ring
     lassign $core left bottom right top
     lassign $shift dx dy
@@ -541,18 +353,13 @@ proc olitile::ring_pins {layout shift core outline ports cell} {
             lassign [lindex $pins [expr {$i - 1}]] pinA - layerA centerA halfA
             lassign [lindex $pins $i] pinB - layerB centerB halfB
             set shared [expr {$layerA eq $layerB || ([lsearch {metal1 metal2} $layerA] >= 0 && [lsearch {metal1 metal2} $layerB] >= 0)}]
-            if {$shared && $centerB - $centerA < $halfA + $halfB + 0.3} {
+            if {$shared && $centerB - $centerA < $halfA + $halfB + 0.3 - 1e-6} {
                 error "olitile::guardring: pins $pinA and $pinB of $cell are too close on the $side side to bring out"
             }
         }
-        foreach escape $pins {
-            olitile::ring_escape $side {*}$escape $core $outline
-        }
+        dict set escapes $side $pins
     }
-    foreach pin $inPlace {
-        lassign $pin name index layer box
-        olitile::pin $name $index $layer {*}$box
-    }
+    list $escapes $inPlace
 }
 
 proc olitile::ring_escape {side pin index layer center half core outline} {

@@ -1,7 +1,7 @@
 namespace eval olitile {
     variable mimGrid [dict create \
         capmSpacing 0.88 rowGap 1.6 border 1.2 busInset 0.4 busWidth 0.8 tieOffset 0.4 \
-        pinLength 0.6 maximumUnits 32]
+        pinLength 0.6 maximumUnits 32 maximumLeaves 4]
 }
 
 # PARAMETERS
@@ -17,15 +17,25 @@ proc olitile::mimarray_check {arguments} {
     dict with parameters {}
 
     if {[catch {olitile::picofarads $unit} picofarads]} {
-        error "olitile::mimarray: -unit $unit is not a capacitance"
+        error "olitile::mimarray: -unit $unit $picofarads"
+    }
+    set largest [expr {[dict get $mimGrid maximumLeaves] * $unitPicofarads}]
+    if {$picofarads > $largest + 1e-9} {
+        error "olitile::mimarray: -unit $unit is over the [format %g $largest]p limit"
     }
     set leaves [expr {round($picofarads / $unitPicofarads)}]
     if {$leaves < 1 || abs($leaves * $unitPicofarads - $picofarads) > 1e-9} {
         error "olitile::mimarray: -unit $unit is not a whole multiple of the 2p leaf"
     }
+
+    # One row holds at most as many leaves as 32 units of one leaf each.
     set maximum [dict get $mimGrid maximumUnits]
-    if {![string is integer -strict $n] || $n < 1 || $n > $maximum} {
+    if {![olitile::whole $n 1 $maximum]} {
         error "olitile::mimarray: -n $n is not a whole number from 1 to $maximum"
+    }
+    set n [scan $n %d]
+    if {$n * $leaves > $maximum} {
+        error "olitile::mimarray: -n $n units of $unit need [expr {$n * $leaves}] leaves, over the limit of $maximum"
     }
     if {$name eq ""} {
         set name mimarray_[format %g $picofarads]p$n
@@ -77,7 +87,7 @@ proc olitile::mimarray_netlist {parameters} {
 
 proc olitile::mimarray {args} {
     set parameters [olitile::mimarray_check $args]
-    olitile::mimarray_draw $parameters
+    olitile::draw_cell [dict get $parameters name] {olitile::mimarray_draw $parameters}
     return [dict get $parameters name]
 }
 
@@ -103,8 +113,6 @@ proc olitile::mimarray_draw {parameters} {
     set columns [expr {$n * $leaves + 2}]
     set width [expr {2 * $border + ($columns - 1) * $pitch + $leafWidth}]
     set height [expr {2 * $border + 3 * $leafHeight + 2 * $rowGap}]
-
-    olitile::new_cell $name
 
     # LEAVES
     foreach site [olitile::mimarray_sites $parameters] {
@@ -144,7 +152,4 @@ proc olitile::mimarray_draw {parameters} {
     # PINS
     olitile::pin TOP 1 metal4 [expr {$width - $pinLength}] $busBottom $width $busTop
     olitile::pin BOT 2 metal3 0 $middleBottom $pinLength $middleTop
-
-    olitile::save_cell $name
-    return $name
 }

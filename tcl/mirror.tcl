@@ -84,7 +84,7 @@ proc olitile::mirror_netlist {parameters} {
 
 proc olitile::mirror {args} {
     set parameters [olitile::mirror_check $args]
-    olitile::mirror_draw $parameters
+    olitile::draw_cell [dict get $parameters name] {olitile::mirror_draw $parameters}
     return [dict get $parameters name]
 }
 
@@ -93,18 +93,10 @@ proc olitile::mirror {args} {
 # only the gate strap above the row.
 
 proc olitile::mirror_draw {parameters} {
-    variable build
     dict with parameters {}
-    magic::cellname create $name
-    magic::load $name
-
     set drawn [olitile::row_draw $dev $w $l [olitile::mirror_fingers $parameters] B {IN} {OUT S}]
     olitile::row_track_pin $drawn IN 1 left
     olitile::row_track_pin $drawn OUT 2 right
     olitile::row_track_pin $drawn S 3 left
     olitile::row_tap_pin $drawn B 4
-
-    file mkdir [file join $build mag]
-    magic::save [file join $build mag $name]
-    return $name
 }

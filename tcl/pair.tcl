@@ -153,7 +153,7 @@ proc olitile::pair_netlist {parameters} {
 
 proc olitile::pair {args} {
     set parameters [olitile::pair_check $args]
-    olitile::pair_draw $parameters
+    olitile::draw_cell [dict get $parameters name] {olitile::pair_draw $parameters}
     return [dict get $parameters name]
 }
 
@@ -162,11 +162,7 @@ proc olitile::pair {args} {
 # bottom. A pins on the left edge, B pins on the right.
 
 proc olitile::pair_draw {parameters} {
-    variable build
     dict with parameters {}
-    magic::cellname create $name
-    magic::load $name
-
     set drawn [olitile::row_draw $dev $w $l [olitile::pair_fingers $parameters] B {GA GB} {DA DB SA SB}]
     set index 1
     foreach net {DA GA SA DB GB SB} {
@@ -174,10 +170,6 @@ proc olitile::pair_draw {parameters} {
         incr index
     }
     olitile::row_tap_pin $drawn B $index
-
-    file mkdir [file join $build mag]
-    magic::save [file join $build mag $name]
-    return $name
 }
 
 # FINGER ROW

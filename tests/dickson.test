@@ -45,7 +45,15 @@ test dickson-input-7 {capacitance not a multiple of the unit} -body {
 
 test dickson-input-8 {garbled capacitance} -body {
     list [lindex [bad -cfly 10q] 3] [lindex [bad -cfly -5p] 3] [lindex [bad -cfly 0p] 3]
-} -result {{olitile::dickson: -cfly 10q is not a capacitance} {olitile::dickson: -cfly -5p is not a capacitance} {olitile::dickson: -cfly 0p is not a whole multiple of the 2p unit}}
+} -result {{olitile::dickson: -cfly 10q is not a capacitance} {olitile::dickson: -cfly -5p is not positive} {olitile::dickson: -cfly 0p is not positive}}
+
+test dickson-input-12 {a capacitance without its unit letter is named} -body {
+    list [lindex [bad -cfly 10] 3] [lindex [bad -cfly 0] 3]
+} -result {{olitile::dickson: -cfly 10 has no unit (10p for picofarads)} {olitile::dickson: -cfly 0 is not positive}}
+
+test dickson-input-13 {a capacitance just over the limit is refused, the limit is taken} -body {
+    list [bad -cfly 22p] [bad -cfly 1000p] [dict get [olitile::dickson_check {-cfly 20p}] units]
+} -result {{1 1 0 {olitile::dickson: -cfly 22p is over the 20p limit}} {1 1 0 {olitile::dickson: -cfly 1000p is over the 20p limit}} 10}
 
 test dickson-input-9 {the NMOS variant is not built} -body {
     bad -dcts nmos

@@ -22,8 +22,10 @@ proc with_case {script} {
     global root work
     set folder [file join $work case]
     file mkdir [file join $folder mag] [file join $folder netlist]
-    file copy -force [file join $root tests cases ring_nmos.mag] [file join $folder mag]
-    file copy -force [file join $root tests cases ring_nmos.spice] [file join $folder netlist]
+    foreach cell {ring_nmos ring_close} {
+        file copy -force [file join $root tests cases $cell.mag] [file join $folder mag]
+        file copy -force [file join $root tests cases $cell.spice] [file join $folder netlist]
+    }
     set olitile::build $folder
     set code [catch {uplevel 1 $script} result]
     set olitile::build [file join $root build]
@@ -84,6 +86,20 @@ test guardring-input-13 {a p+ ring on another net than the substrate port is ref
     with_case {bad guardring -cell ring_nmos -net VSS}
 } -result {1 1 0 {olitile::guardring: -net VSS would short port B of ring_nmos through the substrate}}
 
+test guardring-input-14 {a width just over the limit is refused, the limit is taken} -body {
+    list [bad guardring -cell dcts -width 5.005] [dict get [olitile::guardring_check {-cell dcts -width 5}] width]
+} -result {{1 1 0 {olitile::guardring: -width 5.005 is over the 5 um limit}} 5.0}
+
+test guardring-input-15 {pins too close to bring out are refused by the generator and the netlist writer alike} -body {
+    with_case {
+        set folder $olitile::build
+        list [catch {olitile::guardring_check {-cell ring_close}} message] $message \
+            [catch {olitile::netlist guardring -cell ring_close} message] $message \
+            [lsort [glob -nocomplain -tails -directory [file join $folder netlist] *ring*]] \
+            [lsort [glob -nocomplain -tails -directory [file join $folder mag] *ring*]]
+    }
+} -result {1 {olitile::guardring: pins A and B of ring_close are too close on the left side to bring out} 1 {olitile::guardring: pins A and B of ring_close are too close on the left side to bring out} {ring_close.spice ring_nmos.spice} {ring_close.mag ring_nmos.mag}}
+
 # RING NET AND NETLIST
 
 test guardring-net-1 {a p+ ring takes the body of the enclosed nfets} -body {
@@ -123,11 +139,11 @@ test guardring-net-5 {an n+ ring takes the net it is given} -body {
 
 test mimarray-input-1 {a unit that is not a capacitance is named} -body {
     list [bad mimarray -unit 2u] [bad mimarray -unit two] [bad mimarray -unit -2p]
-} -result {{1 1 0 {olitile::mimarray: -unit 2u is not a capacitance}} {1 1 0 {olitile::mimarray: -unit two is not a capacitance}} {1 1 0 {olitile::mimarray: -unit -2p is not a capacitance}}}
+} -result {{1 1 0 {olitile::mimarray: -unit 2u is not a capacitance}} {1 1 0 {olitile::mimarray: -unit two is not a capacitance}} {1 1 0 {olitile::mimarray: -unit -2p is not positive}}}
 
 test mimarray-input-2 {a unit that is not a multiple of the 2p leaf is named} -body {
     list [bad mimarray -unit 3p] [bad mimarray -unit 1p] [bad mimarray -unit 0p]
-} -result {{1 1 0 {olitile::mimarray: -unit 3p is not a whole multiple of the 2p leaf}} {1 1 0 {olitile::mimarray: -unit 1p is not a whole multiple of the 2p leaf}} {1 1 0 {olitile::mimarray: -unit 0p is not a whole multiple of the 2p leaf}}}
+} -result {{1 1 0 {olitile::mimarray: -unit 3p is not a whole multiple of the 2p leaf}} {1 1 0 {olitile::mimarray: -unit 1p is not a whole multiple of the 2p leaf}} {1 1 0 {olitile::mimarray: -unit 0p is not positive}}}
 
 test mimarray-input-3 {no units} -body {
     list [bad mimarray -n 0] [bad mimarray -n -1]
@@ -148,6 +164,18 @@ test mimarray-input-6 {an option without a value is named} -body {
 test mimarray-input-7 {the netlist writer refuses the same input} -body {
     list [catch {olitile::netlist mimarray -n 0 -name badcell} message] $message [written badcell]
 } -result {1 {olitile::mimarray: -n 0 is not a whole number from 1 to 32} 0}
+
+test mimarray-input-8 {a unit just over the limit is refused, the limit is taken} -body {
+    list [bad mimarray -unit 10p] [bad mimarray -unit 1000p -n 32] [dict get [olitile::mimarray_check {-unit 8p -n 4}] name]
+} -result {{1 1 0 {olitile::mimarray: -unit 10p is over the 8p limit}} {1 1 0 {olitile::mimarray: -unit 1000p is over the 8p limit}} mimarray_8p4}
+
+test mimarray-input-9 {one leaf more than the array holds is refused, the full array is taken} -body {
+    list [bad mimarray -unit 4p -n 17] [bad mimarray -unit 8p -n 9] [dict get [olitile::mimarray_check {-unit 4p -n 16}] name]
+} -result {{1 1 0 {olitile::mimarray: -n 17 units of 4p need 34 leaves, over the limit of 32}} {1 1 0 {olitile::mimarray: -n 9 units of 8p need 36 leaves, over the limit of 32}} mimarray_4p16}
+
+test mimarray-input-10 {a unit without its unit letter is named} -body {
+    list [bad mimarray -unit 2] [bad mimarray -unit 0]
+} -result {{1 1 0 {olitile::mimarray: -unit 2 has no unit (2p for picofarads)}} {1 1 0 {olitile::mimarray: -unit 0 is not positive}}}
 
 # MIM ARRAY NETLIST
 
@@ -216,3 +244,91 @@ test mimarray-layout-1 {three rows of leaves, two leaves to a 4p unit} -body {
     }
     dict values $rows
 } -result {4 4 4}
+
+# USE PATHS
+# A subcell's path on its use line is read from the folder of the file.
+
+proc use_lines {path} {
+    set handle [open $path]
+    set lines [regexp -all -inline -line {^use .*$} [read $handle]]
+    close $handle
+    return $lines
+}
+
+test guardring-paths-1 {a leaf's path is written from the ring's folder, and extraction finds it there} -body {
+    set path [file join $work draw mag dcts_ring.mag]
+    set line [lindex [use_lines $path] 0]
+    set extraction [olitile::extract $path [file join $work extract]]
+    list [lrange $line 0 2] [file exists [file join [file dirname $path] [lindex $line 3] dcts.mag]] \
+        [regexp -nocase {bad file path} [dict get $extraction output]]
+} -result {{use dcts dcts_0} 1 0}
+
+test guardring-paths-2 {a subcell beside the ring carries no path} -body {
+    use_lines [file join $root build mag pair_abba_ring.mag]
+} -result {{use pair_abba  pair_abba_0}}
+
+# FAILURES IN MAGIC
+# Every generator is stopped at its first pin, and must leave neither a cell
+# in Magic's memory nor a file behind.
+
+test guardring-failure-1 {a failure while drawing leaves nothing in memory or on disk} -body {
+    set folder [file join $work failure]
+    file delete -force $folder
+    set output [olitile::magic_run [join [list \
+        "source [file join $root tcl olitile.tcl]" \
+        "set olitile::build $folder" \
+        "addpath [file join $root mag]" \
+        {proc olitile::pin {args} {error "no pin"}} \
+        {set results {}} \
+        {foreach command {{olitile::pair -name failpair} {olitile::mirror -name failmirror} {olitile::mimarray -n 1 -name failarray} {olitile::dickson -stages 2 -cfly 2p -name failpump} {olitile::guardring -cell dcts -name failring}} {
+            set code [catch $command message]
+            set name [lindex $command end]
+            lappend results [list $name $code $message [cellname list exists $name]]
+        }} \
+        {puts "RESULT $results"}] \n] [file join $work magic_failure]]
+    list [lrange [lsearch -inline [split $output \n] {RESULT *}] 1 end] \
+        [glob -nocomplain -directory $folder -tails *] [glob -nocomplain -directory [file join $folder mag] -tails *]
+} -result {{{failpair 1 {no pin} 0} {failmirror 1 {no pin} 0} {failarray 1 {no pin} 0} {failpump 1 {no pin} 0} {failring 1 {no pin} 0}} {} {}}
+
+test guardring-failure-2 {a ring around a cell Magic cannot find says which folder to add} -body {
+    set folder [file join $work noaddpath]
+    file delete -force $folder
+    set make [list "source [file join $root tcl olitile.tcl]" "set olitile::build $folder" "addpath [file join $root mag]"]
+    olitile::magic_run [join [concat $make {{olitile::pair -pattern ABAB -name hd_pair_abab}}] \n] [file join $work magic_noaddpath]
+    set olitile::build $folder
+    olitile::netlist pair -pattern ABAB -name hd_pair_abab
+    set olitile::build [file join $root build]
+    set output [olitile::magic_run [join [concat $make [list \
+        {set code [catch {olitile::guardring -cell hd_pair_abab} message]} \
+        {puts "RESULT [list $code $message [cellname list exists hd_pair_abab_ring]]"} \
+        "addpath [file join $folder mag]" \
+        {puts "AGAIN [olitile::guardring -cell hd_pair_abab]"}]] \n] [file join $work magic_noaddpath]]
+    list {*}[lrange [lsearch -inline [split $output \n] {RESULT *}] 1 end] [lsearch -inline [split $output \n] {AGAIN *}] \
+        [olitile::ring_check [file join $folder mag hd_pair_abab_ring.mag]]
+} -match glob -result {1 {olitile::guardring: Magic cannot find hd_pair_abab on its search path; give addpath *noaddpath/mag first} 0 {AGAIN hd_pair_abab_ring} {}}
+
+# RINGS AROUND OTHER CELLS
+# Mirrors and pairs the Makefile does not build, each in a ring of both types.
+
+test guardring-cells-1 {rings of both types close around mirrors and pairs of other sizes} -body {
+    set folder [file join $work cells]
+    file delete -force $folder
+    set cells {
+        {olitile::mirror -dev nfet_01v8 -ratio 1:3 -l 1}
+        {olitile::mirror -dev nfet_01v8_lvt -ratio 1:1 -w 1 -l 0.5}
+        {olitile::mirror -dev pfet_01v8_lvt -ratio 1:16 -w 1 -l 0.5}
+        {olitile::pair -dev pfet_01v8_lvt -pattern ABBA -dummies 2}
+        {olitile::pair -dev nfet_01v8 -pattern ABAB -m 3 -dummies 0}}
+    set script [list "source [file join $root tcl olitile.tcl]" "set olitile::build $folder" "addpath [file join $root mag]"]
+    foreach command $cells {
+        lappend script "set cell \[$command\]" \
+            "olitile::netlist [string range [lindex $command 0] 9 end] [lrange $command 1 end]" \
+            {olitile::guardring -cell $cell -type p+} \
+            {olitile::guardring -cell $cell -type n+ -name ${cell}_nring}
+    }
+    olitile::magic_run [join $script \n] [file join $work magic_cells]
+    set olitile::build $folder
+    set results [olitile::ring_check_all]
+    set olitile::build [file join $root build]
+    list [dict size $results] [lsort -unique [dict values $results]]
+} -result {10 {{}}}

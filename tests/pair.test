@@ -72,6 +72,11 @@ test pair-input-13 {finger and dummy counts} -body {
     list [lindex [bad_input pair -m 0] 3] [lindex [bad_input pair -m 34] 3] [lindex [bad_input pair -dummies 5] 3] [lindex [bad_input pair -dummies -1] 3]
 } -result {{olitile::pair: -m 0 is not a whole number from 1 to 32} {olitile::pair: -m 34 is not a whole number from 1 to 32} {olitile::pair: -dummies 5 is not a whole number from 0 to 4} {olitile::pair: -dummies -1 is not a whole number from 0 to 4}}
 
+test pair-input-17 {one past each upper limit, and each limit taken} -body {
+    list [lindex [bad_input pair -m 33] 3] [lindex [bad_input pair -l 20.005] 3] [lindex [bad_input pair -dummies 5] 3] \
+        [dict get [olitile::pair_check {-w 10 -l 20 -m 32 -dummies 4}] name]
+} -result {{olitile::pair: -m 33 is not a whole number from 1 to 32} {olitile::pair: -l 20.005 is over the 20 um limit} {olitile::pair: -dummies 5 is not a whole number from 0 to 4} pair_nfet_01v8_lvt_w10_l20_m32_abba_d4}
+
 test pair-input-14 {unknown option} -body {
     bad_input pair -fingers 4
 } -result {1 1 0 {olitile::pair: unknown option -fingers}}
@@ -136,6 +141,11 @@ test mirror-input-4 {device and sizes are checked as for the pair} -body {
 test mirror-input-5 {unknown option and missing value} -body {
     list [lindex [bad_input mirror -m 4] 3] [catch {olitile::mirror -ratio} message] $message
 } -result {{olitile::mirror: unknown option -m} 1 {olitile::mirror: option -ratio needs a value}}
+
+test mirror-input-6 {one past each upper limit, and each limit taken} -body {
+    list [lindex [bad_input mirror -w 10.005] 3] [lindex [bad_input mirror -l 20.005] 3] [lindex [bad_input mirror -ratio 1:17] 3] \
+        [dict get [olitile::mirror_check {-w 10 -l 20 -ratio 1:16}] name]
+} -result {{olitile::mirror: -w 10.005 is over the 10 um finger limit} {olitile::mirror: -l 20.005 is over the 20 um limit} {olitile::mirror: -ratio 1:17 is not 1:N with N a whole number from 1 to 16} mirror_1to16_w10_l20}
 
 # MIRROR: NAMES, ORDER AND NETLIST
 
