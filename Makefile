@@ -4,6 +4,18 @@ MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF  ?= signoff
 TCLSH    ?= tclsh
 CONFIG   := signoff/olitile.toml
+JOBS     ?=
+CORES    := $(if $(JOBS),-j $(JOBS))
+
+# Every Magic run and every own test needs the kit, so a missing kit stops
+# make before the first of them.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; export PDK_ROOT as the folder that holds sky130A)
+else ifeq ($(wildcard $(MAGICRC)),)
+$(error no Magic set-up at $(MAGICRC); PDK_ROOT must be the folder that holds sky130A)
+endif
+endif
 
 LEAVES := dcts dcts_n clkinv clkinv_wide mim2p welltap detpnp detbranch
 GDS    := $(patsubst %,build/gds/%.gds,$(LEAVES))
@@ -130,7 +142,7 @@ build/gds/%.gds: mag/%.mag
 test:
 	@mkdir -p build/test
 	@$(TCLSH) tests/all.tcl | tee build/test/own.txt; own=$${PIPESTATUS[0]}; \
-	$(SIGNOFF) run $(CONFIG); verdict=$$?; \
+	$(SIGNOFF) run $(CONFIG) $(CORES); verdict=$$?; \
 	echo; echo "OPEN ITEMS (signoff/pending)"; grep -v '^\s*$$' signoff/pending; echo; \
 	passed=$$(sed -n 's/^own tests: \([0-9]*\) passed, \([0-9]*\) failed.*/\1/p' build/test/own.txt); \
 	failed=$$(sed -n 's/^own tests: \([0-9]*\) passed, \([0-9]*\) failed.*/\2/p' build/test/own.txt); \
@@ -143,10 +155,10 @@ own-tests:
 	$(TCLSH) tests/all.tcl
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CONFIG) $(CORES)
 
 drc lvs pex spec:
-	$(SIGNOFF) run $(CONFIG) --only $@
+	$(SIGNOFF) run $(CONFIG) --only $@ $(CORES)
 
 extract:
 	$(SIGNOFF) extract $(CONFIG)
