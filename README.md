@@ -5,17 +5,81 @@ Layout generators in Magic Tcl and leaf cells drawn in Magic for the cold-start 
 ## Build and test
 
 ```
+export PDK_ROOT=/opt/pdk
 make
 make test
 ```
 
-`make` builds every layout, netlist and view under `build/`. `make test` runs the project's own tests, then `signoff run signoff/olitile.toml`, then prints the open items of `signoff/pending`, and ends with a line `N passed, N failed`.
+`PDK_ROOT` must name the folder that holds `sky130A`, and `make` stops at once when it is unset or holds no Magic set-up. `make` builds every layout, netlist and view under `build/` in about ten seconds. `make test` runs the project's own tests, then `signoff run signoff/olitile.toml`, then prints the open items of `signoff/pending`, and ends with a line `N passed, N failed`.
+
+On this machine the own tests take about four minutes, and the layout checks of the signoff run (drc, lvs and pex) about half a minute on four cores. The benches of the specification take the rest of the run. `make test JOBS=2` (and likewise `make signoff JOBS=2`) passes `-j 2` to signoff, so that it uses two cores. While working, `signoff run signoff/olitile.toml --only drc,lvs,pex -j 2` runs the layout checks alone.
 
 Runs outside CI have targets of their own: `make mc-long` (500 mismatch samples), `make study` (the pump switch study) and `signoff sim signoff/crossings.toml BENCH` (the corner crossings of `doc/crossings.md`). A test that is known to fail is kept and listed with its reason in `tests/misses`; it is reported and does not fail the run.
+
+## Generators in Magic
+
+The generators are Tcl commands of the `olitile` package, run inside Magic from the project's root. Each draws one cell, saves it as `build/mag/NAME.mag` and returns its name. Start Magic with the kit's set-up, then load the package and put the leaf cells on the search path:
+
+```
+magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+```
+source tcl/olitile.tcl
+addpath mag
+addpath build/mag
+olitile::dickson -stages 4 -cfly 6p
+olitile::netlist dickson -stages 4 -cfly 6p
+olitile::pair -dev pfet_01v8_lvt -pattern ABBA -dummies 2
+olitile::mirror -dev nfet_01v8 -ratio 1:3 -l 1
+olitile::mimarray -unit 2p -n 3
+olitile::netlist pair -dev pfet_01v8_lvt -pattern ABBA -dummies 2
+olitile::guardring -cell pair_pfet_01v8_lvt_w2_l0p5_m4_abba_d2 -type p+ -width 1.0
+```
+
+Without a display, add `-dnull -noconsole` to the start line, as the Makefile does. `olitile::netlist KIND OPTIONS` takes the same options as the generator and writes the schematic `build/netlist/NAME.spice`. It needs no Magic, so `tclsh` will do:
+
+```
+echo 'source tcl/olitile.tcl; olitile::netlist mirror -dev nfet_01v8 -ratio 1:3 -l 1' | tclsh
+```
+
+The ring generator reads the layout and the schematic of the cell it encloses, so the netlist of that cell must be written first. A cell generated in an earlier session is found by Magic only with `addpath build/mag`, and the ring generator says so when it is missing.
+
+| Command | Options, with their defaults and limits |
+|---|---|
+| `olitile::dickson` | `-stages 6` (2 to 12), `-cfly 10p` (a multiple of the 2p unit, at most 20p), `-dcts pmos` |
+| `olitile::pair` | `-dev nfet_01v8_lvt`, `-w 2` and `-l 0.5` (um, kit minimum to 10 and 20), `-m 4` (fingers a device, 1 to 32), `-pattern ABBA` (or ABAB, AABB), `-dummies 1` (0 to 4) |
+| `olitile::mirror` | `-dev pfet_01v8`, `-ratio 1:4` (1:1 to 1:16), `-w 2`, `-l 2` (as for the pair) |
+| `olitile::mimarray` | `-unit 2p` (a multiple of the 2p leaf, at most 8p), `-n 5` (1 to 32 units, at most 32 leaves in all) |
+| `olitile::guardring` | `-cell` (required), `-type p+` (or n+), `-width 0.5` (um, 0.29 to 5), `-net` (the substrate port of the cell for p+, else VSS; NW for n+) |
+
+Every command also takes `-name`. Lengths are in um on the 5 nm grid, and a capacitance is written `6p`, `6pF` or `6e-12`. A bad option stops the command with a one-line error that names it, and a command that fails leaves no cell in Magic and no file behind.
+
+The centroid check `olitile::centroid_check LAYOUT GA GB` holds two devices to a common centroid, within one grid step. An ABBA pair and a mirror with an even output count (checked with `-by diffusion`) meet it. ABAB and AABB pairs fail it by design: an ABAB pair of four fingers a device has its centroids 1.38 um apart.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command. It judges DRC, LVS, extraction, views and every row of the specification, configured in `signoff/olitile.toml`, which includes the locked limits `signoff/olitile.limits.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends `SIGNOFF OPEN` still has the items of `signoff/pending` open.
+
+A configuration for cells of one's own must list the leaf cells they place, or LVS stops with `the schematic of dickson4_6p has no .subckt dcts_n, which dickson4_6p uses`. For the pump above, `signoff/mine.toml` reads:
+
+```
+kind = "analog"
+kit = "sky130"
+
+[library]
+cells = ["dcts", "dcts_n", "clkinv", "clkinv_wide", "mim2p"]
+layout = "mag/{cell}.mag"
+mag_path = ["mag"]
+schematic = "cells/{cell}.spice"
+
+[[cell]]
+name = "dickson4_6p"
+layout = "build/mag/dickson4_6p.mag"
+schematic = "build/netlist/dickson4_6p.spice"
+```
+
+and `signoff run signoff/mine.toml --only drc,lvs,pex` checks it. A pair, mirror or MiM array needs only the leaves it places (`mim2p` for an array, none for a pair or mirror), and a ring those of the cell inside it.
 
 ## Tools and packages
 
