@@ -267,6 +267,11 @@ test guardring-paths-2 {a subcell beside the ring carries no path} -body {
     use_lines [file join $root build mag pair_abba_ring.mag]
 } -result {{use pair_abba  pair_abba_0}}
 
+test guardring-paths-3 {folders seen from another folder} -body {
+    list [olitile::relative_path /a/b /a/b] [olitile::relative_path /a/mag /a/build/mag] \
+        [olitile::relative_path /a/build/mag /a] [olitile::relative_path /x/y /a/b]
+} -result {. ../../mag build/mag ../../x/y}
+
 # FAILURES IN MAGIC
 # Every generator is stopped at its first pin, and must leave neither a cell
 # in Magic's memory nor a file behind.

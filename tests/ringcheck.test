@@ -190,6 +190,10 @@ test ringcheck-17 {a garbled rectangle is an error} -body {
     olitile::ring_check [ring_text dcts_ring garbled {^rect ([-0-9]+) } {rect \1x }]
 } -returnCodes error -match glob -result {unreadable line * of *garbled.mag: rect *}
 
+test ringcheck-24 {a rectangle of no width is an error} -body {
+    olitile::ring_check [ring_text dcts_ring flat {^rect ([-0-9]+) ([-0-9]+) [-0-9]+ } {rect \1 \2 \1 }]
+} -returnCodes error -match glob -result {unreadable line * of *flat.mag: rect *}
+
 test ringcheck-18 {a file that is not a layout is an error} -body {
     olitile::ring_check [file join $root cells dcts.spice]
 } -returnCodes error -match glob -result {*dcts.spice is not a Magic layout}
