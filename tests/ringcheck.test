@@ -112,6 +112,10 @@ test ringcheck-3 {the ring built by make around pair_abba passes} -body {
     olitile::ring_check [file join $root build mag pair_abba_ring.mag]
 } -result {}
 
+test ringcheck-23 {every ring built by make passes, both types around the pair and the mirror} -body {
+    olitile::ring_check_all
+} -result {pair_abba_ring {} pair_abba_nring {} mirror_1to4_ring {} mirror_1to4_nring {}}
+
 test ringcheck-4 {a slit cut and painted again leaves the ring closed} -body {
     olitile::ring_check [ring_edit dcts_ring refilled {slit {psubdiff 0 psubdiffcont 0.165 metal1 0 viali 0.165} 1}]
 } -result {}
@@ -185,6 +189,10 @@ test ringcheck-16 {a truncated layout is an error} -body {
 test ringcheck-17 {a garbled rectangle is an error} -body {
     olitile::ring_check [ring_text dcts_ring garbled {^rect ([-0-9]+) } {rect \1x }]
 } -returnCodes error -match glob -result {unreadable line * of *garbled.mag: rect *}
+
+test ringcheck-24 {a rectangle of no width is an error} -body {
+    olitile::ring_check [ring_text dcts_ring flat {^rect ([-0-9]+) ([-0-9]+) [-0-9]+ } {rect \1 \2 \1 }]
+} -returnCodes error -match glob -result {unreadable line * of *flat.mag: rect *}
 
 test ringcheck-18 {a file that is not a layout is an error} -body {
     olitile::ring_check [file join $root cells dcts.spice]
