@@ -159,7 +159,7 @@ proc olitile::leveldet_netlist {parameters} {
 
 proc olitile::leveldet {args} {
     set parameters [olitile::leveldet_check $args]
-    olitile::leveldet_draw $parameters
+    olitile::draw_cell [dict get $parameters name] {olitile::leveldet_draw $parameters}
     return [dict get $parameters name]
 }
 
@@ -790,7 +790,6 @@ proc olitile::leveldet_draw {parameters} {
     set half [expr {[dict get $fingerRow trackHeight] / 2}]
     set spineYs [dict create]
 
-    olitile::new_cell $name
     foreach band [dict get $layout bands] {
         set y0 [dict get $band y0]
 
@@ -921,7 +920,6 @@ proc olitile::leveldet_draw {parameters} {
             olitile::pin $port $number metal2 0 [expr {$y - $half}] 1.0 [expr {$y + $half}]
         }
     }
-    olitile::save_cell $name
     return $name
 }
 

@@ -285,7 +285,7 @@ test guardring-failure-1 {a failure while drawing leaves nothing in memory or on
         "addpath [file join $root mag]" \
         {proc olitile::pin {args} {error "no pin"}} \
         {set results {}} \
-        {foreach command {{olitile::pair -name failpair} {olitile::mirror -name failmirror} {olitile::mimarray -n 1 -name failarray} {olitile::dickson -stages 2 -cfly 2p -name failpump} {olitile::guardring -cell dcts -name failring}} {
+        {foreach command {{olitile::pair -name failpair} {olitile::mirror -name failmirror} {olitile::mimarray -n 1 -name failarray} {olitile::dickson -stages 2 -cfly 2p -name failpump} {olitile::guardring -cell dcts -name failring} {olitile::leveldet -name faildet}} {
             set code [catch $command message]
             set name [lindex $command end]
             lappend results [list $name $code $message [cellname list exists $name]]
@@ -293,7 +293,7 @@ test guardring-failure-1 {a failure while drawing leaves nothing in memory or on
         {puts "RESULT $results"}] \n] [file join $work magic_failure]]
     list [lrange [lsearch -inline [split $output \n] {RESULT *}] 1 end] \
         [glob -nocomplain -directory $folder -tails *] [glob -nocomplain -directory [file join $folder mag] -tails *]
-} -result {{{failpair 1 {no pin} 0} {failmirror 1 {no pin} 0} {failarray 1 {no pin} 0} {failpump 1 {no pin} 0} {failring 1 {no pin} 0}} {} {}}
+} -result {{{failpair 1 {no pin} 0} {failmirror 1 {no pin} 0} {failarray 1 {no pin} 0} {failpump 1 {no pin} 0} {failring 1 {no pin} 0} {faildet 1 {no pin} 0}} {} {}}
 
 test guardring-failure-2 {a ring around a cell Magic cannot find says which folder to add} -body {
     set folder [file join $work noaddpath]
