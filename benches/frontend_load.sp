@@ -1,4 +1,4 @@
-frontend_load: storage node with dickson6 at VIN {vdd}, leveldet and a 100 nA-class load behind its switch
+frontend_load: storage node with dickson6 at VIN {vdd}, leveldet and a 100 nA load behind its switch
 
 .param vin={vdd} period=10u
 .option gmin=1e-15
@@ -14,24 +14,25 @@ XDET VOUT VSS OUT OUTB VLOAD leveldet
 Cstore VOUT 0 20p
 
 * START
-* The storage node starts at 1.3 V, above the rising trip at every corner, and
+* The storage node starts at 1.9 V, above the rising trip at every corner, and
 * the operating point sets the detector from it. From 0 V the detector takes
 * 20 to 73 ms at -10 C to connect the load, far beyond the cycle cap.
-.ic v(VOUT)=1.3
+.ic v(VOUT)=1.9
 
 * LOAD
-* 12 Mohm draws 100 nA at 1.2 V.
-Rload VLOAD 0 12meg
+* 100 nA above 0.2 V, falling linearly to zero at 0 V so that the sink cannot
+* pull VLOAD negative while the switch is off. A 12 Mohm load would draw 120
+* to 165 nA here, and at sf -10 C the pump then settles at 1.43 V.
+Bload VLOAD 0 i=100n*min(1, max(v(VLOAD), 0)/0.2)
 
 .control
 set num_threads=1
 tran 0.1u 3m 0 0.25u
 
 * SETTLED WINDOW
-* The last 100 cycles, from 2 ms. Started at 1.3 V, the storage node settles
-* within 2 ms at ss -10 C, where a 6 ms run moves vout by 0.2 mV. OUT is
-* compared with half of the storage node, and a crossing in either direction
-* counts as one transition.
+* The last 100 cycles, from 2 ms. At sf -10 C, the slowest point, a 6 ms run
+* moves vout by less than 1 mV. OUT is compared with half of the storage
+* node, and a crossing in either direction counts as one transition.
 meas tran vout_avg avg v(vout) from=2.9m to=3m
 meas tran out_end find v(out) at=2.999m
 let high = v(out) gt 0.5*v(vout)
