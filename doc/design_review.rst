@@ -84,7 +84,7 @@ A second reading of the plan and the specification raised four cases, none of th
 Third review: the junction-referenced detector and row 1 under mismatch
 -----------------------------------------------------------------------
 
-After the NMOS-only detector proved out of reach, the plan was revised around a PNP at the bottom of both detector stacks, with rows for row 1 under mismatch and with the clock power counted as a driver draws it. One reader with only the requirements and the revised plan worked through cases with single-point ngspice runs on ``sky130.lib.spice``, and the plan was fixed again. The failing cases below are that reader's figures. Findings 10 to 14 concern the detector, which is not built yet.
+After the NMOS-only detector proved out of reach, the plan was revised around a PNP at the bottom of both detector stacks, with rows for row 1 under mismatch and with the clock power counted as a driver draws it. One reader with only the requirements and the revised plan worked through cases with single-point ngspice runs on ``sky130.lib.spice``, and the plan was fixed again. The failing cases below are that reader's figures. Findings 10 to 14 concern the detector, and the second detector study answers each with a run (``doc/detector_study.md``, section Second study).
 
 .. list-table::
    :header-rows: 1
@@ -109,17 +109,17 @@ After the NMOS-only detector proved out of reach, the plan was revised around a 
      - A comparator that copies currents through an NMOS sourced on the PNP emitter into pfet_01v8 mirrors needs 1.24 V at tt 27 °C and 1.29 V at sf with 2 nA stacks, above the trip it must resolve. Hysteresis shrinks to about 10 mV, and with smaller currents the starved node tripped falsely at 0.75 to 0.96 V at four cold points.
      - high
      - Vbe stays out of the copy path, the comparator fails safe while starved, and a bench prints VDD_min, which must sit 50 mV below the falling trip at every point.
-     - Planned: the exit of the detector study (``plan:study:detector_trip``) and ``det_sweep`` from 0 V at the 15 points (``olitile:spec:trip_rise``, ``olitile:spec:hysteresis``).
+     - The pair compares r1 and s1 directly, and the leg ne keeps w low while the comparator is starved. ``det_vddmin`` (``tclsh benches/study/junction.tcl vddmin``) puts VDD_min 108 to 554 mV below the extracted falling trip at 14 points and 10 mV below it at sf −10 °C, a listed miss of ``plan:study:detector_trip``. Its forced-low copy never set OUT at any point. ``det_sweep`` from 0 V on the extracted layout trips at 1.195 to 1.277 V with 105 to 180 mV of hysteresis, and no point trips falsely on the way up (rows ``trip_rise`` and ``hysteresis``, met).
    * - 11
      - Only the current at 1.2 V and tt 27 °C was bounded. The stacks grow 37 to 220 times from 1.2 to 1.8 V and about 30 times from 27 to 85 °C, so the reference stack alone would draw about 74 nA at 1.8 V and the loaded pump would settle near 1.75 V.
      - high
      - Both stacks and every copy are capped above the trip. Rows ``det_iq_high`` (at most 20 nA at 1.8 V), ``front_vout`` (pump, detector and load at least 1.8 V) and ``front_toggles`` (no transitions once settled), each at 15 points.
-     - Planned: ``olitile:spec:det_iq_high``, ``olitile:spec:front_vout`` and ``olitile:spec:front_toggles``, with the detector block (``brief:block:leveldet``).
+     - Four-unit copies of the bias cap both stacks above the trip. Row ``det_iq_high`` reads 0.010 to 16.0 nA at the 15 points (``signoff sim signoff/olitile.toml det_iq --samples 0 -j 2``), met. Rows ``front_vout`` and ``front_toggles`` run ``frontend_load`` at the 15 points in ``signoff run``. Their figures and what is still open are in the leveldet datasheet and ``signoff/pending``.
    * - 12
      - A current limiter that only saturates at ten times the trip current drops about 3 mV at the trip, so the specification's widening fault moves the trip by under 5 mV and the 1.2 V current by about 0.3 nA, and neither row can fail.
      - high
      - The limit device of the sense stack carries the branch current above the trip. The shift on both rows is predicted per corner before the fault lands, and a row that cannot fail is listed as a miss.
-     - Planned: the two fault entries (``brief:fault:limit_trip``, ``brief:fault:limit_iq``).
+     - At 1.2 V the sense stack top sits 6 to 20 mV below VDD at the 15 points, so ls is in its linear region and the prediction was no measurable shift of the trip or of the 1.2 V current at any corner. On a patched copy the trip reads 1.195 to 1.276 V (1.195 to 1.277 V without the patch), ``det_iq`` 0.266 nA (0.265 nA), and ``det_iq_high`` 20.55 nA at sf 85 °C (16.00 nA), so only the 1.8 V row can fail. The faults ``limit_trip`` and ``limit_iq`` are entered and stay as listed misses in ``signoff/pending``.
    * - 13
      - A 1.88 V shunt built as one junction plus PTAT moves about +2.1 mV/K (1.80 V at −10 °C, 2.00 V at 85 °C at tt), and re-centred stacks spread 1.81 to 2.29 V against a window of 1.805 to 1.955 V.
      - medium
@@ -129,4 +129,4 @@ After the NMOS-only detector proved out of reach, the plan was revised around a 
      - The quiescent budget counted the stacks and the output stage but not the copies, each drawn twice from VDD. With 2 nA stacks the comparator alone took 8 nA and the total 15.4 nA against a 10 nA allocation.
      - medium
      - Every branch is budgeted at 1.2 V in both directions with 1 nA stacks, and the study shows the copies still beat leakage at fs 27 °C and −10 °C.
-     - Planned: row ``det_iq`` at tt 27 °C (``olitile:spec:det_iq``) and the budget table of the detector study (``plan:study:detector_trip``).
+     - The branch budget of the detector study (section Finding 14) adds up to 0.252 nA at 1.2 V and tt 27 °C, and row ``det_iq`` reads 0.265 nA from below and 0.251 nA from above, met. At fs 27 °C and the five −10 °C points the copies onto w carry 0.78 to 11.9 pA against 0.001 to 0.024 pA of leakage in sk.
