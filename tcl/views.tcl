@@ -133,9 +133,8 @@ proc olitile::views::compile {source output} {
     return $output
 }
 
-# Output of the pump model at VIN with a load current, from an ngspice
-# operating point.
-proc olitile::views::pump_model_vout {osdi vin load workdir} {
+# A fresh run folder whose .spiceinit loads the compiled model.
+proc olitile::views::model_folder {osdi workdir} {
     if {![file exists $osdi]} {
         error "no compiled model $osdi"
     }
@@ -144,6 +143,12 @@ proc olitile::views::pump_model_vout {osdi vin load workdir} {
     set handle [open [file join $workdir .spiceinit] w]
     puts $handle "osdi [file normalize $osdi]"
     close $handle
+}
+
+# Output of the pump model at VIN with a load current, from an ngspice
+# operating point.
+proc olitile::views::pump_model_vout {osdi vin load workdir} {
+    olitile::views::model_folder $osdi $workdir
     set handle [open [file join $workdir model.sp] w]
     puts $handle [join [list \
         "dickson model at one point" \
@@ -192,11 +197,7 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         olitile::sizing::numbers $name $value
         append card " $name=$value"
     }
-    file delete -force $workdir
-    file mkdir $workdir
-    set handle [open [file join $workdir .spiceinit] w]
-    puts $handle "osdi [file normalize $osdi]"
-    close $handle
+    olitile::views::model_folder $osdi $workdir
 
     # The ramp takes 16,000 steps of 0.2 ms, so a trip reads to 0.2 mV.
     set handle [open [file join $workdir model.sp] w]

@@ -1,0 +1,66 @@
+# leveldet supply monitor
+
+`leveldet` watches the storage node that `dickson6` charges and connects the sensor load once the node passes 1.2 V. It compares two diode stacks that end in vertical PNPs, one diode and a small PNP against three nfet_01v8_lvt diodes and a large PNP, with a subthreshold pair. OUT goes high above the rising trip and low again below the falling trip, and OUTB drives a pfet_01v8 switch from VDD to VLOAD. The whole detector runs on a leakage bias of a few pA to a few nA, so it draws 0.265 nA at 1.2 V and tt 27 °C. The design and its study are in `doc/detector_study.md`.
+
+## Ports
+
+| Port | Direction | Layer | Description |
+|---|---|---|---|
+| VDD | supply, sense | metal2, west edge | storage node, also the detector supply |
+| VSS | supply | metal1, south-west corner of the substrate ring | substrate and ground |
+| OUT | out | metal2, west edge | high above the trip |
+| OUTB | out | metal2, west edge | complement of OUT, gate of the load switch |
+| VLOAD | out | metal2, west edge | VDD through the load switch while OUT is high |
+
+The block measures 63.66 × 83.73 µm inside its substrate ring (`views/lef/leveldet.lef`). OUT and OUTB are weak outputs (a 1/4 pull-up on OUT and a single bias unit on OUTB) and should drive gates only.
+
+## Operating conditions
+
+| Quantity | Value |
+|---|---|
+| VDD | 0 to 1.95 V, the 1.95 V device limit |
+| Temperature | −10 to 85 °C |
+| Load on VLOAD | up to 100 nA for the front-end rows |
+| Pump input VIN (front end) | 0.40 to 0.70 V, clocks of 100 kHz |
+
+VDD may rise from 0 V at any rate the pump gives. At −10 °C the detector answers a step above the trip only after 20 to 73 ms, because its bias is a few pA there.
+
+## Specification
+
+ROWTABLE
+
+## Stretch figures
+
+- Trip spread over 40 samples of tt at 27 °C: TRIPSPREAD40 (the same run).
+- Over 500 fixed-seed samples at the same point (seeds 1 to 500) the rising trip has a mean of 1.216 V and a standard deviation of 25.1 mV, from 1.145 to 1.307 V, and every sample stays within 1.05 to 1.35 V. The hysteresis lies from 125 to 174 mV (`signoff sim signoff/olitile.toml det_sweep --corner tt --at temp=27 --samples 500 -j 3`, the command of `make mc-long-detector` with three cores, on the detector of commit 31767b2).
+
+## Margins
+
+- The rising trip lies from 1.195 V (fs 27 °C) to 1.277 V (ff 85 °C), 145 mV above the lower limit and 73 mV below the upper one.
+- The smallest hysteresis is 105 mV at sf −10 °C, 55 mV above its limit.
+- The load switch leaks at most 0.0065 nA below the falling trip (sf 85 °C) against 10 nA, and drops at most 1.6 mV at 1.3 V (sf −10 °C) against 50 mV.
+- The supply current at 1.2 V and tt 27 °C is 0.265 nA against 20 nA. At 1.8 V with OUT high it reaches 16.0 nA at sf 85 °C, 4.0 nA under its limit.
+- With the pump, the storage node holds at least 2.095 V (fs 85 °C) with the 100 nA load connected, 295 mV above 1.8 V, and OUT makes no transition once settled.
+- At the plan's crossings of process, temperature and MiM capacitance every detector row holds, with the trip at most 1.277 V and at most 16.0 nA at 1.8 V (Corner crossings, section leveldet).
+
+## Front end
+
+`frontend_load` runs `dickson6`, `leveldet`, 20 pF of storage and a 100 nA sink on VLOAD together, with the storage node started at 1.9 V and 300 clock cycles, and reads the average of the last 0.1 ms.
+
+| Condition | Storage node (V) | Transitions | Command |
+|---|---|---|---|
+| VIN 0.45 V, 100 kHz (the row) | 2.095 to 2.272 | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 -j 3` |
+| VIN 0.40 V, 100 kHz | 0.971 to 2.009, below 1.8 V at ss −10 °C (1.688) and sf −10 °C (0.971) | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 --at vdd=0.40 -j 3` |
+| VIN 0.70 V, 100 kHz | 2.920 to 3.266 | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 --at vdd=0.70 -j 3` |
+| VIN 0.45 V, 50 kHz | 0.973 to 1.848, below 1.8 V at 8 of 15 points | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 --at period=20u -j 3` |
+
+All four runs are on the extracted layout of commit edd9423, with the bench of that commit. The pump cannot hold 100 nA above 1.8 V at VIN 0.40 V at the two slow-NMOS cold corners, nor at 50 kHz, where its output resistance N/(f·C) doubles. Where the node ends below the falling trip at −10 °C (0.97 V at sf −10 °C), OUT is still high, because within the 3 ms of the run the detector has not answered. The row itself holds VIN 0.45 V and 100 kHz.
+
+The storage node settles above 1.95 V at VIN 0.45 V at every point, because the over-voltage shunt of the plan is not built. From 0 V the detector must first see the node above its trip, and at −10 °C it takes tens of milliseconds to do so. In a 100 ms run at sf −10 °C from 0 V the node rose unloaded to 2.577 V at 9.5 ms, above the 1.95 V device limit, before the load switch took the load. It then settled at 2.171 V by 40 ms, within 2 mV of the row's 2.173 V, and OUT made no transition over the last 10 ms. That run is signoff's deck of the row at sf −10 °C with the initial condition removed and 100 ms of simulation, run once with ngspice in its run folder; it is not kept.
+
+## Notes
+
+- The bench load matters at sf −10 °C. A 12 MΩ resistor in place of the 100 nA sink draws 119 nA there, and the pump then settles at 1.43 V from every start tried (1.3, 1.8 and 1.95 V, and from 0 V over 100 ms), while the sink gives 2.17 V. The pump has little current margin at that corner once its output is pulled below about 2 V.
+- At −10 °C the doubled hold of `det_sweep` moves a trip by up to 10 mV, one to two 5 mV steps, because the detector lags the staircase (detector study, section Speed at −10 °C).
+- VDD_min, the lowest VDD at which the comparator resolves a forced 10 % imbalance, lies only 10 mV below the falling trip at sf −10 °C (detector study, section Finding 10).
+- The behavioural model `views/veriloga/leveldet.va` takes its trip, hysteresis, supply current and switch resistance from the extracted benches at tt 27 °C. It switches at once and must not be used for timing at −10 °C.
