@@ -27,11 +27,25 @@ VDD may rise from 0 V at any rate the pump gives. At −10 °C the detector answ
 
 ## Specification
 
-ROWTABLE
+The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml`, run by `.ci/run` on a fresh clone of commit ea4791a with two cores, on the extracted layouts at the five process corners. The pump rows of the same table are in the dickson6 datasheet. The front-end rows start the storage node at 1.9 V (section Front end).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| rising trip point, 1.2 V +/- 0.15 V | at least 1.05, at most 1.35 | 1.2771 | V | ff temp=85 | 1.195 | 1.2771 | met |
+| rising trip minus falling trip | at least 0.05 | 0.105 | V | sf temp=-10 | 0.105 | 0.18 | met |
+| supply current at VDD 1.2 V, load switch output open | at most 20 | 0.26515 | nA | tt | 0.26515 | 0.26515 | met |
+| load current through the load switch below the falling trip, VDD rising from 0 V, 100 nA-class load on VLOAD | at most 10 | 0.0064587 | nA | sf temp=85 | 2.3519e-05 | 0.0064587 | met |
+| drop from VDD to VLOAD with the load switch on, 100 nA-class load, VDD 1.3 V | at most 0.05 | 0.001622 | V | sf temp=-10 | 0.000958 | 0.001622 | met |
+| detector supply current at VDD 1.8 V with the output high, VLOAD open; more would pull the pumped node below the row-1 level | at most 20 | 15.996 | nA | sf temp=85 | 0.009809 | 15.996 | met |
+| storage node with the pump, the detector and a 100 nA load behind the load switch, VIN 0.45 V, from 0 V, settled | at least 1.8 | 2.0946 | V | fs temp=85 vdd=0.45 | 2.0946 | 2.2723 | met |
+| output transitions of the detector over the settled window of the same run; the load must not cycle | at most 0 | 0 |  | tt temp=-10 vdd=0.45 | 0 | 0 | met |
+| standard deviation of the rising trip over 40 mismatch samples at tt | no limit | 0.024702 | V | tt, sigma of 40 samples | 0.024702 | 0.024702 | measured (stretch) |
+| storage node with the pump at VIN 0.70 V, no load, detector and its shunt attached; 1.95 V is the device limit | no limit | 3.4063 | V | tt temp=-10 vdd=0.7 | 3.0869 | 3.4337 | measured (stretch) |
 
 ## Stretch figures
 
-- Trip spread over 40 samples of tt at 27 °C: TRIPSPREAD40 (the same run).
+- Trip spread over 40 samples of tt at 27 °C: 24.7 mV (the same run).
+- Storage node at VIN 0.70 V with no load: 3.087 to 3.434 V (`front_vout_max`, the same run), far above the 1.95 V device limit, because the shunt is not built.
 - Over 500 fixed-seed samples at the same point (seeds 1 to 500) the rising trip has a mean of 1.216 V and a standard deviation of 25.1 mV, from 1.145 to 1.307 V, and every sample stays within 1.05 to 1.35 V. The hysteresis lies from 125 to 174 mV (`signoff sim signoff/olitile.toml det_sweep --corner tt --at temp=27 --samples 500 -j 3`, the command of `make mc-long-detector` with three cores, on the detector of commit 31767b2).
 
 ## Margins
