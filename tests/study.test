@@ -57,3 +57,32 @@ test study-judge-5 {nothing to judge is an error} -body {
 test study-substitute-1 {a token without a value is an error} -body {
     study::substitute ".temp @TEMP@\n.lib @LIB@ tt" {TEMP 27}
 } -returnCodes error -result {no value for @LIB@}
+
+# VDD_MIN RUNNER
+# Bad command lines stop before any run folder is written.
+
+proc junction {args} {
+    global root
+    set code [catch {exec tclsh [file join $root benches study junction.tcl] {*}$args 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+}
+
+test study-junction-1 {an unknown bench stops} -body {
+    junction vddmax
+} -result {1 {unknown bench vddmax, known: vddmin}}
+
+test study-junction-2 {a hold factor that is not positive stops} -body {
+    junction vddmin -hold 0
+} -result {1 {bad -hold 0}}
+
+test study-junction-3 {a point without a temperature stops} -body {
+    junction vddmin -points tt
+} -result {1 {bad point tt}}
+
+test study-junction-4 {an unknown option stops} -body {
+    lindex [junction vddmin -corner tt] 0
+} -result 1
+
+test study-junction-5 {a parallel count that is not a whole number stops} -body {
+    junction vddmin -parallel 1.5
+} -result {1 {bad -parallel 1.5}}
