@@ -12,7 +12,7 @@
 | OUTB | out | metal2, west edge | complement of OUT, gate of the load switch |
 | VLOAD | out | metal2, west edge | VDD through the load switch while OUT is high |
 
-The block measures 63.66 × 83.73 µm inside its substrate ring (`views/lef/leveldet.lef`). OUT and OUTB are weak outputs (a 1/4 pull-up on OUT and a single bias unit on OUTB) and should drive gates only.
+The block measures 63.66 × 83.73 µm with its substrate ring (`views/lef/leveldet.lef`). OUT and OUTB are weak outputs (a 1/4 pull-up on OUT and a single bias unit on OUTB) and should drive gates only.
 
 ## Operating conditions
 
