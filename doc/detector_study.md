@@ -52,7 +52,7 @@ The netlist writer `olitile::netlist leveldet` holds the sizes. A group of S in 
 | 2 | Node voltages r1 and s1 compared by a subthreshold nfet_01v8 pair, fail-safe leg ne, stacks capped by four-unit copies of a leakage bias | kept: meets the criterion except VDD_min at sf −10 °C and the doubled hold at three −10 °C corners (tables below) |
 | 3 | Attempt 2 with the pair as nfet_01v8_lvt, to lower VDD_min | VDD_min rose at 14 of the 15 points, by up to 210 mV (1.320 V at sf −10 °C), and the forced-low copy tripped falsely at fs −10 °C |
 
-Between attempts 1 and 2 a pair that steered a one-sided mirror and a symmetric pair without the fail-safe leg were tried in scratch decks that were not kept, so their figures are not recorded here. The symmetric pair without the leg tripped falsely at low VDD, which is what the leg ne is for. Attempt 3 explains the headroom limit. A lower pair threshold raises the tail node and takes the drain headroom of ma and mb, which the pfet_01v8 diode loads already use, so VDD_min is set on the PMOS side and not by the followers.
+Between attempts 1 and 2 a pair that steered a one-sided mirror and a symmetric pair without the fail-safe leg were tried in scratch decks that were not kept, so their figures are not recorded here. The symmetric pair without the leg tripped falsely at low VDD, which is what the leg ne is for. Attempt 3 explains the headroom limit. A lower pair threshold raises the tail node and takes the drain headroom of ma and mb, which the pfet_01v8 diode loads already use, so VDD_min is set on the PMOS side and not by the followers. At sf −10 °C with the high copy of `det_vddmin`, ma keeps 92 mV from drain to source at 1.30 V, 54 mV at 1.20 V and 32 mV at 1.10 V, while the diode pa takes 0.70 V (single operating points, not kept). A load with a smaller source-gate drop, or a follower with a larger one, would lower VDD_min.
 
 ### Attempt 2 at the 15 points
 
