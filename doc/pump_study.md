@@ -197,6 +197,10 @@ Note that `--corner` moves both mismatch rows to the named corner, so each comma
 
 We keep attempt 2. Both mismatch rows and the 15 points now hold at least 313 mV above 1.8 V (311 mV in the second draw), and the weakest point without mismatch moved from sf −10 °C to fs 85 °C. The cost is 65 mV at fs 85 °C and 0.46 ms on the slowest start against attempt 1. In the 40 samples of row 2 attempt 2 still starts faster than the design it replaced, but over 500 samples its slowest start needs 453 of the 500 cycles, against 437 for the pump of commit 0052741 (`signoff sim signoff/olitile.toml pump_start --corner ss --at temp=-10 --at vdd=0.40 --samples 500 -j 3`). The lowest crossing reads 1.923 V (ff 85 °C, VIN 0.40 V, in the note Corner crossings, section dickson6). A 6/1 pass device leaks 20.4 nA at fs 85 °C with \|Vds\| = 0.9 V (`pump_leak` in `tests/sizing_sim.test`). DRC of every cell, LVS of every cell but the listed tap cell, `pump_area` (42,040 µm², unchanged) and the three fault entries pass in `signoff run signoff/olitile.toml -j 3` at commit 799678a.
 
+### Settling of the row reading
+
+`pump_load` switches its 100 nA sink on at 1.2 V and reads the average over the last 10 of its 800 cycles. To show that the reading is settled at the weakest point, the 40 samples of `pump_vout_mc_cold` were run again with the deck lengthened to 1600 cycles (16 ms, the window moved to the last 10 cycles). Over the 40 samples the reading moved by at most 5.1 mV (sample 13, 2.181 to 2.186 V). The least sample moved from 2.124 to 2.122 V. The 800-cycle figures are those of `.ci/run` on a fresh clone of commit df6e19e. The 1600-cycle run is `signoff sim signoff/olitile.toml pump_load --corner sf --at temp=-10 --at vdd=0.45 --samples 40 -j 4` on a copy of that commit whose `tran` line reads 16 ms, and that copy is not kept.
+
 ## Running the study
 
 `benches/study/run.tcl` copies a deck and the pump netlist into `build/study/<tag>/<bench>_<corner>_<temp>/`, substitutes `$PDK_ROOT`, the corner, the temperature, VIN and the sizes, and runs up to three ngspice processes at once with one thread each. It writes `results.md` into `build/study/<tag>/` and prints it. The exit status is 0 when every criterion passes, 1 when one fails and 2 when a run crashed or gave no usable figures. The parsing and judgement are procs in `benches/study/study.tcl`.
