@@ -145,6 +145,15 @@ proc olitile::views::model_folder {osdi workdir} {
     close $handle
 }
 
+# Runs model.sp of the folder and returns {failed output}.
+proc olitile::views::model_run {workdir} {
+    set here [pwd]
+    cd $workdir
+    set failed [catch {exec ngspice -b model.sp 2>@1} output]
+    cd $here
+    return [list $failed $output]
+}
+
 # Output of the pump model at VIN with a load current, from an ngspice
 # operating point.
 proc olitile::views::pump_model_vout {osdi vin load workdir} {
@@ -166,10 +175,7 @@ proc olitile::views::pump_model_vout {osdi vin load workdir} {
         ".endc" \
         ".end"] \n]
     close $handle
-    set here [pwd]
-    cd $workdir
-    set failed [catch {exec ngspice -b model.sp 2>@1} output]
-    cd $here
+    lassign [olitile::views::model_run $workdir] failed output
     if {$failed || ![regexp -line {^v\(vout\)\s*=\s*(\S+)} $output -> vout] || ![string is double -strict $vout]} {
         error "ngspice gave no output voltage for the pump model"
     }
@@ -183,9 +189,6 @@ proc olitile::views::pump_model_vout {osdi vin load workdir} {
 # PARAMETERS overrides the model's defaults.
 proc olitile::views::detector_model_figures {osdi parameters workdir} {
     variable detectorParameters
-    if {![file exists $osdi]} {
-        error "no compiled model $osdi"
-    }
     if {[llength $parameters] % 2 != 0} {
         error "detector model parameters are not name value pairs: $parameters"
     }
@@ -231,10 +234,7 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         ".end"] \n]
     close $handle
 
-    set here [pwd]
-    cd $workdir
-    set failed [catch {exec ngspice -b model.sp 2>@1} output]
-    cd $here
+    lassign [olitile::views::model_run $workdir] failed output
     if {$failed} {
         error "ngspice could not run the detector model: [lindex [split [string trim $output] \n] end]"
     }
