@@ -170,20 +170,18 @@ proc olitile::layout_box {layout {uses 1}} {
 proc olitile::cell_layout {cell} {
     variable root
     variable build
-    foreach directory [list [file join $build mag] [file join $root mag]] {
-        set path [file join $directory $cell.mag]
-        if {[file exists $path]} {
-            return $path
-        }
-    }
-    return ""
+    olitile::first_file $cell.mag [list [file join $build mag] [file join $root mag]]
 }
 
 proc olitile::cell_schematic {cell} {
     variable root
     variable build
-    foreach directory [list [file join $build netlist] [file join $root cells]] {
-        set path [file join $directory $cell.spice]
+    olitile::first_file $cell.spice [list [file join $build netlist] [file join $root cells]]
+}
+
+proc olitile::first_file {name directories} {
+    foreach directory $directories {
+        set path [file join $directory $name]
         if {[file exists $path]} {
             return $path
         }
