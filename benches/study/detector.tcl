@@ -268,29 +268,8 @@ set mismatchTemperature 27
 
 # COMMAND LINE
 
-proc usage {} {
-    puts stderr "usage: tclsh benches/study/detector.tcl ATTEMPT ?-bench sweep,iq,shunt,flavor,clamp? ?-points tt/27,ss/-10? ?-set K=1.2,TRIM=2? ?-hold FACTOR? ?-mc SAMPLES? ?-tag NAME? ?-write FILE?"
-    exit 2
-}
-
-if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-    usage
-}
-set attempt [lindex $argv 0]
-if {![dict exists $attempts $attempt]} {
-    puts stderr "unknown attempt $attempt, known: [dict keys $attempts]"
-    exit 2
-}
-set options [dict create -bench {sweep iq shunt} -points {} -set {} -hold 1 -mc 0 -tag $attempt -write {}]
-foreach {option value} [lrange $argv 1 end] {
-    if {![dict exists $options $option]} {
-        usage
-    }
-    if {$option in {-bench -points -set}} {
-        set value [split $value ,]
-    }
-    dict set options $option $value
-}
+lassign [study::command_line $argv $attempts attempt [dict create -bench {sweep iq shunt} -points {} -set {} -hold 1 -mc 0 -tag {} -write {}] {-bench -points -set} \
+    "usage: tclsh benches/study/detector.tcl ATTEMPT ?-bench sweep,iq,shunt,flavor,clamp? ?-points tt/27,ss/-10? ?-set K=1.2,TRIM=2? ?-hold FACTOR? ?-mc SAMPLES? ?-tag NAME? ?-write FILE?"] attempt options
 foreach bench [dict get $options -bench] {
     if {![dict exists $benches $bench]} {
         puts stderr "unknown bench $bench"

@@ -90,26 +90,8 @@ proc staircase {hold edge} {
 
 # COMMAND LINE
 
-proc usage {} {
-    puts stderr "usage: tclsh benches/study/junction.tcl BENCH ?-points tt/27,ss/-10? ?-hold FACTOR? ?-tag NAME? ?-parallel N?"
-    exit 2
-}
-
-if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-    usage
-}
-set bench [lindex $argv 0]
-if {![dict exists $benches $bench]} {
-    puts stderr "unknown bench $bench, known: [dict keys $benches]"
-    exit 2
-}
-set options [dict create -points {} -hold 1 -tag $bench -parallel 3]
-foreach {option value} [lrange $argv 1 end] {
-    if {![dict exists $options $option]} {
-        usage
-    }
-    dict set options $option $value
-}
+lassign [study::command_line $argv $benches bench [dict create -points {} -hold 1 -tag {} -parallel 3] {} \
+    "usage: tclsh benches/study/junction.tcl BENCH ?-points tt/27,ss/-10? ?-hold FACTOR? ?-tag NAME? ?-parallel N?"] bench options
 set factor [dict get $options -hold]
 if {![string is double -strict $factor] || $factor <= 0} {
     puts stderr "bad -hold $factor"

@@ -79,29 +79,8 @@ set maximumStep 0.5u
 
 # COMMAND LINE
 
-proc usage {} {
-    puts stderr "usage: tclsh benches/study/run.tcl ATTEMPT ?-bench load,start,leak,reverse? ?-points tt/27,ss/-10? ?-set W_PASS_P=8,L_PASS_P=2? ?-cycles N? ?-iload CURRENT? ?-tmax STEP? ?-tag NAME?"
-    exit 2
-}
-
-if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-    usage
-}
-set attempt [lindex $argv 0]
-if {![dict exists $attempts $attempt]} {
-    puts stderr "unknown attempt $attempt, known: [dict keys $attempts]"
-    exit 2
-}
-set options [dict create -bench {load start leak} -points {} -set {} -cycles {} -iload {} -tmax $maximumStep -tag $attempt]
-foreach {option value} [lrange $argv 1 end] {
-    if {![dict exists $options $option]} {
-        usage
-    }
-    if {$option in {-bench -points -set}} {
-        set value [split $value ,]
-    }
-    dict set options $option $value
-}
+lassign [study::command_line $argv $attempts attempt [dict create -bench {load start leak} -points {} -set {} -cycles {} -iload {} -tmax $maximumStep -tag {}] {-bench -points -set} \
+    "usage: tclsh benches/study/run.tcl ATTEMPT ?-bench load,start,leak,reverse? ?-points tt/27,ss/-10? ?-set W_PASS_P=8,L_PASS_P=2? ?-cycles N? ?-iload CURRENT? ?-tmax STEP? ?-tag NAME?"] attempt options
 foreach bench [dict get $options -bench] {
     if {![dict exists $benches $bench]} {
         puts stderr "unknown bench $bench"

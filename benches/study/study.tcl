@@ -18,6 +18,38 @@ proc study::substitute {text map} {
     return $result
 }
 
+# COMMAND LINE
+# A runner takes one of KNOWN as its first word, then option value pairs from
+# DEFAULTS. Options in LISTS are split at commas, and an empty -tag becomes the
+# first word. A bad command line prints USAGE or the reason and exits with 2.
+
+proc study::command_line {arguments known kind defaults lists usage} {
+    if {[llength $arguments] < 1 || [llength $arguments] % 2 != 1} {
+        puts stderr $usage
+        exit 2
+    }
+    set first [lindex $arguments 0]
+    if {![dict exists $known $first]} {
+        puts stderr "unknown $kind $first, known: [dict keys $known]"
+        exit 2
+    }
+    set options $defaults
+    foreach {option value} [lrange $arguments 1 end] {
+        if {![dict exists $options $option]} {
+            puts stderr $usage
+            exit 2
+        }
+        if {$option in $lists} {
+            set value [split $value ,]
+        }
+        dict set options $option $value
+    }
+    if {[dict exists $options -tag] && [dict get $options -tag] eq ""} {
+        dict set options -tag $first
+    }
+    return [list $first $options]
+}
+
 # FIGURES
 
 proc study::figures {text} {
