@@ -86,3 +86,15 @@ test study-junction-4 {an unknown option stops} -body {
 test study-junction-5 {a parallel count that is not a whole number stops} -body {
     junction vddmin -parallel 1.5
 } -result {1 {bad -parallel 1.5}}
+
+# STAIRCASE
+
+test study-staircase-1 {levels rise in coarse and fine steps to 1.95 V and fall back} -body {
+    set levels [study::levels 300 400 10]
+    list [llength $levels] [lrange $levels 5 7] [lindex $levels 16] [lindex $levels 47] [lindex $levels end]
+} -result {95 {250 300 310} 400 1950 0}
+
+test study-staircase-2 {each hold ends after its edge and the stop is the last end} -body {
+    lassign [study::staircase {0 100 50} 0.5 0.25] pwl stop ends
+    list $pwl $stop $ends
+} -result {{0 0.0000 0.5 0.0000 0.75 0.1000 1.25 0.1000 1.5 0.0500 2 0.0500} 2.0 {0.5 1.25 2.0}}

@@ -172,46 +172,14 @@ proc detector::netlist {sizes} {
 }
 
 # STAIRCASE
-# Levels of the sweep up and down, coarse away from the trips.
-
-proc detector::levels {} {
-    set up {}
-    for {set mv 0} {$mv < 850} {incr mv 50} {
-        lappend up $mv
-    }
-    for {set mv 850} {$mv < 1550} {incr mv 5} {
-        lappend up $mv
-    }
-    for {set mv 1550} {$mv <= 1950} {incr mv 50} {
-        lappend up $mv
-    }
-    set down [lreverse [lrange $up 0 end-1]]
-    return [concat $up $down]
-}
-
 # Returns the PWL text, the stop time and the end of the 1.3 V hold on the
 # way down.
 proc detector::staircase {hold edge} {
-    set points {}
-    set time 0.0
-    set levels [levels]
+    set levels [study::levels 850 1550 5]
+    lassign [study::staircase $levels $hold $edge] pwl stop ends
     set peak [lsearch -exact $levels 1950]
-    set index 0
-    set onTime {}
-    foreach mv $levels {
-        set volts [expr {$mv/1000.0}]
-        if {$index > 0} {
-            set time [expr {$time + $edge}]
-        }
-        lappend points [format "%.6g %.4f" $time $volts]
-        set time [expr {$time + $hold}]
-        lappend points [format "%.6g %.4f" $time $volts]
-        if {$index > $peak && $mv == 1300} {
-            set onTime [expr {$time - $edge}]
-        }
-        incr index
-    }
-    return [list [join $points " "] $time $onTime]
+    set down [lsearch -exact -start [expr {$peak + 1}] $levels 1300]
+    return [list $pwl $stop [expr {[lindex $ends $down] - $edge}]]
 }
 
 # BENCHES

@@ -56,38 +56,6 @@ proc forced_netlist {delta} {
     return [join $copies \n]
 }
 
-# STAIRCASE
-
-proc levels {} {
-    set up {}
-    for {set mv 0} {$mv < 300} {incr mv 50} {
-        lappend up $mv
-    }
-    for {set mv 300} {$mv < 1400} {incr mv 10} {
-        lappend up $mv
-    }
-    for {set mv 1400} {$mv <= 1950} {incr mv 50} {
-        lappend up $mv
-    }
-    return [concat $up [lreverse [lrange $up 0 end-1]]]
-}
-
-proc staircase {hold edge} {
-    set points {}
-    set time 0.0
-    set index 0
-    foreach mv [levels] {
-        if {$index > 0} {
-            set time [expr {$time + $edge}]
-        }
-        lappend points [format "%.6g %.4f" $time [expr {$mv/1000.0}]]
-        set time [expr {$time + $hold}]
-        lappend points [format "%.6g %.4f" $time [expr {$mv/1000.0}]]
-        incr index
-    }
-    return [list [join $points " "] $time]
-}
-
 # COMMAND LINE
 
 lassign [study::command_line $argv $benches bench [dict create -points {} -hold 1 -tag {} -parallel 3] {} \
@@ -129,7 +97,7 @@ if {[dict get $options -points] eq ""} {
 set setting [dict get $benches $bench]
 set hold [expr {[dict get $setting hold]*$factor}]
 set step [expr {$hold/([dict get $setting steps]*$factor)}]
-lassign [staircase $hold $step] pwl stop
+lassign [study::staircase [study::levels 300 1400 10] $hold $step] pwl stop
 set channel [open [file join $here [dict get $setting deck]]]
 set template [read $channel]
 close $channel

@@ -50,6 +50,45 @@ proc study::command_line {arguments known kind defaults lists usage} {
     return [list $first $options]
 }
 
+# STAIRCASE
+# Supply levels in mV from 0 to 1.95 V and back, in 50 mV steps except from
+# LOW up to HIGH, where they are STEP apart.
+
+proc study::levels {low high step} {
+    set up {}
+    for {set mv 0} {$mv < $low} {incr mv 50} {
+        lappend up $mv
+    }
+    for {set mv $low} {$mv < $high} {incr mv $step} {
+        lappend up $mv
+    }
+    for {set mv $high} {$mv <= 1950} {incr mv 50} {
+        lappend up $mv
+    }
+    return [concat $up [lreverse [lrange $up 0 end-1]]]
+}
+
+# Each level held HOLD seconds after an edge of EDGE. Returns the PWL text, the
+# stop time and the end of each level's hold.
+proc study::staircase {levels hold edge} {
+    set points {}
+    set ends {}
+    set time 0.0
+    set index 0
+    foreach mv $levels {
+        set volts [expr {$mv/1000.0}]
+        if {$index > 0} {
+            set time [expr {$time + $edge}]
+        }
+        lappend points [format "%.6g %.4f" $time $volts]
+        set time [expr {$time + $hold}]
+        lappend points [format "%.6g %.4f" $time $volts]
+        lappend ends $time
+        incr index
+    }
+    return [list [join $points " "] $time $ends]
+}
+
 # FIGURES
 
 proc study::figures {text} {
