@@ -15,9 +15,10 @@ proc olitile::dickson_check {arguments} {
     set parameters [olitile::options olitile::dickson [olitile::dickson_defaults] $arguments]
     dict with parameters {}
 
-    if {![string is integer -strict $stages] || $stages < 2 || $stages > 12} {
+    if {![olitile::whole $stages 2 12]} {
         error "olitile::dickson: -stages $stages is not a whole number from 2 to 12"
     }
+    set stages [scan $stages %d]
     if {[catch {olitile::picofarads $cfly} picofarads]} {
         error "olitile::dickson: -cfly $cfly $picofarads"
     }
@@ -41,6 +42,7 @@ proc olitile::dickson_check {arguments} {
     } elseif {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
         error "olitile::dickson: -name $name is not a cell name"
     }
+    dict set parameters stages $stages
     dict set parameters name $name
     dict set parameters units $units
     return $parameters

@@ -30,16 +30,17 @@ proc olitile::guardring_check {arguments} {
     if {$type ni {p+ n+}} {
         error "olitile::guardring: -type $type is not p+ or n+"
     }
-    if {![string is double -strict $width] || $width <= 0} {
+    if {![regexp {^[0-9]*\.?[0-9]+$} $width] || [scan $width %f] <= 0} {
         error "olitile::guardring: -width $width is not a positive length in um"
     }
-    if {$width < [dict get $ring minimumWidth] - 1e-9} {
+    set microns [scan $width %f]
+    if {$microns < [dict get $ring minimumWidth] - 1e-9} {
         error "olitile::guardring: -width $width is under the [dict get $ring minimumWidth] um tap minimum"
     }
-    if {$width > [dict get $ring maximumWidth] + 1e-9} {
+    if {$microns > [dict get $ring maximumWidth] + 1e-9} {
         error "olitile::guardring: -width $width is over the [format %g [dict get $ring maximumWidth]] um limit"
     }
-    if {abs($width * 200 - round($width * 200)) > 1e-6} {
+    if {abs($microns * 200 - round($microns * 200)) > 1e-6} {
         error "olitile::guardring: -width $width is off the 0.005 um grid"
     }
 
@@ -96,7 +97,7 @@ proc olitile::guardring_check {arguments} {
     if {$name eq $cell} {
         error "olitile::guardring: -name $name is the enclosed cell itself"
     }
-    dict set parameters width [expr {double($width)}]
+    dict set parameters width $microns
     dict set parameters net $net
     dict set parameters name $name
     dict set parameters ports $ports

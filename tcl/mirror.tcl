@@ -12,7 +12,7 @@ proc olitile::mirror_check {arguments} {
     set parameters [olitile::options $command $defaults $arguments]
     dict with parameters {}
 
-    olitile::device_check $command $dev $w $l
+    lassign [olitile::device_check $command $dev $w $l] w l
     if {![regexp {^1:([0-9]+)$} $ratio -> outputs] || ![olitile::whole $outputs 1 16]} {
         error "$command: -ratio $ratio is not 1:N with N a whole number from 1 to 16"
     }
@@ -33,6 +33,8 @@ proc olitile::mirror_check {arguments} {
     } else {
         olitile::name_check $command $name
     }
+    dict set parameters w $w
+    dict set parameters l $l
     dict set parameters name $name
     dict set parameters outputs $outputs
     return $parameters

@@ -31,17 +31,19 @@ proc olitile::options {command defaults arguments} {
 
 # CAPACITANCE IN PICOFARADS
 # Accepts "10p", "10pF" or "10e-12" and returns the value in pF. The error
-# names what is wrong, to follow the option in a message.
+# names what is wrong, to follow the option in a message. The number is read
+# with scan, because expr takes 010 as octal.
 
 proc olitile::picofarads {text} {
     set number {[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?}
     if {[regexp "^($number)(p|pF)\$" $text -> value]} {
-        set picofarads [expr {double($value)}]
+        set picofarads [scan $value %f]
     } elseif {[regexp "^$number\$" $text]} {
-        if {$text >= 1e-6} {
+        set farads [scan $text %f]
+        if {$farads >= 1e-6} {
             error "has no unit (${text}p for picofarads)"
         }
-        set picofarads [expr {$text * 1e12}]
+        set picofarads [expr {$farads * 1e12}]
     } else {
         error "is not a capacitance"
     }
@@ -49,6 +51,15 @@ proc olitile::picofarads {text} {
         error "is not positive"
     }
     return $picofarads
+}
+
+# WHOLE NUMBERS
+# Plain decimal digits only. A leading zero is read as decimal, never as
+# octal, and a sign, blank or 0x prefix is refused, because each of these
+# would pass Tcl's own integer test and reach a cell name.
+
+proc olitile::whole {value low high} {
+    expr {[regexp {^[0-9]{1,6}$} $value] && [scan $value %d] >= $low && [scan $value %d] <= $high}
 }
 
 foreach part {layout place checks netlist dickson sizing views pair mirror centroid guardring mimarray ringcheck assemble leveldet} {

@@ -25,7 +25,7 @@ proc olitile::pair_check {arguments} {
     set parameters [olitile::options $command [olitile::pair_defaults] $arguments]
     dict with parameters {}
 
-    olitile::device_check $command $dev $w $l
+    lassign [olitile::device_check $command $dev $w $l] w l
     if {![olitile::whole $m 1 32]} {
         error "$command: -m $m is not a whole number from 1 to 32"
     }
@@ -47,6 +47,8 @@ proc olitile::pair_check {arguments} {
     } else {
         olitile::name_check $command $name
     }
+    dict set parameters w $w
+    dict set parameters l $l
     dict set parameters m $m
     dict set parameters dummies $dummies
     dict set parameters pattern $pattern
@@ -54,35 +56,38 @@ proc olitile::pair_check {arguments} {
     return $parameters
 }
 
+# Returns W and L as numbers. The text is read with scan, since expr would
+# take 010 as octal.
 proc olitile::device_check {command dev w l} {
     variable mosDevices
     if {![dict exists $mosDevices $dev]} {
         error "$command: -dev $dev is not a kit device ([join [dict keys $mosDevices] {, }])"
     }
-    foreach option {w l} value [list $w $l] {
-        if {![regexp {^[0-9]*\.?[0-9]+$} $value] || $value <= 0} {
-            error "$command: -$option $value is not a positive length in um"
+    set sizes {}
+    foreach option {w l} text [list $w $l] {
+        if {![regexp {^[0-9]*\.?[0-9]+$} $text] || [scan $text %f] <= 0} {
+            error "$command: -$option $text is not a positive length in um"
         }
+        set value [scan $text %f]
         set minimum [dict get $mosDevices $dev ${option}min]
         if {$value < $minimum - 1e-9} {
-            error "$command: -$option $value is below the kit's minimum of $minimum um for $dev"
+            error "$command: -$option $text is below the kit's minimum of $minimum um for $dev"
         }
         if {abs($value * 200 - round($value * 200)) > 1e-6} {
-            error "$command: -$option $value is off the 5 nm grid"
+            error "$command: -$option $text is off the 5 nm grid"
         }
+        lappend sizes $value
     }
+
     # The body tap runs only below the row, so a wider finger would leave
     # diffusion more than 15 um from it (latch-up rules LU.2 and LU.3).
-    if {$w > 10} {
+    if {[lindex $sizes 0] > 10} {
         error "$command: -w $w is over the 10 um finger limit"
     }
-    if {$l > 20} {
+    if {[lindex $sizes 1] > 20} {
         error "$command: -l $l is over the 20 um limit"
     }
-}
-
-proc olitile::whole {value low high} {
-    expr {[regexp {^[0-9]{1,6}$} $value] && [scan $value %d] >= $low && [scan $value %d] <= $high}
+    return $sizes
 }
 
 proc olitile::name_check {command name} {

@@ -39,6 +39,29 @@ test dickson-input-6 {stages not a whole number} -body {
     list [lindex [bad -stages 2.5] 3] [lindex [bad -stages six] 3]
 } -result {{olitile::dickson: -stages 2.5 is not a whole number from 2 to 12} {olitile::dickson: -stages six is not a whole number from 2 to 12}}
 
+test dickson-input-14 {a padded, signed or prefixed stage count is refused} -body {
+    lmap stages {{ 8} {8 } +8 0x8 0b1000 1e1 8.0} {
+        bad -stages $stages
+    }
+} -result {{1 1 0 {olitile::dickson: -stages  8 is not a whole number from 2 to 12}} {1 1 0 {olitile::dickson: -stages 8  is not a whole number from 2 to 12}} {1 1 0 {olitile::dickson: -stages +8 is not a whole number from 2 to 12}} {1 1 0 {olitile::dickson: -stages 0x8 is not a whole number from 2 to 12}} {1 1 0 {olitile::dickson: -stages 0b1000 is not a whole number from 2 to 12}} {1 1 0 {olitile::dickson: -stages 1e1 is not a whole number from 2 to 12}} {1 1 0 {olitile::dickson: -stages 8.0 is not a whole number from 2 to 12}}}
+
+test dickson-input-15 {a leading zero is read as decimal, one past the limit is still refused} -body {
+    list [bad -stages 013] [dict get [olitile::dickson_check {-stages 012 -cfly 4p}] name] \
+        [dict get [olitile::dickson_check {-stages 010 -cfly 4p}] stages]
+} -result {{1 1 0 {olitile::dickson: -stages 013 is not a whole number from 2 to 12}} dickson12_4p 10}
+
+test dickson-input-16 {the netlist writer reads 010 as ten stages and refuses 0x8} -body {
+    file delete [file join $root build netlist dickson010_4p.spice] [file join $root build netlist dickson0x8_4p.spice]
+    set path [olitile::netlist dickson -stages 010 -cfly 4p]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    file delete $path
+    list [file tail $path] [regexp -all -line {^XS\d+ } $text] \
+        [catch {olitile::netlist dickson -stages 0x8 -cfly 4p} message] $message \
+        [glob -nocomplain -tails -directory [file join $root build netlist] dickson0*]
+} -result {dickson10_4p.spice 11 1 {olitile::dickson: -stages 0x8 is not a whole number from 2 to 12} {}}
+
 test dickson-input-7 {capacitance not a multiple of the unit} -body {
     bad -cfly 3p
 } -result {1 1 0 {olitile::dickson: -cfly 3p is not a whole multiple of the 2p unit}}
@@ -54,6 +77,11 @@ test dickson-input-12 {a capacitance without its unit letter is named} -body {
 test dickson-input-13 {a capacitance just over the limit is refused, the limit is taken} -body {
     list [bad -cfly 22p] [bad -cfly 1000p] [dict get [olitile::dickson_check {-cfly 20p}] units]
 } -result {{1 1 0 {olitile::dickson: -cfly 22p is over the 20p limit}} {1 1 0 {olitile::dickson: -cfly 1000p is over the 20p limit}} 10}
+
+test dickson-input-17 {a capacitance with a leading zero is read as decimal} -body {
+    list [dict get [olitile::dickson_check {-cfly 010p}] units] [dict get [olitile::dickson_check {-cfly 020p}] units] \
+        [bad -cfly 022p] [lindex [bad -cfly 09] 3]
+} -result {5 10 {1 1 0 {olitile::dickson: -cfly 022p is over the 20p limit}} {olitile::dickson: -cfly 09 has no unit (09p for picofarads)}}
 
 test dickson-input-9 {the NMOS variant is not built} -body {
     bad -dcts nmos

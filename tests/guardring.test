@@ -100,6 +100,11 @@ test guardring-input-15 {pins too close to bring out are refused by the generato
     }
 } -result {1 {olitile::guardring: pins A and B of ring_close are too close on the left side to bring out} 1 {olitile::guardring: pins A and B of ring_close are too close on the left side to bring out} {ring_close.spice ring_nmos.spice} {ring_close.mag ring_nmos.mag}}
 
+test guardring-input-16 {a width takes plain decimal digits, a leading zero read as decimal} -body {
+    concat [lmap width {0x1 { 0.5} 5e-1 05.005} {lindex [bad guardring -cell dcts -width $width] 3}] \
+        [list [dict get [olitile::guardring_check {-cell dcts -width 05}] width]]
+} -result {{olitile::guardring: -width 0x1 is not a positive length in um} {olitile::guardring: -width  0.5 is not a positive length in um} {olitile::guardring: -width 5e-1 is not a positive length in um} {olitile::guardring: -width 05.005 is over the 5 um limit} 5.0}
+
 # RING NET AND NETLIST
 
 test guardring-net-1 {a p+ ring takes the body of the enclosed nfets} -body {
@@ -176,6 +181,10 @@ test mimarray-input-9 {one leaf more than the array holds is refused, the full a
 test mimarray-input-10 {a unit without its unit letter is named} -body {
     list [bad mimarray -unit 2] [bad mimarray -unit 0]
 } -result {{1 1 0 {olitile::mimarray: -unit 2 has no unit (2p for picofarads)}} {1 1 0 {olitile::mimarray: -unit 0 is not positive}}}
+
+test mimarray-input-11 {the unit count takes plain decimal digits only} -body {
+    concat [lmap n {{ 5} 0x5 +5 5.0 033} {lindex [bad mimarray -n $n] 3}] [list [dict get [olitile::mimarray_check {-n 032}] name]]
+} -result {{olitile::mimarray: -n  5 is not a whole number from 1 to 32} {olitile::mimarray: -n 0x5 is not a whole number from 1 to 32} {olitile::mimarray: -n +5 is not a whole number from 1 to 32} {olitile::mimarray: -n 5.0 is not a whole number from 1 to 32} {olitile::mimarray: -n 033 is not a whole number from 1 to 32} mimarray_2p32}
 
 # MIM ARRAY NETLIST
 

@@ -77,6 +77,18 @@ test pair-input-17 {one past each upper limit, and each limit taken} -body {
         [dict get [olitile::pair_check {-w 10 -l 20 -m 32 -dummies 4}] name]
 } -result {{olitile::pair: -m 33 is not a whole number from 1 to 32} {olitile::pair: -l 20.005 is over the 20 um limit} {olitile::pair: -dummies 5 is not a whole number from 0 to 4} pair_nfet_01v8_lvt_w10_l20_m32_abba_d4}
 
+test pair-input-18 {finger and dummy counts take plain decimal digits only} -body {
+    concat [lmap value {{ 4} 0x4 +4 4.0} {lindex [bad_input pair -m $value] 3}] \
+        [lmap value {{1 } 0x1 -0} {lindex [bad_input pair -dummies $value] 3}] \
+        [list [lindex [bad_input pair -m 034] 3] [lindex [bad_input pair -dummies 05] 3]] \
+        [list [dict get [olitile::pair_check {-m 010 -dummies 04}] name]]
+} -result {{olitile::pair: -m  4 is not a whole number from 1 to 32} {olitile::pair: -m 0x4 is not a whole number from 1 to 32} {olitile::pair: -m +4 is not a whole number from 1 to 32} {olitile::pair: -m 4.0 is not a whole number from 1 to 32} {olitile::pair: -dummies 1  is not a whole number from 0 to 4} {olitile::pair: -dummies 0x1 is not a whole number from 0 to 4} {olitile::pair: -dummies -0 is not a whole number from 0 to 4} {olitile::pair: -m 034 is not a whole number from 1 to 32} {olitile::pair: -dummies 05 is not a whole number from 0 to 4} pair_nfet_01v8_lvt_w2_l0p5_m10_abba_d4}
+
+test pair-input-19 {lengths with a leading zero are read as decimal, one step past each limit is still refused} -body {
+    list [dict get [olitile::pair_check {-w 010 -l 020}] name] [dict get [olitile::pair_check {-w 09 -l 08.5}] name] \
+        [lindex [bad_input pair -w 010.005] 3] [lindex [bad_input pair -l 020.005] 3] [lindex [bad_input pair -w { 2}] 3]
+} -result {pair_nfet_01v8_lvt_w10_l20_m4_abba_d1 pair_nfet_01v8_lvt_w9_l8p5_m4_abba_d1 {olitile::pair: -w 010.005 is over the 10 um finger limit} {olitile::pair: -l 020.005 is over the 20 um limit} {olitile::pair: -w  2 is not a positive length in um}}
+
 test pair-input-14 {unknown option} -body {
     bad_input pair -fingers 4
 } -result {1 1 0 {olitile::pair: unknown option -fingers}}
@@ -146,6 +158,12 @@ test mirror-input-6 {one past each upper limit, and each limit taken} -body {
     list [lindex [bad_input mirror -w 10.005] 3] [lindex [bad_input mirror -l 20.005] 3] [lindex [bad_input mirror -ratio 1:17] 3] \
         [dict get [olitile::mirror_check {-w 10 -l 20 -ratio 1:16}] name]
 } -result {{olitile::mirror: -w 10.005 is over the 10 um finger limit} {olitile::mirror: -l 20.005 is over the 20 um limit} {olitile::mirror: -ratio 1:17 is not 1:N with N a whole number from 1 to 16} mirror_1to16_w10_l20}
+
+test mirror-input-7 {the output count takes plain decimal digits only} -body {
+    list [lindex [bad_input mirror -ratio {1: 4}] 3] [lindex [bad_input mirror -ratio 1:0x4] 3] \
+        [lindex [bad_input mirror -ratio 1:+4] 3] [lindex [bad_input mirror -ratio 1:017] 3] \
+        [dict get [olitile::mirror_check {-ratio 1:016}] name]
+} -result {{olitile::mirror: -ratio 1: 4 is not 1:N with N a whole number from 1 to 16} {olitile::mirror: -ratio 1:0x4 is not 1:N with N a whole number from 1 to 16} {olitile::mirror: -ratio 1:+4 is not 1:N with N a whole number from 1 to 16} {olitile::mirror: -ratio 1:017 is not 1:N with N a whole number from 1 to 16} mirror_1to16}
 
 # MIRROR: NAMES, ORDER AND NETLIST
 
