@@ -79,23 +79,55 @@ proc olitile::relative_path {target base} {
 }
 
 # Draws cell NAME with SCRIPT, run in the caller, and saves it. On an error
-# the half-drawn cell is dropped from Magic's memory before the error
-# returns, so that nothing can place or save it later.
+# the cell shown before is shown again, and the half-drawn cell and every
+# cell read in for it are dropped from memory, so that nothing can place or
+# save them later and no blank cell is left behind. A file that a failed
+# save wrote is removed.
 proc olitile::draw_cell {name script} {
+    variable build
+    set cells [magic::cellname list allcells]
+    set shown [magic::cellname list window]
     olitile::new_cell $name
     if {[catch {uplevel 1 $script} message options]} {
-        olitile::drop_cell $name
+        olitile::cells_restore $name $cells $shown
         return -options $options $message
     }
-    olitile::save_cell $name
+    if {[catch {olitile::save_cell $name} message options]} {
+        file delete [file join $build mag $name.mag]
+        olitile::cells_restore $name $cells $shown
+        return -options $options $message
+    }
 }
 
-proc olitile::drop_cell {name} {
-    if {[magic::cellname list exists $name] ne "0"} {
-        magic::cellname create olitile_blank
-        magic::load olitile_blank
-        magic::cellname delete $name
+proc olitile::cells_restore {name cells shown} {
+    if {$shown ne $name && [magic::cellname list exists $shown] ne "0"} {
+        magic::load $shown
+    } else {
+        magic::load
     }
+    set added [list $name]
+    foreach cell [magic::cellname list allcells] {
+        if {$cell ni $cells && $cell ni $added} {
+            lappend added $cell
+        }
+    }
+    foreach cell $added {
+        if {[magic::cellname list exists $cell] ne "0"} {
+            magic::cellname delete $cell
+        }
+    }
+}
+
+# A copy shown in the window is swapped for the unnamed cell first, because
+# Magic will not delete the cell it shows.
+proc olitile::drop_cell {name} {
+    if {[magic::cellname list exists $name] eq "0"} {
+        return
+    }
+    if {[magic::cellname list window] eq $name} {
+        magic::load
+    }
+    magic::cellname delete $name
 }
 
 # DRAWING PRIMITIVES
