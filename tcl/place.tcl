@@ -111,10 +111,23 @@ proc olitile::cells_restore {name cells shown} {
             lappend added $cell
         }
     }
-    foreach cell $added {
-        if {[magic::cellname list exists $cell] ne "0"} {
-            magic::cellname delete $cell
+
+    # Magic keeps a cell that another cell still uses, so the deletes are
+    # repeated until a pass removes nothing more.
+    while {[llength $added] > 0} {
+        set kept {}
+        foreach cell $added {
+            if {[magic::cellname list exists $cell] ne "0"} {
+                magic::cellname delete $cell
+            }
+            if {[magic::cellname list exists $cell] ne "0"} {
+                lappend kept $cell
+            }
         }
+        if {[llength $kept] == [llength $added]} {
+            break
+        }
+        set added $kept
     }
 }
 

@@ -321,13 +321,14 @@ test guardring-failure-2 {a ring around a cell Magic cannot find says which fold
         [olitile::ring_check [file join $folder mag hd_pair_abab_ring.mag]]
 } -match glob -result {1 {olitile::guardring: Magic cannot find hd_pair_abab on its search path; give addpath *noaddpath/mag first} 0 {AGAIN hd_pair_abab_ring} {}}
 
-test guardring-failure-3 {a failed command shows the cell shown before and leaves no cell of its own} -body {
+test guardring-failure-3 {a failed command shows the cell shown before and leaves no cell of its own, nor the cells it read in} -body {
     set folder [file join $work restore]
     file delete -force $folder
     set make [list "source [file join $root tcl olitile.tcl]" "set olitile::build $folder" "addpath [file join $root mag]"]
-    olitile::magic_run [join [concat $make {{olitile::pair -name hd_pair}}] \n] [file join $work magic_restore]
+    olitile::magic_run [join [concat $make {{olitile::pair -name hd_pair} {olitile::dickson -stages 2 -cfly 2p -name hd_pump}}] \n] [file join $work magic_restore]
     set olitile::build $folder
     olitile::netlist pair -name hd_pair
+    olitile::netlist dickson -stages 2 -cfly 2p -name hd_pump
     set olitile::build [file join $root build]
     set output [olitile::magic_run [join [concat $make [list \
         {proc state {} {list [cellname list allcells] [cellname list window]}} \
@@ -344,12 +345,14 @@ test guardring-failure-3 {a failed command shows the cell shown before and leave
         {attempt {olitile::pair -name savefail}} \
         {proc olitile::pin {args} {error "no pin"}} \
         {attempt {olitile::mirror -name pinfail}} \
+        "addpath [file join $folder mag]" \
+        {attempt {olitile::guardring -cell hd_pump -name pinring}} \
         {puts "BEFORE $before"} \
         {puts "RESULT $results"}]] \n] [file join $work magic_restore]]
     list [lrange [lsearch -inline [split $output \n] {BEFORE *}] 1 end] \
         {*}[lrange [lsearch -inline [split $output \n] {RESULT *}] 1 end] \
         [lsort [glob -nocomplain -directory [file join $folder mag] -tails *]]
-} -match glob -result {{{(UNNAMED) mim2p shown} shown} {1 {olitile::guardring: Magic cannot find hd_pair on its search path; give addpath *restore/mag first} 1} {1 {olitile::dickson: -stages  8 is not a whole number from 2 to 12} 1} {1 {no fix} 1} {1 {no pin} 1} {hd_pair.mag shown.mag}}
+} -match glob -result {{{(UNNAMED) mim2p shown} shown} {1 {olitile::guardring: Magic cannot find hd_pair on its search path; give addpath *restore/mag first} 1} {1 {olitile::dickson: -stages  8 is not a whole number from 2 to 12} 1} {1 {no fix} 1} {1 {no pin} 1} {1 {no pin} 1} {hd_pair.mag hd_pump.mag shown.mag}}
 
 # RINGS AROUND OTHER CELLS
 # Mirrors and pairs the Makefile does not build, each in a ring of both types.
