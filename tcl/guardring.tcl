@@ -53,8 +53,10 @@ proc olitile::guardring_check {arguments} {
     }
 
     # The substrate port is the body of the cell's own nfets when none of them
-    # sits in a deep n-well. A p+ ring taps the same substrate, so it must take
-    # that net rather than add a second name for it.
+    # sits in a deep n-well, else VSS where the cell draws a p+ tap. A p+ ring
+    # taps the same substrate, so it must take that net rather than add a
+    # second name for it, and it can join no other port: extraction leaves
+    # such a port split between the ring and the cell, and LVS finds it open.
     set substrate ""
     if {"dnwell" ni $layers} {
         foreach device [dict get $subckt devices] {
@@ -70,6 +72,9 @@ proc olitile::guardring_check {arguments} {
     if {[llength $substrate] > 1} {
         error "olitile::guardring: -cell $cell has nfet bodies on several ports ([join $substrate {, }])"
     }
+    if {$substrate eq "" && "VSS" in $ports && "psubdiff" in $layers} {
+        set substrate VSS
+    }
 
     if {$net eq ""} {
         if {$type eq "n+"} {
@@ -84,6 +89,9 @@ proc olitile::guardring_check {arguments} {
     }
     if {$type eq "p+" && $substrate ne "" && $net ne $substrate} {
         error "olitile::guardring: -net $net would short port $substrate of $cell through the substrate"
+    }
+    if {$type eq "p+" && $substrate eq "" && $net in $ports} {
+        error "olitile::guardring: -net $net is a port of $cell that does not reach the substrate, so a p+ ring cannot join it"
     }
     if {$type eq "n+" && $net in $ports} {
         error "olitile::guardring: -net $net is a port of $cell, and an n+ ring is a well of its own"

@@ -105,6 +105,17 @@ test guardring-input-16 {a width takes plain decimal digits, a leading zero read
         [list [dict get [olitile::guardring_check {-cell dcts -width 05}] width]]
 } -result {{olitile::guardring: -width 0x1 is not a positive length in um} {olitile::guardring: -width  0.5 is not a positive length in um} {olitile::guardring: -width 5e-1 is not a positive length in um} {olitile::guardring: -width 05.005 is over the 5 um limit} 5.0}
 
+test guardring-input-17 {a p+ ring cannot join a port that does not reach the substrate} -body {
+    list [bad guardring -cell mirror_1to4 -type p+ -net B] [lindex [bad guardring -cell mirror_1to4 -net S] 3] \
+        [lindex [bad guardring -cell mim2p -net TOP] 3] [catch {olitile::netlist guardring -cell mirror_1to4 -net B -name badcell}] [written badcell]
+} -result {{1 1 0 {olitile::guardring: -net B is a port of mirror_1to4 that does not reach the substrate, so a p+ ring cannot join it}} {olitile::guardring: -net S is a port of mirror_1to4 that does not reach the substrate, so a p+ ring cannot join it} {olitile::guardring: -net TOP is a port of mim2p that does not reach the substrate, so a p+ ring cannot join it} 1 0}
+
+test guardring-input-18 {a p+ ring around a cell tapped on VSS takes VSS, a ring around a cell without a tap adds its net} -body {
+    list [lindex [bad guardring -cell dcts -net GND] 3] [lindex [bad guardring -cell detpnp -net ES] 3] \
+        [lindex [split [olitile::guardring_netlist [olitile::guardring_check {-cell mirror_1to4 -net GND}]] \n] 0] \
+        [dict get [olitile::guardring_check {-cell mirror_1to4 -type p+}] joined]
+} -result {{olitile::guardring: -net GND would short port VSS of dcts through the substrate} {olitile::guardring: -net ES would short port VSS of detpnp through the substrate} {.subckt mirror_1to4_ring IN OUT S B GND} 0}
+
 # RING NET AND NETLIST
 
 test guardring-net-1 {a p+ ring takes the body of the enclosed nfets} -body {
