@@ -113,10 +113,11 @@ build/netlist/mirror_1to4.spice: $(SOURCES)
 # RINGS
 # The ring generator reads the enclosed cell's layout and schematic. Every
 # ring is drawn in one Magic run, because each run adds its ring to the list
-# build/ringed and two runs at once could lose an entry.
+# build/ringed and two runs at once could lose an entry. The list is kept
+# across rebuilds, since it also names the rings drawn by hand into build/.
 build/mag/rings.done: build/mag/pair_abba.mag build/netlist/pair_abba.spice build/mag/mirror_1to4.mag build/netlist/mirror_1to4.spice $(SOURCES)
 	@mkdir -p build/mag build/gds
-	rm -f $@ build/ringed $(patsubst %,build/mag/%.mag,$(RINGED))
+	rm -f $@ $(patsubst %,build/mag/%.mag,$(RINGED))
 	$(MAGICRUN) <<<"source tcl/olitile.tcl; addpath mag; addpath build/mag; $(RINGS); foreach ring {$(RINGED)} {load \$$ring; gds write build/gds/\$$ring.gds}; quit -noprompt" >build/mag/rings.log 2>&1
 	$(TCLSH) <<<"source tcl/olitile.tcl; $(subst olitile::,olitile::netlist ,$(RINGS))"
 	@for ring in $(RINGED); do test -s build/mag/$$ring.mag || { tail -5 build/mag/rings.log; echo "the generator wrote no build/mag/$$ring.mag"; exit 1; }; done

@@ -112,9 +112,16 @@ test ringcheck-3 {the ring built by make around pair_abba passes} -body {
     olitile::ring_check [file join $root build mag pair_abba_ring.mag]
 } -result {}
 
-test ringcheck-23 {every ring built by make passes, both types around the pair and the mirror} -body {
-    olitile::ring_check_all
-} -result {pair_abba_ring {} pair_abba_nring {} mirror_1to4_ring {} mirror_1to4_nring {}}
+# Rings drawn by hand into build/ are listed too, so only the rings of make
+# are looked up here.
+test ringcheck-23 {every ring built by make is listed and passes, both types around the pair and the mirror} -body {
+    set handle [open [file join $root build ringed]]
+    set listed [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    lmap ring {pair_abba_ring pair_abba_nring mirror_1to4_ring mirror_1to4_nring} {
+        list $ring [expr {$ring in $listed}] [olitile::ring_check [file join $root build mag $ring.mag]]
+    }
+} -result {{pair_abba_ring 1 {}} {pair_abba_nring 1 {}} {mirror_1to4_ring 1 {}} {mirror_1to4_nring 1 {}}}
 
 test ringcheck-4 {a slit cut and painted again leaves the ring closed} -body {
     olitile::ring_check [ring_edit dcts_ring refilled {slit {psubdiff 0 psubdiffcont 0.165 metal1 0 viali 0.165} 1}]
@@ -210,6 +217,25 @@ test ringcheck-20 {every ring guardring listed is checked} -body {
 } -cleanup {
     set olitile::build [file join $root build]
 } -result {dcts_ring {} dcts_nring {}}
+
+test ringcheck-25 {a ring drawn by hand stays listed and checked when make draws its rings again} -body {
+    set tree [file join $work tree]
+    file mkdir [file join $tree tests]
+    foreach part {Makefile tcl mag cells tests/ringcheck.tcl} {
+        file copy -force [file join $root $part] [file join $tree $part]
+    }
+    exec make --no-print-directory -C $tree build/mag/rings.done 2>@1
+    olitile::magic_run [join [list \
+        "source [file join $tree tcl olitile.tcl]" \
+        "addpath [file join $tree mag]" \
+        "olitile::guardring -cell dcts -name hand_ring"] \n] [file join $work hand]
+    set rebuild [exec make --no-print-directory -C $tree -W build/netlist/pair_abba.spice build/mag/rings.done 2>@1]
+    set handle [open [file join $tree build ringed]]
+    set listed [regexp -all -inline {\S+} [read $handle]]
+    close $handle
+    list [regexp -line {^rm -f build/mag/rings.done } $rebuild] $listed \
+        [lsort [split [exec tclsh [file join $tree tests ringcheck.tcl]] \n]]
+} -result {1 {pair_abba_ring pair_abba_nring mirror_1to4_ring mirror_1to4_nring hand_ring} {{hand_ring: ring closed and tied} {mirror_1to4_nring: ring closed and tied} {mirror_1to4_ring: ring closed and tied} {pair_abba_nring: ring closed and tied} {pair_abba_ring: ring closed and tied}}}
 
 test ringcheck-21 {the front end fails with its message on an open ring} -body {
     set code [catch {exec tclsh [file join $root tests ringcheck.tcl] [file join $rings dcts_ring.mag] [file join $cases tapgap.mag]} output]
