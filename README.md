@@ -33,6 +33,7 @@ olitile::netlist dickson -stages 4 -cfly 6p
 olitile::pair -dev pfet_01v8_lvt -pattern ABBA -dummies 2
 olitile::mirror -dev nfet_01v8 -ratio 1:3 -l 1
 olitile::mimarray -unit 2p -n 3
+olitile::leveldet -trip 1.2 -hyst 0.05
 olitile::netlist pair -dev pfet_01v8_lvt -pattern ABBA -dummies 2
 olitile::guardring -cell pair_pfet_01v8_lvt_w2_l0p5_m4_abba_d2 -type p+ -width 1.0
 ```
@@ -43,7 +44,7 @@ Without a display, add `-dnull -noconsole` to the start line, as the Makefile do
 echo 'source tcl/olitile.tcl; olitile::netlist mirror -dev nfet_01v8 -ratio 1:3 -l 1' | tclsh
 ```
 
-The ring generator reads the layout and the schematic of the cell it encloses, so the netlist of that cell must be written first. A cell generated in an earlier session is found by Magic only with `addpath build/mag`, and the ring generator says so when it is missing.
+The ring generator reads the layout and the schematic of the cell it encloses, so the netlist of that cell must be written first. A cell generated in an earlier session is found by Magic only with `addpath build/mag`, and the ring generator says so when it is missing. A p+ ring sits in the substrate, so it takes the cell's substrate port (the body of its nfets, or VSS where the cell has a p+ tap of its own) and no other port. Around a cell without one, the ring brings out its net as a new port.
 
 | Command | Options, with their defaults and limits |
 |---|---|
@@ -51,9 +52,10 @@ The ring generator reads the layout and the schematic of the cell it encloses, s
 | `olitile::pair` | `-dev nfet_01v8_lvt`, `-w 2` and `-l 0.5` (um, kit minimum to 10 and 20), `-m 4` (fingers a device, 1 to 32), `-pattern ABBA` (or ABAB, AABB), `-dummies 1` (0 to 4) |
 | `olitile::mirror` | `-dev pfet_01v8`, `-ratio 1:4` (1:1 to 1:16), `-w 2`, `-l 2` (as for the pair) |
 | `olitile::mimarray` | `-unit 2p` (a multiple of the 2p leaf, at most 8p), `-n 5` (1 to 32 units, at most 32 leaves in all) |
-| `olitile::guardring` | `-cell` (required), `-type p+` (or n+), `-width 0.5` (um, 0.29 to 5), `-net` (the substrate port of the cell for p+, else VSS; NW for n+) |
+| `olitile::guardring` | `-cell` (required), `-type p+` (or n+), `-width 0.5` (um, 0.29 to 5), `-net` (the cell's substrate port for p+, or a new port VSS where it has none, and NW for n+) |
+| `olitile::leveldet` | `-trip 1.2` (V, the only characterised trip), `-hyst 0.1` (V, 0.05 or 0.1) |
 
-Every command also takes `-name`. Lengths are in um on the 5 nm grid, and a capacitance is written `6p`, `6pF` or `6e-12`. A bad option stops the command with a one-line error that names it, and a command that fails leaves no cell in Magic and no file behind.
+Every command also takes `-name`. Lengths are in um on the 5 nm grid, and a capacitance is written `6p`, `6pF` or `6e-12`. Counts and lengths are plain decimal numbers, so `010` is read as ten, and a padded number, a sign or `0x8` is refused. A bad option stops the command with a one-line error that names it, and a command that fails leaves no cell in Magic and no file behind.
 
 The centroid check `olitile::centroid_check LAYOUT GA GB` holds two devices to a common centroid, within one grid step. An ABBA pair and a mirror with an even output count (checked with `-by diffusion`) meet it. ABAB and AABB pairs fail it by design: an ABAB pair of four fingers a device has its centroids 1.38 um apart.
 
