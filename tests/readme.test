@@ -44,6 +44,14 @@ proc table_row {command} {
     return $row
 }
 
+# Runs signoff's LVS alone on a configuration and returns its exit code and
+# the LVS lines of its output.
+proc lvs_run {config name} {
+    global root work
+    set code [catch {exec signoff run $config --only lvs --out [file join $work $name] 2>@1} output]
+    list $code [lsearch -all -inline -regexp [split $output \n] {lvs|error|PASS|FAIL|OPEN}]
+}
+
 # GENERATORS
 
 test readme-generators-1 {every generator has an example line and a row in the options table} -body {
@@ -92,3 +100,35 @@ test readme-generators-3 {every example line is accepted as written, and the det
     lappend results [catch {olitile::leveldet_check {-trip 1.2 -hyst 0.15}} message] $message \
         [catch {olitile::leveldet_check {-trip 1.205 -hyst 0.05}} message] $message
 } -result {{dickson 1} {dickson 1} {pair 1} {mirror 1} {mimarray 1} {leveldet 1} {pair 1} {guardring 1} 1 {olitile::leveldet: -hyst 0.15 is not a characterised hysteresis (0.05, 0.1 V)} 1 {olitile::leveldet: -trip 1.205 is not a characterised trip (1.2 V)}}
+
+# SIGN-OFF
+# The ring around the mirror that make builds is checked with the README's
+# own configuration lines.
+
+proc config_head {} {
+    set head [lindex [blocks Sign-off] 0]
+    set head [string range $head 0 [string first {[[cell]]} $head]-1]
+    regsub -line {^cells = .*\n} $head {} head
+    return $head
+}
+
+test readme-signoff-1 {a ring configured without the cell inside it stops LVS with the message the README quotes} -body {
+    regexp {LVS stops with `(the schematic of mirror_1to4_ring [^`]*)`} [section Sign-off] -> quoted
+    set cells [lindex [blocks Sign-off] 1]
+    set ring [string range $cells [string last {[[cell]]} $cells] end]
+    set config [write_file [file join $work ring_alone.toml] "[config_head]\n$ring"]
+    lassign [lvs_run $config ring_alone] code lines
+    list $code [expr {[lsearch -glob $lines "*error mirror_1to4_ring: $quoted"] >= 0}]
+} -result {1 1}
+
+test readme-signoff-2 {the README's configuration of the ring passes LVS} -body {
+    set config [write_file [file join $work ring.toml] "[config_head]\n[lindex [blocks Sign-off] 1]"]
+    lassign [lvs_run $config ring] code lines
+    list $code [lsearch -inline -regexp $lines {^\S+\s+lvs\s}]
+} -match regexp -result {^0 \{PASS\s+lvs\s+2 of 2 items passed.*\}$}
+
+test readme-signoff-3 {the layout checks leave only the row the README names open} -body {
+    set rows [regexp -all -inline -line {^olitile:(?:drc|lvs|pex):\S+} [read_file [file join $root signoff pending]]]
+    list $rows [regexp -- {--only drc,lvs,pex -j 2` runs the layout checks alone\. That run ends `SIGNOFF PARTIAL`} $readme] \
+        [regexp {LVS line reads `OPEN` with one failed item, `welltap`} $readme] [regexp {row `olitile:lvs:welltap`} $readme]
+} -result {olitile:lvs:welltap 1 1 1}
