@@ -46,6 +46,8 @@ echo 'source tcl/olitile.tcl; olitile::netlist mirror -dev nfet_01v8 -ratio 1:3 
 
 The ring generator reads the layout and the schematic of the cell it encloses, so the netlist of that cell must be written first. A cell generated in an earlier session is found by Magic only with `addpath build/mag`, and the ring generator says so when it is missing. A p+ ring sits in the substrate, so it takes the cell's substrate port (the body of its nfets, or VSS where the cell has a p+ tap of its own) and no other port. Around a cell without one, the ring brings out its net as a new port.
 
+Every ring is added to the list `build/ringed`, and `tclsh tests/ringcheck.tcl` checks each ring on it for a closed tap tied to its net. A ring drawn by hand stays on the list when `make` draws its own rings again, and `make clean` empties it.
+
 | Command | Options, with their defaults and limits |
 |---|---|
 | `olitile::dickson` | `-stages 6` (2 to 12), `-cfly 10p` (a multiple of the 2p unit, at most 20p), `-dcts pmos` |
