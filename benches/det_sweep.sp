@@ -4,6 +4,16 @@ det_sweep: leveldet trips with VDD stepped 0 -> 1.95 -> 0 V, 100 nA-class load o
 * add a current of the same size at every node.
 .option gmin=1e-15
 
+* Gear integration, because the latch flips within one long step and the
+* trapezoidal rule then rings on OUT and OUTB. At ss -10 C that ringing threw
+* OUT back low 3 ms after it rose (sample 47110019, hysteresis 0 mV).
+.option method=gear
+
+* Maximum time step. It is a parameter so that a run with --at step=2.5m can
+* show that the figures hold at half the step.
+.param step=5m
+.csparam step={step}
+
 * VDD STAIRCASE
 * 103 levels up and 102 down: 50 mV steps to 0.95 V, 5 mV steps from 0.97 to
 * 1.315 V and 50 mV steps from 1.35 V. Each step ramps over the first tenth of
@@ -31,12 +41,10 @@ Bhalf half 0 V=0.5*v(vdd) + 0.05
 .control
 set num_threads=1
 * The hold and the level count above are repeated here: 100 ms and 103.
-* The step is held at 5 ms, because the stack nodes settle over tens of ms
-* at -10 C and a coarser step moved the falling trip by up to 20 mV.
 let h = 100m
 let tpass = 205*h
 let tstop = 3*tpass
-tran 5m $&tstop 0 5m
+tran $&step $&tstop 0 $&step
 
 * FIRST SWEEP
 meas tran t_rise when v(out)=v(half) rise=1

@@ -20,10 +20,12 @@ Cstore VOUT 0 20p
 .ic v(VOUT)=1.9
 
 * LOAD
-* 100 nA above 0.2 V, falling linearly to zero at 0 V so that the sink cannot
-* pull VLOAD negative while the switch is off. A 12 Mohm load would draw 120
-* to 165 nA here, and at sf -10 C the pump then settles at 1.43 V.
-Bload VLOAD 0 i=100n*min(1, max(v(VLOAD), 0)/0.2)
+* 100 nA above 0.2 V, and below it a 2 Mohm resistor to VSS, so that a
+* disconnected load rests at 0 V. With the current cut to zero below 0 V,
+* VLOAD was left floating, and a falling storage node coupled it down to
+* -0.09 V through the switch. A 12 Mohm load would draw 120 to 165 nA here,
+* and at sf -10 C the pump then settles at 1.43 V.
+Bload VLOAD 0 i=100n*min(1, v(VLOAD)/0.2)
 
 .control
 set num_threads=1

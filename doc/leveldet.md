@@ -75,6 +75,27 @@ The storage node settles above 1.95 V at VIN 0.45 V at every point, because the 
 ## Notes
 
 - The bench load matters at sf −10 °C. A 12 MΩ resistor in place of the 100 nA sink draws 119 nA there, and the pump then settles at 1.43 V from every start tried (1.3, 1.8 and 1.95 V, and from 0 V over 100 ms), while the sink gives 2.17 V. The pump has little current margin at that corner once its output is pulled below about 2 V.
-- At −10 °C the doubled hold of `det_sweep` moves a trip by up to 10 mV, one to two 5 mV steps, because the detector lags the staircase (detector study, section Speed at −10 °C).
+- At −10 °C the doubled hold of `det_sweep` moves a trip by up to 13.8 mV (fs −10 °C, 11.0 mV at ss and 0 at sf −10 °C), because the detector lags the staircase (detector study, section Speed at −10 °C). Over the 20 samples of seed 4711 at ss −10 °C it moves a trip by 9.5 to 27.2 mV. These are the runs with Gear integration below. The trapezoidal bench read 10 mV at ss and sf −10 °C and 6.7 mV at fs −10 °C.
 - VDD_min, the lowest VDD at which the comparator resolves a forced 10 % imbalance, lies only 10 mV below the falling trip at sf −10 °C (detector study, section Finding 10).
 - The behavioural model `views/veriloga/leveldet.va` takes its trip, hysteresis, supply current and switch resistance from the extracted benches at tt 27 °C. It switches at once and must not be used for timing at −10 °C.
+- `det_sweep` integrates with Gear's method (issue 21). With the trapezoidal rule and the 5 ms step the latch flips within one step, and the rule then rings on OUT and OUTB. Mismatch sample 47110019 at ss −10 °C rose at 1.235 V and fell 3 ms later at the same level, so its hysteresis read 0 mV. The detector cannot do this, since OUTB rose by 0.61 V in 96 µs while its only pull-up carries a few pA. With trapezoidal steps from 1 ms down to 0.1 ms the sample falls once, at 1.060 to 1.063 V. The trapezoidal bench also moved nominal points when its step was halved, the falling trip by up to 83 mV (fs −10 °C). With Gear's method, halving the step moves no trip or hysteresis by more than 1.7 mV at the 15 points and 1.5 mV over the 20 samples, and the load current below the falling trip by at most 6 % of its few fA. A run takes 5.3 to 6.5 s against 5.5 to 8.5 s before, and the 15 points take 56 s on two cores.
+
+| Point | Integration | Step (ms) | Rising trip (V) | Falling trip (V) | Hysteresis (mV) |
+|---|---|---|---|---|---|
+| ss −10 °C, sample 47110019 | trapezoidal | 5 | 1.235 | 1.235 | 0 |
+| | trapezoidal | 2.5 | 1.235 | 1.080 | 155.0 |
+| | Gear | 5 | 1.235 | 1.0608 | 174.2 |
+| | Gear | 2.5 | 1.235 | 1.0614 | 173.6 |
+| fs −10 °C | trapezoidal | 5 | 1.210 | 1.0328 | 177.2 |
+| | trapezoidal | 2.5 | 1.210 | 0.950 | 260.0 |
+| | Gear | 5 | 1.210 | 1.015 | 195.0 |
+| | Gear | 2.5 | 1.210 | 1.015 | 195.0 |
+| sf −10 °C | trapezoidal | 5 | 1.235 | 1.130 | 105.0 |
+| | trapezoidal | 2.5 | 1.235 | 1.120 | 115.0 |
+| | Gear | 5 | 1.235 | 1.120 | 115.0 |
+| | Gear | 2.5 | 1.235 | 1.120 | 115.0 |
+
+The Gear rows are `signoff sim signoff/olitile.toml det_sweep --samples 0 -j 2` and, for the sample, `signoff sim signoff/olitile.toml det_sweep --corner ss --at temp=-10 --samples 20 --seed 4711 -j 2`, each also run with `--at step=2.5m`. The trapezoidal sample at 5 ms is the same command on the bench of commit 4a9d1c4. The other trapezoidal rows are signoff's run folders rerun with ngspice without the Gear option, with HOME set to signoff's own spice folder. At 5 ms they give the figures of the CI run at ea4791a in the table above. All are on the extracted layout of commit 4a9d1c4. The own test `benches-sweep-1` runs the sample in about 13 s.
+
+- With Gear integration the hysteresis lies from 115 mV (sf −10 °C) to 195 mV (fs −10 °C), against 105 and 180 mV in the table above, and the highest rising trip is 1.2754 V (ff 85 °C) against 1.2771 V. The trip spread over 40 samples at tt is 24.70 mV as before (`signoff sim signoff/olitile.toml det_sweep --corner tt --samples 40 -j 2`). The table and the margins follow at the next CI run. The 500-sample figures under Stretch figures were made with the trapezoidal bench and have not been run again.
+- The 100 nA sink of `frontend_load` is a 2 MΩ resistor to VSS below 0.2 V (issue 21). Its earlier form cut the current to zero at and below 0 V, so a disconnected VLOAD floated. Started from 0 V at tt 27 °C, the storage node rose to 2.56 V with the switch off and fell back to 1.64 V by 3 ms, and the coupling through the switch took VLOAD to −89 mV (−7 mV at sf −10 °C) while the sink carried exactly 0 A. The fall is the detector's own current, 235 nA on average from 2 to 3 ms with OUT low and OUTB at 1.36 V, and it is the same with Gear integration and with half the step. In the same runs the resistive form holds VLOAD within 0.7 mV of 0 V. These runs are signoff's run folders of `frontend_load` with the initial condition removed, rerun with ngspice for 3 ms, and are not kept. The switch is on throughout the row's own runs, with VLOAD above 1.4 V, so the row figures moved by at most 1.8 mV (sf 85 °C, 2.1904 to 2.1922 V) and the transitions stay at 0 (`signoff sim signoff/olitile.toml frontend_load --samples 0 -j 2`, before and after). The own tests `benches-sink-1` and `benches-sink-2` run the bench's sink line on a coupled node and at 1.2 V.
