@@ -16,8 +16,12 @@ meas tran i_below avg i(vdd) from=260m to=310m
 meas tran i_above avg i(vdd) from=880m to=930m
 meas tran i_high avg i(vdd) from=1.19 to=1.24
 meas tran out_high find v(out) at=1.239
-let iq = max(-i_below, -i_above)*1e9
+let iq_below = -i_below*1e9
+let iq_above = -i_above*1e9
+let iq = max(iq_below, iq_above)
 let iq_high = -i_high*1e9
+echo "iq_below = $&iq_below"
+echo "iq_above = $&iq_above"
 echo "iq = $&iq"
 * A reading with OUT low is not the row's condition, so it is not printed.
 if out_high > 1.6

@@ -1,12 +1,17 @@
 det_step: leveldet answer to VDD stepped 0.80 -> 1.40 -> 0.80 V, 100 nA-class load on VLOAD
 
 .option gmin=1e-15
+.option method=gear
 
 * SUPPLY
 * 0.80 V from the operating point, 1.40 V from 5 ms and 0.80 V again from
 * 10 ms, each edge 1 us long. Each level is held five times the row's limit,
-* so that a slow answer still reads as a number.
-.param hold=5m edge=1u
+* so that a slow answer still reads as a number. The hold and the maximum
+* time step are parameters, so that --at step=5u shows the figures at half
+* the step.
+.param hold=5m edge=1u step=10u
+.csparam hold={hold}
+.csparam step={step}
 Vdd VDD 0 pwl(0 0.8 {hold} 0.8 {hold+edge} 1.4 {2*hold} 1.4 {2*hold+edge} 0.8 {3*hold} 0.8)
 Vss VSS 0 0
 
@@ -19,10 +24,9 @@ Bhalf half 0 V=0.5*v(vdd)
 
 .control
 set num_threads=1
-* The hold and the step are repeated here: 5 ms, and 1500 steps of 10 us.
-let h = 5m
+let h = hold
 let tstop = 3*h
-tran 10u $&tstop 0 10u
+tran $&step $&tstop 0 $&step
 
 * ANSWERS
 * From each edge to VLOAD crossing half of VDD, in ms. A run in which VLOAD

@@ -26,17 +26,36 @@ set benches {
 }
 
 # NETLIST
-# Two copies of the writer's netlist, with the gates of mb cut from s1 and
-# driven from r1 less (high) or plus (low) DELTA volts.
+# Two copies of the detector, with the gates of mb cut from s1 and driven from
+# r1 less (high) or plus (low) DELTA volts. TEXT is the writer's netlist or an
+# assembled candidate of the third study; any other subcircuit in it is kept
+# once.
 
-proc forced_netlist {delta} {
-    set parameters [olitile::leveldet_check {-trip 1.2 -hyst 0.1}]
-    set text [olitile::leveldet_netlist $parameters]
+proc forced_netlist {delta text} {
+    set detector {}
+    set others {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\.subckt leveldet } $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend detector $line
+        } else {
+            lappend others $line
+        }
+        if {$inside && [regexp {^\.ends} $line]} {
+            set inside 0
+        }
+    }
+    if {[llength $detector] == 0} {
+        error "the netlist has no .subckt leveldet"
+    }
     set copies {}
     foreach {suffix sign} {high - low +} {
         set lines {}
         set cut 0
-        foreach line [split $text \n] {
+        foreach line $detector {
             if {[regexp {^\.subckt leveldet } $line]} {
                 set line [string map [list ".subckt leveldet " ".subckt leveldet_$suffix "] $line]
             } elseif {[regexp {^\.ends} $line]} {
@@ -53,13 +72,13 @@ proc forced_netlist {delta} {
         }
         lappend copies [join $lines \n]
     }
-    return [join $copies \n]
+    return [join [concat $copies $others] \n]
 }
 
 # COMMAND LINE
 
-lassign [study::command_line $argv $benches bench [dict create -points {} -hold 1 -tag {} -parallel 3] {} \
-    "usage: tclsh benches/study/junction.tcl BENCH ?-points tt/27,ss/-10? ?-hold FACTOR? ?-tag NAME? ?-parallel N?"] bench options
+lassign [study::command_line $argv $benches bench [dict create -points {} -hold 1 -tag {} -parallel 3 -netlist {}] {} \
+    "usage: tclsh benches/study/junction.tcl BENCH ?-points tt/27,ss/-10? ?-hold FACTOR? ?-tag NAME? ?-parallel N? ?-netlist FILE?"] bench options
 set factor [dict get $options -hold]
 if {![string is double -strict $factor] || $factor <= 0} {
     puts stderr "bad -hold $factor"
@@ -92,6 +111,17 @@ if {[dict get $options -points] eq ""} {
     }
 }
 
+if {[dict get $options -netlist] eq ""} {
+    set detector [olitile::leveldet_netlist [olitile::leveldet_check {-trip 1.2 -hyst 0.1}]]
+} elseif {[file exists [dict get $options -netlist]]} {
+    set channel [open [dict get $options -netlist]]
+    set detector [read $channel]
+    close $channel
+} else {
+    puts stderr "no netlist [dict get $options -netlist]"
+    exit 2
+}
+
 # JOBS
 
 set setting [dict get $benches $bench]
@@ -116,7 +146,7 @@ foreach point $points {
     puts -nonewline $channel [study::substitute $template $map]
     close $channel
     set channel [open [file join $folder forced.spice] w]
-    puts $channel [forced_netlist $delta]
+    puts $channel [forced_netlist $delta $detector]
     close $channel
 
     # The kit's models expect ngspice in HSPICE compatibility mode, set before

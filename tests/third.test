@@ -1,0 +1,103 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches study third.tcl]
+
+set core ".subckt leveldet VDD VSS OUT OUTB VLOAD\nXref VDD VSS PB NB detref\nXls1 ts PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8\nXls2 ts PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8\nXst ts VDD s1 VSS sky130_fd_pr__nfet_01v8 W=5 L=4\nXhd OUTB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8\n.ends leveldet"
+set reference ".subckt detref_b VDD VSS PB NB\nXp PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=8\nXn NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4\n.ends detref_b"
+
+# NETLIST
+
+test third-assemble-1 {the reference is renamed to detref and follows the detector} -body {
+    set text [third::assemble $core $reference]
+    list [regexp -line -all {^\.subckt detref VDD VSS PB NB$} $text] [regexp -all {detref_b} $text] [regexp -line {^\.ends detref$} $text]
+} -result {1 0 1}
+
+test third-assemble-2 {a candidate without the detector's subcircuit is refused} -body {
+    third::assemble [string map {".subckt leveldet" ".subckt leveldet2"} $core] $reference
+} -returnCodes error -result {the candidate has no .subckt leveldet VDD VSS OUT OUTB VLOAD}
+
+test third-assemble-3 {a candidate that places no reference is refused} -body {
+    third::assemble [string map {" detref" " detref2"} $core] $reference
+} -returnCodes error -result {the candidate places no detref}
+
+test third-assemble-4 {a reference with other ports is refused} -body {
+    third::assemble $core [string map {"VDD VSS PB NB" "VDD VSS PB"} $reference]
+} -returnCodes error -result {the reference has no .subckt detref_NAME VDD VSS PB NB}
+
+# VALUES
+
+test third-values-1 {signoff's values table gives point, row and value} -body {
+    third::values "row,where,value,unit,netlist\nresponse,tt temp=-10.0,0.2305,ms,schematic\nresponse,fs temp=85.0,0.06634,ms,schematic\n"
+} -result {{tt -10} {response 0.2305} {fs 85} {response 0.06634}}
+
+test third-values-2 {another header is refused} -body {
+    third::values "row,value\nresponse,1"
+} -returnCodes error -result {not a values table: row,value}
+
+test third-values-3 {a line with a missing field is refused} -body {
+    third::values "row,where,value,unit,netlist\nresponse,tt temp=27.0,0.1,ms"
+} -returnCodes error -result {unreadable line: response,tt temp=27.0,0.1,ms}
+
+test third-values-4 {a place without a temperature is refused} -body {
+    third::values "row,where,value,unit,netlist\nresponse,tt,0.1,ms,schematic"
+} -returnCodes error -result {unreadable place: tt}
+
+test third-values-5 {a value that is not a number is refused} -body {
+    third::values "row,where,value,unit,netlist\nresponse,tt temp=27.0,nan,ms,schematic"
+} -returnCodes error -result {unreadable value in: response,tt temp=27.0,nan,ms,schematic}
+
+test third-table-1 {a point without a value is marked, not left out} -body {
+    set lines [split [third::table [dict create {tt 27} {response 0.5}] response %.2f] \n]
+    list [lindex $lines 2] [lindex $lines 3]
+} -result {{| tt | no value | 0.50 | no value |} {| ss | no value | no value | no value |}}
+
+# BRANCH BUDGET
+
+test third-supply-1 {devices on VDD are grouped, the reference's under ref.} -body {
+    third::supply_devices [third::assemble $core $reference]
+} -result {{ls m.xdut.xls1.msky130_fd_pr__pfet_01v8_lvt} {ls m.xdut.xls2.msky130_fd_pr__pfet_01v8_lvt} {hd m.xdut.xhd.msky130_fd_pr__pfet_01v8_lvt} {ref.p m.xdut.xref.xp.msky130_fd_pr__pfet_01v8_lvt}}
+
+test third-supply-2 {a netlist with nothing on VDD is an error} -body {
+    third::supply_devices ".subckt leveldet VDD VSS OUT OUTB VLOAD\nXa a b VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1\n.ends leveldet"
+} -returnCodes error -result {no device on VDD}
+
+test third-budget-1 {currents of one group add up in nA, whatever their sign} -body {
+    third::budget {d0_12 -1e-9 d0_18 -2e-9 d1_12 3e-9 d1_18 1e-9} {{ls a} {ls b}}
+} -result {ls {12 4.0 18 3.0}}
+
+test third-budget-2 {a device without its reading is an error} -body {
+    third::budget {d0_12 -1e-9 d0_18 -2e-9 d1_12 3e-9} {{ls a} {lr b}}
+} -returnCodes error -result {missing figure d1_18}
+
+# COMMAND LINES
+# Bad command lines stop before any run.
+
+proc runner {script args} {
+    global root
+    set code [catch {exec tclsh [file join $root benches study $script] {*}$args 2>@1} output]
+    list $code [lindex [split $output \n] 0]
+}
+
+test third-command-1 {an unknown attempt stops} -body {
+    lindex [runner third.tcl nosuch] 1
+} -match glob -result {unknown attempt nosuch, known: *}
+
+test third-command-2 {an unknown bench stops} -body {
+    runner third.tcl a3 -benches det_sweep,det_noise
+} -result {1 {unknown bench det_noise, known: det_sweep det_iq det_step}}
+
+test third-command-3 {a job count that is not a whole number stops} -body {
+    runner third.tcl a3 -jobs 0
+} -result {1 {bad -jobs 0}}
+
+test third-command-4 {a budget point without a temperature stops} -body {
+    runner third.tcl a3 -budget tt
+} -result {1 {bad point tt}}
+
+test third-command-5 {the VDD_min runner stops on a missing netlist} -body {
+    runner junction.tcl vddmin -netlist [file join $root build test none.spice]
+} -result [list 1 "no netlist [file join $root build test none.spice]"]
+
+cleanupTests
