@@ -48,6 +48,19 @@ test third-values-5 {a value that is not a number is refused} -body {
     third::values "row,where,value,unit,netlist\nresponse,tt temp=27.0,nan,ms,schematic"
 } -returnCodes error -result {unreadable value in: response,tt temp=27.0,nan,ms,schematic}
 
+test third-values-6 {a run's parameters follow the point, without the temperature} -body {
+    third::values "row,where,value,unit,netlist\nsettle,tt level=1.4 ramp=10u temp=27.0,0.51,ms,schematic"
+} -result {{tt 27 level=1.4 ramp=10u} {settle 0.51}}
+
+test third-values-7 {a garbled setting is refused} -body {
+    third::values "row,where,value,unit,netlist\nsettle,tt level temp=27.0,0.51,ms,schematic"
+} -returnCodes error -result {unreadable place: tt level temp=27.0}
+
+test third-table-2 {a setting picks its own runs} -body {
+    set values [third::values "row,where,value,unit,netlist\nsettle,tt ramp=10u temp=27.0,0.5,ms,schematic\nsettle,tt ramp=10m temp=27.0,0,ms,schematic"]
+    lindex [split [third::table $values settle %.1f ramp=10m] \n] 2
+} -result {| tt | no value | 0.0 | no value |}
+
 test third-table-1 {a point without a value is marked, not left out} -body {
     set lines [split [third::table [dict create {tt 27} {response 0.5}] response %.2f] \n]
     list [lindex $lines 2] [lindex $lines 3]

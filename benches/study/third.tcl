@@ -48,8 +48,10 @@ proc third::assemble {core reference} {
 
 # FIGURES
 # spec/values.csv of a signoff sim run has a line row,where,value,unit,netlist
-# for each run; where reads "tt temp=-10.0". Returns "corner temperature" ->
-# row -> value. A line that does not parse is an error.
+# for each run; where reads "tt temp=-10.0", or "tt level=1.4 ramp=10u
+# temp=27.0" when a run sets parameters. Returns "corner temperature" (with
+# the other settings after it, in signoff's order) -> row -> value. A line
+# that does not parse is an error.
 
 proc third::values {text} {
     set result [dict create]
@@ -63,31 +65,50 @@ proc third::values {text} {
             error "unreadable line: $line"
         }
         lassign $fields row where value
-        if {![regexp {^(\w+) temp=(-?[0-9.]+)$} $where -> corner temperature]} {
+        set words [split $where " "]
+        set corner [lindex $words 0]
+        set temperature ""
+        set settings {}
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^temp=(-?[0-9.]+)$} $word -> temperature]} {
+                continue
+            }
+            if {![regexp {^\w+=\S+$} $word]} {
+                error "unreadable place: $where"
+            }
+            lappend settings $word
+        }
+        if {![regexp {^\w+$} $corner] || $temperature eq ""} {
             error "unreadable place: $where"
         }
         if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             error "unreadable value in: $line"
         }
         set key "$corner [expr {round($temperature)}]"
+        if {[llength $settings] > 0} {
+            append key " [join $settings " "]"
+        }
         dict set result $key $row $value
     }
     return $result
 }
 
 # One grid of ROW over the 15 points, with FORMAT applied and "no value" where
-# a run gave none.
-proc third::table {values row format} {
+# a run gave none. SETTINGS picks the runs of one parameter setting.
+proc third::table {values row format {settings ""}} {
     variable corners
     variable temperatures
     set cells [dict create]
     foreach corner $corners {
         foreach temperature $temperatures {
             set key "$corner $temperature"
+            if {$settings ne ""} {
+                append key " $settings"
+            }
             if {[dict exists $values $key $row]} {
-                dict set cells $key [format $format [dict get $values $key $row]]
+                dict set cells "$corner $temperature" [format $format [dict get $values $key $row]]
             } else {
-                dict set cells $key "no value"
+                dict set cells "$corner $temperature" "no value"
             }
         }
     }
