@@ -7,9 +7,9 @@ det_step: leveldet answer to VDD stepped 0.80 -> 1.40 -> 0.80 V, 100 nA-class lo
 * 0.80 V from the operating point, 1.40 V from 5 ms and 0.80 V again from
 * 10 ms, each edge 1 us long. Each level is held five times the row's limit,
 * so that a slow answer still reads as a number. The hold and the maximum
-* time step are parameters, so that --at step=5u shows the figures at half
+* time step are parameters, so that --at step=1u shows the figures at half
 * the step.
-.param hold=5m edge=1u step=10u
+.param hold=5m edge=1u step=2u
 .csparam hold={hold}
 .csparam step={step}
 Vdd VDD 0 pwl(0 0.8 {hold} 0.8 {hold+edge} 1.4 {2*hold} 1.4 {2*hold+edge} 0.8 {3*hold} 0.8)

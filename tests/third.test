@@ -61,6 +61,14 @@ test third-table-2 {a setting picks its own runs} -body {
     lindex [split [third::table $values settle %.1f ramp=10m] \n] 2
 } -result {| tt | no value | 0.0 | no value |}
 
+test third-printed-1 {run lines give their figures and a failed run gives none} -body {
+    third::printed "det_step tt temp=27.0: t_on=0.005, response=0.23\ndet_step fs temp=-10.0: the measure t_on found nothing\nrow response, not measured" det_step
+} -result {{tt 27} {t_on 0.005 response 0.23}}
+
+test third-printed-2 {a log without a run of the bench is an error} -body {
+    third::printed "det_iq tt temp=27.0: iq=0.2" det_step
+} -returnCodes error -result {no run of det_step in the log}
+
 test third-table-1 {a point without a value is marked, not left out} -body {
     set lines [split [third::table [dict create {tt 27} {response 0.5}] response %.2f] \n]
     list [lindex $lines 2] [lindex $lines 3]

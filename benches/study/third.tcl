@@ -93,6 +93,33 @@ proc third::values {text} {
     return $result
 }
 
+# signoff sim prints a line for each run, "det_step tt temp=-10.0: t_on=0.005,
+# response=0.23", or the reason the run gave nothing. values.csv leaves out a
+# row in which any run failed, so the tables read these lines instead. Returns
+# the same dict as third::values; a failed run adds nothing.
+
+proc third::printed {log bench} {
+    set result [dict create]
+    set runs 0
+    foreach line [split $log \n] {
+        if {![regexp "^$bench (\\S.*?): (.*)\$" $line -> where rest]} {
+            continue
+        }
+        incr runs
+        set key [lindex [dict keys [third::values "row,where,value,unit,netlist\nx,$where,0,,schematic"]] 0]
+        foreach pair [split $rest ,] {
+            if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]
+                    && [string is double -strict $value] && ![regexp -nocase {nan|inf} $value]} {
+                dict set result $key $name $value
+            }
+        }
+    }
+    if {$runs == 0} {
+        error "no run of $bench in the log"
+    }
+    return $result
+}
+
 # One grid of ROW over the 15 points, with FORMAT applied and "no value" where
 # a run gave none. SETTINGS picks the runs of one parameter setting.
 proc third::table {values row format {settings ""}} {
@@ -300,7 +327,7 @@ proc third::main {arguments} {
             puts "signoff sim $bench did not finish: [lindex [split $log \n] end]"
         }
         set seconds [expr {([clock milliseconds] - $start)/1000.0}]
-        set values [third::values [third::read_text [file join $out spec values.csv]]]
+        set values [third::printed $log $bench]
         puts "\n## $bench, [format %.0f $seconds] s\n"
         foreach row [dict get $benches $bench] {
             puts "### $row\n"
