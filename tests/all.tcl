@@ -32,6 +32,16 @@ proc tcltest::test {name args} {
     }
 }
 
+# Each file's cleanupTests resets the counts, so they are added up first.
+set totals [dict create Passed 0 Skipped 0]
+rename tcltest::cleanupTests tcltest::_cleanupTests
+proc tcltest::cleanupTests {args} {
+    foreach kind {Passed Skipped} {
+        dict incr ::totals $kind $::tcltest::numTests($kind)
+    }
+    uplevel 1 [list tcltest::_cleanupTests {*}$args]
+}
+
 foreach file [lsort [glob -directory $here *.test]] {
     set ::tcltest::currentFile $file
     if {[catch {uplevel #0 [list source $file]} message]} {
@@ -61,6 +71,7 @@ foreach name [dict keys $misses] {
 foreach name $missed {
     puts "listed miss: $name ([dict get $misses $name])"
 }
-set passed [expr {$::tcltest::numTests(Passed)}]
-puts "own tests: $passed passed, [llength $failed] failed, [llength $missed] listed misses, $::tcltest::numTests(Skipped) skipped"
+set passed [expr {[dict get $totals Passed] + $::tcltest::numTests(Passed)}]
+set skipped [expr {[dict get $totals Skipped] + $::tcltest::numTests(Skipped)}]
+puts "own tests: $passed passed, [llength $failed] failed, [llength $missed] listed misses, $skipped skipped"
 exit [expr {[llength $failed] > 0 || $passed == 0}]

@@ -121,4 +121,65 @@ test third-command-5 {the VDD_min runner stops on a missing netlist} -body {
     runner junction.tcl vddmin -netlist [file join $root build test none.spice]
 } -result [list 1 "no netlist [file join $root build test none.spice]"]
 
+# DET_STEP ON A CANDIDATE
+# One point of det_step on the candidate's schematic with reference a,
+# through signoff sim, returning its figure response in ms.
+
+proc step_response {attempt corner temperature args} {
+    global root
+    set folder [file join $root build test third $attempt]
+    file mkdir $folder
+    set netlist [file join $folder leveldet.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [third::assemble \
+        [third::read_text [file join $root benches study leveldet3_$attempt.spice]] \
+        [third::read_text [file join $root benches study detref_a.spice]]]
+    close $channel
+
+    set out [file join $folder [join [list step $corner $temperature {*}$args] _]]
+    file delete -force $out
+    set command [list signoff sim [file join $root benches study third.toml] det_step --schematic \
+        --samples 0 --corner $corner --at temp=$temperature -D netlist=$netlist --out $out -j 1]
+    foreach setting $args {
+        lappend command --at $setting
+    }
+    catch {exec {*}$command 2>@1} log
+    set figures [dict values [third::printed $log det_step]]
+    if {[llength $figures] != 1 || ![dict exists [lindex $figures 0] response]} {
+        error "det_step gave no response at $corner $temperature C"
+    }
+    return [dict get [lindex $figures 0] response]
+}
+
+# With a 10 us step the response of attempt a3 at fs 27 C read 11.8 % away
+# from the same run at 5 us, so the bench steps at most 2 us.
+test third-step-1 {det_step response of a3 at fs 27 C moves less than 5 % when the step is halved} -body {
+    set coarse [step_response a3 fs 27]
+    set fine [step_response a3 fs 27 step=1u]
+    expr {abs($coarse - $fine) <= 0.05 * $fine}
+} -result 1
+
+# HAND ESTIMATE OF THE RESPONSE
+# At tt 27 C the up-step answer of a4 is the 1 us edge, r1 catching up with
+# s1 and w rising to the threshold of i1n. Capacitances are from drawn areas
+# (Cox 8.4 fF/um2, 0.5 fF for each drain junction on w). r1 carries the
+# whole channel of the follower rt and a quarter of the pair gate ma, which
+# is in weak inversion. The currents are the
+# averages that the run showed over each part, net of the stack and of nw:
+# 0.754 nA into r1 and 0.70 nA into w.
+proc step_estimate {} {
+    set cox 8.4e-15
+    set rail [expr {$cox * 5 * 4 + $cox * 4 * 4 * 0.23}]
+    set r1 [expr {$rail * 0.0683 / 0.754e-9}]
+    set gate [expr {$cox * 1 * 1 + 4 * 0.5e-15}]
+    set w [expr {$gate * 0.475 / 0.70e-9}]
+    expr {(1e-6 + $r1 + $w) * 1e3}
+}
+
+test third-step-2 {the hand estimate lies within 30 % of det_step at tt 27 C} -body {
+    set estimate [step_estimate]
+    set figure [step_response a4 tt 27]
+    list [expr {$figure >= 0.7 * $estimate && $figure <= 1.3 * $estimate}] [format %.4f $estimate]
+} -result {1 0.0261}
+
 cleanupTests
