@@ -182,4 +182,41 @@ test third-step-2 {the hand estimate lies within 30 % of det_step at tt 27 C} -b
     list [expr {$figure >= 0.7 * $estimate && $figure <= 1.3 * $estimate}] [format %.4f $estimate]
 } -result {1 0.0261}
 
+# RAMPS FROM 0 V
+# a4 pulsed OUT for 0.25 us at fs 85 C when VDD ramped to 1.0 V in 10 us,
+# below every rising trip. a5 delays the gate of i1t and must not.
+
+proc ramp_figures {attempt corner temperature level ramp} {
+    global root
+    set folder [file join $root build test third $attempt]
+    file mkdir $folder
+    set netlist [file join $folder leveldet.spice]
+    set channel [open $netlist w]
+    puts -nonewline $channel [third::assemble \
+        [third::read_text [file join $root benches study leveldet3_$attempt.spice]] \
+        [third::read_text [file join $root benches study detref_a.spice]]]
+    close $channel
+
+    set out [file join $folder [join [list ramp $corner $temperature $level $ramp] _]]
+    file delete -force $out
+    catch {exec signoff sim [file join $root benches study third.toml] det_ramp --schematic \
+        --samples 0 --corner $corner --at temp=$temperature --at level=$level --at ramp=$ramp \
+        -D netlist=$netlist --out $out -j 1 2>@1} log
+    set figures [dict values [third::printed $log det_ramp]]
+    if {[llength $figures] != 1 || ![dict exists [lindex $figures 0] out_peak]} {
+        error "det_ramp gave no out_peak at $corner $temperature C"
+    }
+    return [lindex $figures 0]
+}
+
+test third-ramp-1 {det_ramp sees the pulse of a4 at fs 85 C on a 10 us ramp to 1.0 V} -body {
+    set figures [ramp_figures a4 fs 85 1.0 10u]
+    list [expr {[dict get $figures out_peak] > 0}] [dict get $figures vdd_on]
+} -result {1 1}
+
+test third-ramp-2 {a5 keeps OUT low on the same ramp} -body {
+    set figures [ramp_figures a5 fs 85 1.0 10u]
+    list [expr {[dict get $figures out_peak] < 0}] [dict get $figures vdd_on]
+} -result {1 0}
+
 cleanupTests
