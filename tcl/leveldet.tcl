@@ -1,8 +1,8 @@
 namespace eval olitile {
-    # Characterised settings of -trip and -hyst: the lvt width of the reference
-    # diodes, and the strings of the hysteresis leg.
-    variable leveldetTrips {1.2 8}
-    variable leveldetHysteresis {0.05 1 0.1 2}
+    # The one characterised setting. The hysteresis comes from the three
+    # sense junctions that OUT switches in, so it has no size of its own.
+    variable leveldetTrips {1.2}
+    variable leveldetHysteresis {0.1}
 }
 
 # PARAMETERS
@@ -18,117 +18,157 @@ proc olitile::leveldet_check {arguments} {
     set parameters [olitile::options $command [olitile::leveldet_defaults] $arguments]
     dict with parameters {}
 
-    set refWidth ""
-    dict for {value width} $leveldetTrips {
-        if {[string is double -strict $trip] && abs($trip - $value) < 1e-9} {
-            set refWidth $width
-        }
+    if {![olitile::leveldet_setting $trip $leveldetTrips]} {
+        error "$command: -trip $trip is not a characterised trip ([join $leveldetTrips {, }] V)"
     }
-    if {$refWidth eq ""} {
-        error "$command: -trip $trip is not a characterised trip ([join [dict keys $leveldetTrips] {, }] V)"
-    }
-    set legs ""
-    dict for {value strings} $leveldetHysteresis {
-        if {[string is double -strict $hyst] && abs($hyst - $value) < 1e-9} {
-            set legs $strings
-        }
-    }
-    if {$legs eq ""} {
-        error "$command: -hyst $hyst is not a characterised hysteresis ([join [dict keys $leveldetHysteresis] {, }] V)"
+    if {![olitile::leveldet_setting $hyst $leveldetHysteresis]} {
+        error "$command: -hyst $hyst is not a characterised hysteresis ([join $leveldetHysteresis {, }] V)"
     }
     if {$name eq ""} {
         set name leveldet
-        if {abs($trip - 1.2) > 1e-9 || abs($hyst - 0.1) > 1e-9} {
-            append name _[olitile::size_tag $trip]_[olitile::size_tag $hyst]
-        }
     } else {
         olitile::name_check $command $name
     }
     dict set parameters name $name
-    dict set parameters refWidth $refWidth
-    dict set parameters legs $legs
+    dict set parameters pair ${name}_pair
     return $parameters
+}
+
+proc olitile::leveldet_setting {value settings} {
+    if {![regexp {^[0-9]*\.?[0-9]+$} $value]} {
+        return 0
+    }
+    foreach setting $settings {
+        if {abs([scan $value %f] - $setting) < 1e-9} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # DEVICES
 # Each group is {name model w l series parallel drain gate source body}. A
 # group of S in series and P in parallel is P strings of S fingers with a
-# common gate; LVS sees each finger.
+# common gate; LVS sees each finger. The bias reference is drawn flat, its
+# groups named ref_*.
 
 proc olitile::leveldet_groups {parameters} {
-    set refWidth [dict get $parameters refWidth]
-    set legs [dict get $parameters legs]
-    set nvt nfet_01v8
-    set lvt nfet_01v8_lvt
-    set pvt pfet_01v8
     set groups {}
 
-    # BIAS AND LIMITERS
-    lappend groups {lk nfet_01v8_lvt 9 1 1 4 pb VSS VSS VSS}
-    lappend groups {bias pfet_01v8 1 2 1 1 pb pb VDD VDD}
-    lappend groups {ls pfet_01v8 1 2 1 4 ts pb VDD VDD}
-    lappend groups {lr pfet_01v8 1 2 1 4 tr pb VDD VDD}
-    lappend groups {bysa pfet_01v8 1 1 1 1 bys bys VDD VDD}
-    lappend groups {bysb pfet_01v8 1 1 1 1 ts ts bys VDD}
-    lappend groups {byra pfet_01v8 1 1 1 1 byr byr VDD VDD}
-    lappend groups {byrb pfet_01v8 1 1 1 1 tr tr byr VDD}
+    # LIMITERS
+    lappend groups {ls pfet_01v8_lvt 1 20 1 3 ts PB VDD VDD}
+    lappend groups {lr pfet_01v8_lvt 1 20 1 3 tr PB VDD VDD}
 
     # SENSE STACK
-    lappend groups {st nfet_01v8 1 2 2 2 ts VDD s1 VSS}
-    lappend groups {sd nfet_01v8 1 2 2 2 s1 s1 es VSS}
+    lappend groups {st nfet_01v8 5 4 1 1 ts VDD s1 VSS}
+    lappend groups {sd nfet_01v8 1.6 0.5 1 1 s1 s1 es VSS}
+
+    # HYSTERESIS
+    lappend groups {hs nfet_01v8 1 0.5 1 1 es OUT eh VSS}
 
     # REFERENCE STACK
-    lappend groups {rt nfet_01v8 1 2 2 2 tr VDD r1 VSS}
-    lappend groups [list rd1 $lvt $refWidth 1 2 4 r1 r1 r2 VSS]
-    lappend groups [list rd2 $lvt $refWidth 1 2 4 r2 r2 r3 VSS]
-    lappend groups [list rd3 $lvt $refWidth 1 2 4 r3 r3 er VSS]
-    lappend groups [list hl $nvt 1 2 2 $legs tr OUT r1 VSS]
+    lappend groups {rt nfet_01v8 5 4 1 1 tr VDD r1 VSS}
+    lappend groups {rd1 nfet_01v8_lvt 20 0.5 1 1 r1 r1 r2 VSS}
+    lappend groups {rd2 nfet_01v8_lvt 20 0.5 1 1 r2 r2 r3 VSS}
+    lappend groups {rd3 nfet_01v8_lvt 20 0.5 1 1 r3 r3 er VSS}
+
+    # PULL-DOWNS
+    lappend groups {pbr pfet_01v8 2 1 1 1 PBR PBR VDD VDD}
+    lappend groups {nbr nfet_01v8 1 4 2 1 PBR NB VSS VSS}
+    lappend groups {pdr pfet_01v8 8 0.5 1 1 VSS PBR r1 VDD}
+    lappend groups {pds pfet_01v8 0.42 4 1 1 VSS PBR s1 VDD}
 
     # COMPARATOR
-    lappend groups {ma nfet_01v8 2 16 2 1 da r1 tail VSS}
-    lappend groups {mb nfet_01v8 2 16 2 1 db s1 tail VSS}
-    lappend groups {pt pfet_01v8 1 2 1 4 nt pb VDD VDD}
-    lappend groups {nt nfet_01v8 1 4 1 2 nt nt VSS VSS}
-    lappend groups {mt nfet_01v8 1 4 1 2 tail nt VSS VSS}
-    lappend groups {pa pfet_01v8 8 4 1 1 da da VDD VDD}
-    lappend groups {pw pfet_01v8 8 4 1 1 w da VDD VDD}
-    lappend groups {pb pfet_01v8 8 4 1 1 db db VDD VDD}
-    lappend groups {pc pfet_01v8 8 4 1 1 nc db VDD VDD}
-    lappend groups {nc nfet_01v8 4 8 1 1 nc nc VSS VSS}
-    lappend groups {nw nfet_01v8 4 8 1 1 w nc VSS VSS}
-    lappend groups {ne nfet_01v8 0.42 16 2 1 w nt VSS VSS}
+    lappend groups {mt nfet_01v8 1 4 1 2 tail NB VSS VSS}
+    lappend groups {pa pfet_01v8_lvt 0.84 16 2 1 da da VDD VDD}
+    lappend groups {pw pfet_01v8_lvt 0.84 16 2 1 w da VDD VDD}
+    lappend groups {pb pfet_01v8_lvt 0.84 16 2 1 db db VDD VDD}
+    lappend groups {pc pfet_01v8_lvt 0.84 16 2 1 nc db VDD VDD}
+    lappend groups {nc nfet_01v8 1 4 1 1 nc nc VSS VSS}
+    lappend groups {nw nfet_01v8 1 4 1 1 w nc VSS VSS}
+
+    # FAIL-SAFE
+    lappend groups {ne nfet_01v8 1 16 2 1 w NB VSS VSS}
     lappend groups {sk nfet_01v8_lvt 0.42 4 1 1 w VSS VSS VSS}
 
-    # OUTPUT LATCH AND LOAD SWITCH
-    lappend groups {hd pfet_01v8 1 2 1 1 OUTB pb VDD VDD}
-    lappend groups {i1n nfet_01v8 1 1 1 1 OUTB w VSS VSS}
-    lappend groups {lat pfet_01v8 0.42 20 1 1 OUTB OUT VDD VDD}
-    lappend groups {i2p pfet_01v8 1 4 1 1 OUT OUTB VDD VDD}
-    lappend groups {i2n nfet_01v8 2 0.5 1 1 OUT OUTB VSS VSS}
+    # OUTPUT
+    lappend groups {hd pfet_01v8_lvt 1 20 1 1 OUTB PB VDD VDD}
+    lappend groups {i1n nfet_01v8 1 1 1 1 OUTB w o1n VSS}
+    lappend groups {i1t nfet_01v8 4 4 1 1 o1n NB VSS VSS}
+    lappend groups {i2s pfet_01v8_lvt 1 20 1 1 o2p PB VDD VDD}
+    lappend groups {i2p pfet_01v8 1 1 1 1 OUT OUTB o2p VDD}
+    lappend groups {i2n nfet_01v8 1 1 1 1 OUT OUTB VSS VSS}
     lappend groups {sw pfet_01v8 2 0.5 1 1 VLOAD OUTB VDD VDD}
+
+    # REFERENCE MIRROR
+    lappend groups {ref_p1 pfet_01v8_lvt 1 20 1 1 PB PB VDD VDD}
+    lappend groups {ref_p2 pfet_01v8_lvt 1 20 4 1 NB PB VDD VDD}
+    lappend groups {ref_p3 pfet_01v8_lvt 1 20 2 1 G PB VDD VDD}
+
+    # REFERENCE PAIR
+    lappend groups {ref_m1 nfet_01v8 1 4 4 1 NB NB VSS VSS}
+    lappend groups {ref_mc nfet_01v8_lvt 4 2 1 1 PB G D2 VSS}
+    lappend groups {ref_m2 nfet_01v8 1 4 1 16 D2 NB X VSS}
+
+    # SELF-CASCODE RESISTOR
+    lappend groups {ref_m3 nfet_01v8_lvt 0.42 20 7 1 G G X VSS}
+    lappend groups {ref_m4 nfet_01v8_lvt 0.42 20 14 1 X G VSS VSS}
+
+    # START-UP
+    # ref_sd is an accumulation capacitor: its body is its own n-well on Q.
+    lappend groups {ref_sa nfet_01v8 1 4 1 1 Q NB X VSS}
+    lappend groups {ref_sb nfet_01v8 0.42 4 1 1 PB Q VSS VSS}
+    lappend groups {ref_sd pfet_01v8 4 4 1 1 Q VDD Q Q}
     return $groups
 }
 
-# Junctions and capacitors, each {name model terminals size}.
+# The comparator pair ma and mb, {model w l da ga db gb tail body}.
+proc olitile::leveldet_pair {parameters} {
+    return {nfet_01v8 4 4 da r1 db s1 tail VSS}
+}
+
+proc olitile::leveldet_pair_parameters {parameters} {
+    lassign [olitile::leveldet_pair $parameters] model w l
+    olitile::pair_check [list -dev $model -w $w -l $l -m 1 -pattern ABAB -dummies 0 -name [dict get $parameters pair]]
+}
+
+# Junctions and capacitors, each {name model terminals size}. A capacitor's
+# terminals are its top and bottom plate.
 proc olitile::leveldet_parts {parameters} {
     return {
         {qs sky130_fd_pr__pnp_05v5_W0p68L0p68 {VSS VSS es} {}}
+        {qh1 sky130_fd_pr__pnp_05v5_W0p68L0p68 {VSS VSS eh} {}}
+        {qh2 sky130_fd_pr__pnp_05v5_W0p68L0p68 {VSS VSS eh} {}}
+        {qh3 sky130_fd_pr__pnp_05v5_W0p68L0p68 {VSS VSS eh} {}}
         {qr sky130_fd_pr__pnp_05v5_W3p40L3p40 {VSS VSS er} {}}
+        {cs sky130_fd_pr__cap_mim_m3_1 {s1 VSS} {W=2.2 L=2.2}}
         {co sky130_fd_pr__cap_mim_m3_1 {OUT VSS} {W=5 L=5}}
         {cb sky130_fd_pr__cap_mim_m3_1 {VDD OUTB} {W=5 L=5}}
     }
 }
 
-# Fingers of one group as {name drain gate source body}, with the inner nodes
-# of each string named after the group.
+# Fingers of one group as {name drain gate source body}. A finger is named
+# after its string or its place in the string, and the inner nodes of a
+# string after the group.
 proc olitile::leveldet_fingers {group} {
     lassign $group name model w l series parallel drain gate source body
+    set join [expr {[string is digit [string index $name end]] ? "_" : ""}]
     set fingers {}
     for {set string 1} {$string <= $parallel} {incr string} {
+        set stem [expr {$parallel > 1 && $series > 1 ? "${name}_$string" : $name}]
         set top $drain
         for {set position 1} {$position <= $series} {incr position} {
-            set bottom [expr {$position == $series ? $source : "${name}_${string}_$position"}]
-            lappend fingers [list $name$string$position $top $gate $bottom $body]
+            set bottom [expr {$position == $series ? $source : "${stem}_$position"}]
+            if {$series > 1 && $parallel > 1} {
+                set finger ${stem}_$position
+            } elseif {$series > 1} {
+                set finger $name$join$position
+            } elseif {$parallel > 1} {
+                set finger $name$join$string
+            } else {
+                set finger $name
+            }
+            lappend fingers [list $finger $top $gate $bottom $body]
             set top $bottom
         }
     }
@@ -136,10 +176,16 @@ proc olitile::leveldet_fingers {group} {
 }
 
 # NETLIST
+# The comparator pair is the pair generator's own cell, so its subcircuit
+# comes first and the detector places it.
 
 proc olitile::leveldet_netlist {parameters} {
     set name [dict get $parameters name]
-    set lines [list ".subckt $name VDD VSS OUT OUTB VLOAD"]
+    set pair [olitile::leveldet_pair_parameters $parameters]
+    lassign [olitile::leveldet_pair $parameters] - - - da ga db gb tail body
+    set lines [list [string trimright [olitile::pair_netlist $pair]] ""]
+    lappend lines ".subckt $name VDD VSS OUT OUTB VLOAD"
+    lappend lines "Xpair $da $ga $tail $db $gb $tail $body [dict get $pair name]"
     foreach group [olitile::leveldet_groups $parameters] {
         lassign $group - model w l
         foreach finger [olitile::leveldet_fingers $group] {
@@ -156,29 +202,49 @@ proc olitile::leveldet_netlist {parameters} {
 }
 
 # COMMAND
+# The pair is drawn and saved first, so a failure after it removes its file
+# as well as the cells.
 
 proc olitile::leveldet {args} {
+    variable build
     set parameters [olitile::leveldet_check $args]
-    olitile::draw_cell [dict get $parameters name] {olitile::leveldet_draw $parameters}
+    set pair [olitile::leveldet_pair_parameters $parameters]
+    set pairName [dict get $pair name]
+    set cells [magic::cellname list allcells]
+    set shown [magic::cellname list window]
+    if {[catch {
+        olitile::draw_cell $pairName {olitile::pair_draw $pair}
+        olitile::leaf_forget $pairName
+        olitile::draw_cell [dict get $parameters name] {olitile::leveldet_draw $parameters}
+    } message options]} {
+        file delete [file join $build mag $pairName.mag]
+        olitile::cells_restore $pairName $cells $shown
+        return -options $options $message
+    }
     return [dict get $parameters name]
 }
 
+proc olitile::leaf_forget {cell} {
+    variable leaves
+    dict unset leaves $cell
+}
+
 # LAYOUT
-# Bands of finger strings are stacked above a band of port wires. Each band
-# carries its own metal2 tracks, and a net that leaves its band runs on a
-# metal3 spine over the rows. The sense band holds the detbranch leaf, the
-# PNPs and the capacitors, whose plates reach their spines on metal4.
+# Bands are stacked above a band of port wires. A row band holds finger
+# strings in segments of one body each, a cell band one generated cell, and
+# the sense band the PNP leaf and the capacitors, whose plates reach their
+# spines on metal4. Each band carries its own metal2 tracks, and a net that
+# leaves its band runs on a metal3 spine over the rows.
 
 namespace eval olitile {
     variable detectorLayout [dict create \
-        inner 0.3 flavourGap 1.0 bandGap 0.8 ring 2.0 clearance 1.0 \
+        inner 0.3 flavourGap 1.0 segmentGap 1.5 bandGap 0.8 ring 2.0 clearance 1.0 \
         spinePitch 0.8 spineWidth 0.4 spineStart 0.6 trackEnd 0.3 trackSpacing 0.4 \
-        portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8]
+        portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8 cellGap 2.0]
 }
 
-# Strings of one group as they are drawn: each string of the group, or one
-# finger of it, as {role dev w l gate nodes fingers}. NODES runs from left to
-# right and FLIP turns the island round.
+# Strings of one group as they are drawn, each as {role dev w l gate nodes
+# fingers}. NODES runs from left to right and FLIP turns the island round.
 
 proc olitile::leveldet_group {parameters name} {
     foreach group [olitile::leveldet_groups $parameters] {
@@ -189,16 +255,17 @@ proc olitile::leveldet_group {parameters name} {
     error "no device group $name"
 }
 
-proc olitile::leveldet_string {parameters name index {flip 0}} {
+# Fingers FIRST to LAST of string INDEX of a group, on one island.
+proc olitile::leveldet_segment {parameters name index first last {flip 0}} {
     set group [olitile::leveldet_group $parameters $name]
     lassign $group - model w l series parallel - gate
-    if {$index < 1 || $index > $parallel} {
-        error "group $name has no string $index"
+    if {$index < 1 || $index > $parallel || $first < 1 || $last > $series || $first > $last} {
+        error "group $name has no fingers $first to $last in string $index"
     }
-    set first [expr {($index - 1) * $series}]
+    set start [expr {($index - 1) * $series}]
     set nodes {}
     set fingers {}
-    foreach finger [lrange [olitile::leveldet_fingers $group] $first [expr {$first + $series - 1}]] {
+    foreach finger [lrange [olitile::leveldet_fingers $group] [expr {$start + $first - 1}] [expr {$start + $last - 1}]] {
         lassign $finger finger drain - source
         if {[llength $nodes] == 0} {
             lappend nodes $drain
@@ -212,20 +279,9 @@ proc olitile::leveldet_string {parameters name index {flip 0}} {
     list $name$index $model $w $l $gate $nodes $fingers
 }
 
-proc olitile::leveldet_finger {parameters name index position {flip 0}} {
-    set group [olitile::leveldet_group $parameters $name]
-    lassign $group - model w l
-    foreach finger [olitile::leveldet_fingers $group] {
-        lassign $finger finger drain gate source
-        if {$finger eq "$name$index$position"} {
-            set nodes [list $drain $source]
-            if {$flip} {
-                set nodes [lreverse $nodes]
-            }
-            return [list $finger $model $w $l $gate $nodes [list $finger]]
-        }
-    }
-    error "group $name has no finger $index$position"
+proc olitile::leveldet_string {parameters name index {flip 0}} {
+    set series [lindex [olitile::leveldet_group $parameters $name] 4]
+    olitile::leveldet_segment $parameters $name $index 1 $series $flip
 }
 
 # Every string of a group, turned round in turn so that neighbours face each
@@ -239,70 +295,77 @@ proc olitile::leveldet_strings {parameters name {start 0}} {
     return $strings
 }
 
-proc olitile::leveldet_dummy {parameters name body} {
-    lassign [olitile::leveldet_group $parameters $name] - model w l
-    list dummy $model $w $l $body [list $body $body] {}
-}
-
 # FLOOR PLAN
-# Bands from the bottom. The comparator pair is a cross-coupled quad over two
-# rows, the 1:1 mirrors sit side by side with mirrored contacts, the PMOS bank
-# is mirrored about its diode, and st of the detbranch leaf lies over rt with
-# the same pitch.
+# Bands from the bottom, each row as {row name {body strings} ...}.
 
 proc olitile::leveldet_bands {parameters} {
     set p $parameters
     set bands {}
 
-    # COMPARATOR PAIR AND TAIL MIRROR
-    # No dummies: the fingers are 16 um long, so the end effects on L that
-    # dummies would remove are negligible, and every finger is its own island.
-    lappend bands [list row comparator VSS [list \
-        [olitile::leveldet_finger $p ma 1 1] [olitile::leveldet_finger $p mb 1 1] \
-        [olitile::leveldet_string $p nt 1] [olitile::leveldet_string $p mt 1] \
-        [olitile::leveldet_string $p mt 2 1] [olitile::leveldet_string $p nt 2 1]]]
-    lappend bands [list row comparator VSS [list \
-        [olitile::leveldet_finger $p mb 1 2] [olitile::leveldet_finger $p ma 1 2] \
-        [olitile::leveldet_string $p nc 1 1] [olitile::leveldet_string $p nw 1]]]
+    # PNPS AND CAPACITORS
+    lappend bands [list sense detpnp {ES es EH1 eh EH2 eh EH3 eh ER er VSS VSS}]
 
-    # REFERENCE DIODES AND LIMIT
-    lappend bands [list row reference VSS [concat \
-        [olitile::leveldet_strings $p rd1] [olitile::leveldet_strings $p rd2] [olitile::leveldet_strings $p rd3] \
-        [olitile::leveldet_strings $p lk] [olitile::leveldet_strings $p sk]]]
+    # COMPARATOR PAIR
+    # The pair generator draws ma and mb. The mirrors stay with the tiler,
+    # because the mirror generator adds two dummies the netlist lacks and
+    # takes one finger as its diode, where NB and the loads use strings.
+    lassign [olitile::leveldet_pair $p] - - - da ga db gb tail body
+    lappend bands [list cell [dict get $p pair] [list DA $da GA $ga SA $tail DB $db GB $gb SB $tail B $body]]
 
-    # STACK TOPS, HYSTERESIS LEGS AND INVERTER
-    lappend bands [list row stacktop VSS [concat \
-        [olitile::leveldet_strings $p ne] \
-        [list [olitile::leveldet_string $p i1n 1] [olitile::leveldet_string $p i2n 1 1]] \
-        [olitile::leveldet_strings $p rt] [olitile::leveldet_strings $p hl]]]
-
-    # SENSE STACK, PNPS AND CAPACITORS
-    lappend bands [list sense detbranch {TS ts VDD VDD S1 s1 ES es VSS VSS} {st sd} rt1 \
-        detpnp {ES es ER er VSS VSS}]
-
-    # PMOS LOADS AND OUTPUT
-    # The dummies keep pw and pc as far from the well edge as pa and pb.
-    lappend bands [list row loads VDD [list \
-        [olitile::leveldet_dummy $p pw VDD] \
-        [olitile::leveldet_string $p pw 1] [olitile::leveldet_string $p pa 1 1] \
-        [olitile::leveldet_string $p pb 1] [olitile::leveldet_string $p pc 1 1] \
-        [olitile::leveldet_dummy $p pc VDD] \
-        [olitile::leveldet_string $p lat 1] [olitile::leveldet_string $p i2p 1 1] [olitile::leveldet_string $p sw 1]]]
-
-    # PMOS BIAS BANK
-    set bank [list [olitile::leveldet_string $p bysa 1] [olitile::leveldet_string $p bysb 1 1]]
-    foreach {name index} {ls 1 lr 1 pt 1 ls 2 lr 2 pt 2} {
-        lappend bank [olitile::leveldet_string $p $name $index]
+    # STACK TOPS, TAIL AND NB COPIES
+    # st and rt side by side, the 16 units of ref_m2 in one run.
+    set stacks [list [olitile::leveldet_string $p st 1] [olitile::leveldet_string $p rt 1 1] \
+        [olitile::leveldet_string $p hs 1] [olitile::leveldet_string $p i1t 1 1]]
+    lappend stacks {*}[olitile::leveldet_strings $p mt] {*}[olitile::leveldet_strings $p ref_m2]
+    foreach name {ref_sa ref_sb nbr nw i1n i2n ne} {
+        lappend stacks [olitile::leveldet_string $p $name 1]
     }
-    lappend bank [olitile::leveldet_string $p bias 1]
-    foreach {name index} {pt 3 lr 3 ls 3 pt 4 lr 4 ls 4} {
-        lappend bank [olitile::leveldet_string $p $name $index 1]
+    lappend stacks [olitile::leveldet_string $p ref_mc 1]
+    lappend bands [list row stacks [list VSS $stacks] \
+        [list Q [list [olitile::leveldet_string $p ref_sd 1]]]]
+
+    # DIODES
+    # Only diodes and tied gates, so the band has no gate track and the tap of
+    # the band above stays within 15 um of the top of rd1 to rd3.
+    set diodes {}
+    foreach name {rd1 rd2 rd3} {
+        lappend diodes [olitile::leveldet_string $p $name 1]
     }
-    lappend bank [olitile::leveldet_string $p byrb 1] [olitile::leveldet_string $p byra 1 1] [olitile::leveldet_string $p hd 1 1]
-    lappend bands [list row bank VDD $bank]
+    lappend diodes [olitile::leveldet_string $p sk 1] [olitile::leveldet_string $p ref_m3 1]
+    foreach name {ref_m1 sd nc} {
+        lappend diodes [olitile::leveldet_string $p $name 1]
+    }
+    lappend bands [list row diodes [list VSS $diodes]]
+
+    # SELF-CASCODE RESISTOR
+    lappend bands [list row resistor [list VSS [list [olitile::leveldet_segment $p ref_m4 1 1 7]]]]
+    lappend bands [list row resistor [list VSS [list [olitile::leveldet_segment $p ref_m4 1 8 14 1]]]]
+
+    # LOADS AND PULL-DOWNS
+    set loads [list [olitile::leveldet_string $p pw 1] [olitile::leveldet_string $p pa 1 1] \
+        [olitile::leveldet_string $p pb 1] [olitile::leveldet_string $p pc 1 1]]
+    foreach name {pbr pdr pds i2p sw} {
+        lappend loads [olitile::leveldet_string $p $name 1]
+    }
+    lappend bands [list row loads [list VDD $loads]]
+
+    # PB MIRROR
+    set mirror {}
+    foreach name {ref_p2 ref_p1 ref_p3 hd} {
+        lappend mirror [olitile::leveldet_string $p $name 1]
+    }
+    lappend bands [list row mirror [list VDD $mirror]]
+
+    # LIMITERS
+    # ls and lr interleaved, so that the stack currents track.
+    set limits {}
+    foreach {name index} {ls 1 lr 1 lr 2 ls 2 ls 3 lr 3} {
+        lappend limits [olitile::leveldet_string $p $name $index]
+    }
+    lappend limits [olitile::leveldet_string $p i2s 1]
+    lappend bands [list row limits [list VDD $limits]]
     return $bands
 }
-
 # FINGER STRINGS
 # One diffusion island a string, a gate for each finger in series and a contact
 # at each end only. Gates that no contact of their own island ties get a metal2
@@ -511,113 +574,107 @@ proc olitile::leveldet_plan {parameters} {
     variable detectorLayout
     dict with detectorLayout {}
     set x0 [expr {$ring + $clearance}]
-    set margin [dict get $fingerRow margin]
     set ports {VDD VSS OUT OUTB VLOAD}
 
     # BANDS
-    # Points are {net x side} with x in the cell, and every y is relative to
-    # the band's foot: the foot of the diffusion, or the leaf's origin.
+    # Points are {net x side} with x in the cell, taps {net x1 x2 ?y?}, and
+    # every y is relative to the band's foot: the foot of the diffusion, or
+    # the bottom of the leaf.
     set bands {}
     set drawn {}
-    set capacitors {}
     set pulled {}
     set window {}
+    set own {}
     foreach entry [olitile::leveldet_bands $parameters] {
         set band [dict create kind [lindex $entry 0] points {} taps {} fixed {}]
-        if {[dict get $band kind] eq "row"} {
-            lassign $entry - - body strings
-            set plan [olitile::strings_plan $strings $body]
-            foreach string $strings {
-                lappend drawn {*}[lindex $string 6]
+        switch -- [dict get $band kind] {
+            row {
+                set x $x0
+                set segments {}
+                set wmax 0.0
+                set well ""
+                foreach segment [lrange $entry 2 end] {
+                    lassign $segment body strings
+                    set plan [olitile::strings_plan $strings $body]
+                    foreach string $strings {
+                        lappend drawn {*}[lindex $string 6]
+                    }
+                    lappend segments [list $x $plan]
+                    foreach point [dict get $plan points] {
+                        dict lappend band points [lreplace $point 1 1 [expr {$x + [lindex $point 1]}]]
+                    }
+                    set right [expr {$x + [dict get $plan xmax]}]
+                    dict lappend band taps [list $body $x $right]
+                    if {$x > $x0} {
+                        lappend own [list $body $x $right]
+                    }
+                    set wmax [expr {max($wmax, [dict get $plan wmax])}]
+                    if {[dict get $plan well] ne ""} {
+                        set well [dict get $plan well]
+                    }
+                    set x [expr {$right + $segmentGap}]
+                }
+                dict set band segments $segments
+                dict set band shape [dict create wmax $wmax well $well]
+                dict set band topBase $wmax
+                dict set band right [expr {$x - $segmentGap}]
             }
-            set right [expr {$x0 + [dict get $plan xmax]}]
-            dict set band plan $plan
-            dict set band topBase [dict get $plan wmax]
-            dict set band points [lmap point [dict get $plan points] {
-                lreplace $point 1 1 [expr {$x0 + [lindex $point 1]}]
-            }]
-            dict set band taps [list [list $body $x0 $right]]
-            dict set band right $right
-            lappend bands $band
-            continue
-        }
+            cell {
+                lassign $entry - cell pinNets
+                set leaf [olitile::leaf $cell]
+                lassign [dict get $leaf box] left bottom right top
+                dict set band cell $cell
+                dict set band origin [list [expr {$x0 - $left}] [expr {-$bottom}]]
+                dict set band height [expr {$top - $bottom}]
+                dict set band topBase [expr {$top - $bottom}]
+                dict for {pin net} $pinNets {
+                    lassign [dict get $leaf pins $pin box] x1 y1 x2 y2
+                    set y [expr {($y1 + $y2) / 2 - $bottom}]
+                    set x1 [expr {$x0 + $x1 - $left}]
+                    set x2 [expr {$x0 + $x2 - $left}]
+                    if {[dict get $leaf pins $pin layer] eq "metal1"} {
+                        dict lappend band taps [list $net [expr {$x0}] [expr {$x0 + $right - $left}] $y]
+                    } else {
+                        dict lappend band fixed [list $net $y $x1 $x2 [expr {($y2 - $y1) / 2}]]
+                    }
+                }
+                dict set band right [expr {$x0 + $right - $left}]
+            }
+            sense {
+                lassign $entry - pnpCell pnpNets
+                set pnp [olitile::leaf $pnpCell]
+                lassign [dict get $pnp box] pnpLeft pnpBottom pnpRight pnpTop
+                dict set band pnpCell $pnpCell
+                dict set band pnpOrigin [list [expr {$x0 - $pnpLeft}] [expr {-$pnpBottom}]]
+                dict set band topBase [expr {$pnpTop - $pnpBottom}]
+                dict for {pin net} $pnpNets {
+                    lassign [dict get $pnp pins $pin box] x1 y1 x2 y2
+                    if {"top" in [dict get $pnp pins $pin sides]} {
+                        dict lappend band points [list $net [expr {$x0 - $pnpLeft + ($x1 + $x2) / 2}] top]
+                    } else {
+                        dict lappend band taps [list $net [expr {$x0 - $pnpLeft + $x1}] [expr {$x0 - $pnpLeft + $x2}] [expr {($y1 + $y2) / 2 - $pnpBottom}]]
+                    }
+                    lappend pulled $net
+                }
 
-        # sense band: the leaf over the string it matches, the PNP leaf at the
-        # left edge with its VSS strip level with the leaf's tap, and the
-        # capacitors between them
-        lassign $entry - cell pinNets groups under pnpCell pnpNets
-        lappend drawn {*}[olitile::leaf_fingers $parameters $cell $pinNets $groups]
-        set match ""
-        foreach island [dict get [lindex $bands end] plan islands] {
-            if {[lindex [dict get $island string] 0] eq $under} {
-                set match [expr {$x0 + [dict get $island x] - $margin}]
+                set x [expr {$x0 + $pnpRight - $pnpLeft + $capClearance + 0.14}]
+                set capacitors {}
+                foreach part [olitile::leveldet_parts $parameters] {
+                    lassign $part part model terminals size
+                    if {![string match *cap_mim* $model]} continue
+                    if {![regexp {W=([0-9.]+)\s+L=([0-9.]+)} $size -> width length]} {
+                        error "olitile::leveldet: capacitor $part has no W and L"
+                    }
+                    lappend capacitors [list $part {*}$terminals $width $length $x]
+                    lappend pulled {*}$terminals
+                    set x [expr {$x + $width + 0.28 + $capGap}]
+                }
+                set capacitorRight [expr {$x - $capGap - 0.14}]
+                set window [list [expr {$x0 + $pnpRight - $pnpLeft + 0.14}] [expr {$capacitorRight + $capClearance}]]
+                dict set band capacitors $capacitors
+                dict set band right $capacitorRight
             }
         }
-        if {$match eq ""} {
-            error "olitile::leveldet: no string $under below the $cell leaf"
-        }
-        set leaf [olitile::leaf $cell]
-        lassign [dict get $leaf box] left bottom right top
-        set leafX [expr {$match - $left}]
-        dict set band cell $cell
-        dict set band leafX $leafX
-        dict set band leafBox [dict get $leaf box]
-        set leafTap ""
-        dict for {pin net} $pinNets {
-            lassign [dict get $leaf pins $pin box] - y1 - y2
-            set y [expr {($y1 + $y2) / 2}]
-            if {[dict get $leaf pins $pin layer] eq "metal1"} {
-                dict lappend band taps [list $net [expr {$leafX + $left}] [expr {$leafX + $right}] $y]
-                set leafTap $y
-            } else {
-                dict lappend band fixed [list $net $y [expr {$leafX + $left}] [expr {$leafX + $right}] [expr {($y2 - $y1) / 2}]]
-            }
-        }
-
-        set pnp [olitile::leaf $pnpCell]
-        lassign [dict get $pnp box] pnpLeft pnpBottom pnpRight pnpTop
-        set shift ""
-        dict for {pin info} [dict get $pnp pins] {
-            if {"bottom" in [dict get $info sides]} {
-                lassign [dict get $info box] - y1 - y2
-                set shift [expr {$leafTap - ($y1 + $y2) / 2}]
-            }
-        }
-        if {$shift eq "" || $leafTap eq ""} {
-            error "olitile::leveldet: $pnpCell or $cell has no tap strip to line up"
-        }
-        dict set band pnpCell $pnpCell
-        dict set band pnpOrigin [list [expr {$x0 - $pnpLeft}] $shift]
-        dict set band topBase [expr {$pnpTop + $shift}]
-        dict set band pnpBottom [expr {$pnpBottom + $shift}]
-        dict for {pin net} $pnpNets {
-            lassign [dict get $pnp pins $pin box] x1 y1 x2 y2
-            if {"top" in [dict get $pnp pins $pin sides]} {
-                dict lappend band points [list $net [expr {$x0 - $pnpLeft + ($x1 + $x2) / 2}] top]
-            } else {
-                dict lappend band taps [list $net [expr {$x0 - $pnpLeft + $x1}] [expr {$x0 - $pnpLeft + $x2}] [expr {$shift + ($y1 + $y2) / 2}]]
-            }
-            lappend pulled $net
-        }
-
-        set x [expr {$x0 + $pnpRight - $pnpLeft + $capClearance + 0.14}]
-        foreach part [olitile::leveldet_parts $parameters] {
-            lassign $part part model terminals size
-            if {![string match *cap_mim* $model]} continue
-            if {![regexp {W=([0-9.]+)\s+L=([0-9.]+)} $size -> width length]} {
-                error "olitile::leveldet: capacitor $part has no W and L"
-            }
-            lappend capacitors [list $part {*}$terminals $width $length $x]
-            lappend pulled {*}$terminals
-            set x [expr {$x + $width + 0.28 + $capGap}]
-        }
-        set capacitorRight [expr {$x - $capGap - 0.14}]
-        set window [list [expr {$x0 + $pnpRight - $pnpLeft + 0.14}] [expr {$capacitorRight + $capClearance}]]
-        if {$leafX + $left < [lindex $window 1]} {
-            error "olitile::leveldet: the $cell leaf overlaps the capacitors"
-        }
-        dict set band capacitors $capacitors
-        dict set band right [expr {$leafX + $right}]
         lappend bands $band
     }
 
@@ -636,6 +693,8 @@ proc olitile::leveldet_plan {parameters} {
     # A net gets a spine when it is a port, reaches the PNPs or capacitors, or
     # has tracks in more than one band or on both sides of one. Spines of the
     # sense band's parts stay left of the capacitors, and none crosses them.
+    # The body of a segment other than a row's first gets its spine over its
+    # own tap, which no other tap strip may reach.
     set places [dict create]
     set xs [dict create]
     set index 0
@@ -668,7 +727,16 @@ proc olitile::leveldet_plan {parameters} {
         set bandCount [llength [lsort -unique [lmap place $distinct {lindex $place 0}]]]
         if {$net in $ports || $net in $pulled || $bandCount > 1 || [llength $distinct] > 1} {
             set values [lsort -real [dict get $xs $net]]
-            set want [expr {$net in $pulled ? $x0 : [lindex $values [expr {[llength $values] / 2}]]}]
+            set want [lindex $values [expr {[llength $values] / 2}]]
+            if {$net in $pulled} {
+                set want $x0
+            }
+            foreach tap $own {
+                lassign $tap body x1 x2
+                if {$body eq $net} {
+                    set want [expr {($x1 + $x2) / 2}]
+                }
+            }
             lappend wanted [list $net $want]
         }
     }
@@ -684,7 +752,9 @@ proc olitile::leveldet_plan {parameters} {
         }
     }
     set spineX [dict create]
-    foreach entry [lsort -real -index 1 $wanted] {
+    set order [concat [lmap entry $wanted {if {[lsearch -index 0 $own [lindex $entry 0]] < 0} continue; set entry}] \
+        [lsort -real -index 1 [lmap entry $wanted {if {[lsearch -index 0 $own [lindex $entry 0]] >= 0} continue; set entry}]]]
+    foreach entry $order {
         lassign $entry net want
         set best ""
         foreach x $slots {
@@ -701,6 +771,13 @@ proc olitile::leveldet_plan {parameters} {
     foreach net $pulled {
         if {$window ne "" && [dict get $spineX $net] > [lindex $window 0]} {
             error "olitile::leveldet: the spine of $net lies right of the PNPs"
+        }
+    }
+    foreach tap $own {
+        lassign $tap body x1 x2
+        set x [dict get $spineX $body]
+        if {$x < $x1 + 0.2 || $x > $x2 - 0.2} {
+            error "olitile::leveldet: the spine of $body misses its own tap"
         }
     }
 
@@ -746,32 +823,66 @@ proc olitile::leveldet_plan {parameters} {
     set top [expr {$y - $portPitch + $half}]
     set index 0
     foreach band $bands {
-        if {[dict get $band kind] eq "row"} {
-            set heights [olitile::strings_heights [dict get $band plan] [dict get $band topCount] [dict get $band bottomCount]]
-            set below [dict get $heights below]
-            set above [dict get $heights above]
-            dict set band tapY [dict get $heights tapY]
-
-            # The tap runs only below the row, so the tracks between must
-            # leave every diffusion within 15 um of it (LU.2 and LU.3).
-            if {[dict get $band topBase] - [dict get $heights tapY] > 15.0} {
-                error "olitile::leveldet: band [expr {$index + 1}] has diffusion more than 15 um from its tap"
+        set trackTop [expr {[dict get $band topBase] + [dict get $fingerRow topTrack] + ([dict get $band topCount] - 1) * $pitch + $half}]
+        switch -- [dict get $band kind] {
+            row {
+                set heights [olitile::strings_heights [dict get $band shape] [dict get $band topCount] [dict get $band bottomCount]]
+                set below [dict get $heights below]
+                set above [dict get $heights above]
+                dict set band tapY [dict get $heights tapY]
             }
-        } else {
-            set below [expr {min([lindex [dict get $band leafBox] 1], [dict get $band pnpBottom] - 0.4)}]
-            set capacitorTop 0
-            foreach capacitor [dict get $band capacitors] {
-                set capacitorTop [expr {max($capacitorTop, [lindex $capacitor 4])}]
+            cell {
+                set below [expr {-$cellGap}]
+                set above [expr {[dict get $band height] + $cellGap}]
             }
-            set capacitorTop [expr {[dict get $band pnpBottom] + $capRaise + $capacitorTop + 0.14 + 0.8 + $half}]
-            set trackTop [expr {[dict get $band topBase] + [dict get $fingerRow topTrack] + ([dict get $band topCount] - 1) * $pitch + $half}]
-            set above [expr {max($trackTop, $capacitorTop, [lindex [dict get $band leafBox] 3])}]
+            sense {
+                set count [llength [dict get $band capacitors]]
+                set below [expr {min(-0.4, 0.9 - 0.8 * ($count - 1) - 0.5)}]
+                set capacitorTop 0
+                foreach capacitor [dict get $band capacitors] {
+                    set capacitorTop [expr {max($capacitorTop, [lindex $capacitor 4])}]
+                }
+                set capacitorTop [expr {$capRaise + $capacitorTop + 0.14 + 0.8 * max(1, $count - 1) + $half}]
+                set above [expr {max($trackTop, $capacitorTop)}]
+            }
         }
         set y0 [expr {$top + $bandGap - $below}]
         dict set band y0 $y0
         set top [expr {$y0 + $above}]
         lset bands $index $band
         incr index
+    }
+
+    # LATCH-UP
+    # Every diffusion must lie within 15 um of a tap of its own kind (LU.2 and
+    # LU.3). A row's tap runs only below it, so a row taller than that needs
+    # the p-tap of the row above to cover it from no more than 30 um above.
+    set index 0
+    foreach band $bands {
+        incr index
+        if {[dict get $band kind] ne "row"} continue
+        set tapY [expr {[dict get $band y0] + [dict get $band tapY]}]
+        foreach segment [dict get $band segments] {
+            lassign $segment x plan
+            if {[dict get $plan well] ne ""} continue
+            foreach island [dict get $plan islands] {
+                set w [lindex [dict get $island string] 2]
+                if {$w - [dict get $band tapY] <= 15.0} continue
+                set x1 [expr {$x + [dict get $island x]}]
+                set x2 [expr {$x1 + [dict get $island width]}]
+                set next [lindex $bands $index]
+                set covered 0
+                if {$next ne "" && [dict get $next kind] eq "row"} {
+                    lassign [lindex [dict get $next segments] 0] nextX nextPlan
+                    set nextTap [expr {[dict get $next y0] + [dict get $next tapY]}]
+                    set covered [expr {[dict get $nextPlan well] eq "" && $nextTap - $tapY <= 30.0
+                        && $nextX <= $x1 && $nextX + [dict get $nextPlan xmax] >= $x2}]
+                }
+                if {!$covered} {
+                    error "olitile::leveldet: band $index has diffusion more than 15 um from its tap"
+                }
+            }
+        }
     }
 
     dict create x0 $x0 bands $bands spineX $spineX portY $portY top $top right $rowsRight ports $ports
@@ -822,66 +933,81 @@ proc olitile::leveldet_draw {parameters} {
             olitile::paint metal2 [expr {min($x1, $x - $trackEnd)}] [expr {$y - $trackHalf}] [expr {max($x2, $x + $trackEnd)}] [expr {$y + $trackHalf}]
             olitile::via via2 $x $y 0.28
             dict lappend spineYs $net $y
+            set right [expr {max($right, $x + $trackEnd)}]
         }
 
-        # DEVICES AND TAPS
-        if {[dict get $band kind] eq "row"} {
-            set tapY [expr {$y0 + [dict get $band tapY]}]
-            olitile::strings_paint [dict get $band plan] $x0 $y0 [dict get $trackY top] [dict get $trackY bottom] $tapY
-            foreach tap [dict get $band taps] {
-                lassign $tap net x1 x2
-                olitile::leveldet_tap_via [dict get $spineX $net] $tapY $x1 $x2
-                dict lappend spineYs $net $tapY
+        switch -- [dict get $band kind] {
+            row {
+                # DEVICES AND TAPS
+                set tapY [expr {$y0 + [dict get $band tapY]}]
+                foreach segment [dict get $band segments] {
+                    lassign $segment x plan
+                    olitile::strings_paint $plan $x $y0 [dict get $trackY top] [dict get $trackY bottom] $tapY
+                }
+                foreach tap [dict get $band taps] {
+                    lassign $tap net x1 x2
+                    olitile::leveldet_tap_via [dict get $spineX $net] $tapY $x1 $x2
+                    dict lappend spineYs $net $tapY
+                }
             }
-            continue
-        }
-        lassign [dict get $band leafBox] left bottom
-        olitile::place [expr {[dict get $band leafX] + $left}] [expr {$y0 + $bottom}] [dict get $band cell]
-        lassign [dict get $band pnpOrigin] px py
-        set pnp [olitile::leaf [dict get $band pnpCell]]
-        lassign [dict get $pnp box] pnpLeft pnpBottom - pnpTop
-        olitile::place [expr {$px + $pnpLeft}] [expr {$y0 + $py + $pnpBottom}] [dict get $band pnpCell]
-        foreach point [dict get $band points] {
-            lassign $point net x
-            olitile::row_strap $x [expr {$y0 + $py + $pnpTop}] [dict get $trackY top $net]
-        }
-        foreach tap [dict get $band taps] {
-            lassign $tap net x1 x2 y
-            olitile::leveldet_tap_via [dict get $spineX $net] [expr {$y0 + $y}] $x1 $x2
-            dict lappend spineYs $net [expr {$y0 + $y}]
-        }
-
-        # CAPACITORS
-        # The bottom plate drops through a metal3 tab to a via3 and runs to its
-        # spine on metal4. The first top plate leaves to the left, the second
-        # rises and passes over the first.
-        set base [expr {$y0 + [dict get $band pnpBottom]}]
-        set number 0
-        foreach capacitor [dict get $band capacitors] {
-            lassign $capacitor - topNet bottomNet width length x
-            set plate [olitile::mim_paint $x [expr {$base + $capRaise}] $width $length]
-            lassign [dict get $plate box] px1 py1 px2 py2
-            lassign [dict get $plate top] tx1 ty1 tx2 ty2
-
-            set routeY [expr {$base + 0.9 - 0.8 * $number}]
-            set tabX [expr {$px1 + 0.6 + 0.8 * $number}]
-            olitile::paint metal3 [expr {$tabX - 0.3}] [expr {$routeY - 0.3}] [expr {$tabX + 0.3}] $py1
-            olitile::via via3 $tabX $routeY 0.32
-            olitile::leveldet_metal4 $tabX $routeY [dict get $spineX $bottomNet]
-            dict lappend spineYs $bottomNet $routeY
-
-            if {$number == 0} {
-                set routeY [expr {($ty1 + $ty2) / 2}]
-                olitile::leveldet_metal4 $tx1 $routeY [dict get $spineX $topNet]
-            } else {
-                set routeY [expr {$py2 + 0.8}]
-                set middle [expr {($tx1 + $tx2) / 2}]
-                olitile::paint metal4 [expr {$middle - 0.3}] $ty2 [expr {$middle + 0.3}] [expr {$routeY + 0.2}]
-                olitile::leveldet_metal4 $middle $routeY [dict get $spineX $topNet]
+            cell {
+                lassign [dict get $band origin] px py
+                lassign [dict get [olitile::leaf [dict get $band cell]] box] left bottom
+                olitile::place [expr {$px + $left}] [expr {$y0 + $py + $bottom}] [dict get $band cell]
+                foreach tap [dict get $band taps] {
+                    lassign $tap net x1 x2 y
+                    olitile::leveldet_tap_via [dict get $spineX $net] [expr {$y0 + $y}] $x1 $x2
+                    dict lappend spineYs $net [expr {$y0 + $y}]
+                }
             }
-            dict lappend spineYs $topNet $routeY
-            set right [expr {max($right, $px2)}]
-            incr number
+            sense {
+                lassign [dict get $band pnpOrigin] px py
+                set pnp [olitile::leaf [dict get $band pnpCell]]
+                lassign [dict get $pnp box] pnpLeft pnpBottom - pnpTop
+                olitile::place [expr {$px + $pnpLeft}] [expr {$y0 + $py + $pnpBottom}] [dict get $band pnpCell]
+                foreach point [dict get $band points] {
+                    lassign $point net x
+                    olitile::row_strap $x [expr {$y0 + $py + $pnpTop}] [dict get $trackY top $net]
+                }
+                foreach tap [dict get $band taps] {
+                    lassign $tap net x1 x2 y
+                    olitile::leveldet_tap_via [dict get $spineX $net] [expr {$y0 + $y}] $x1 $x2
+                    dict lappend spineYs $net [expr {$y0 + $y}]
+                }
+
+                # CAPACITORS
+                # Each bottom plate drops through a metal3 tab to a via3 and
+                # runs to its spine on metal4 below the row. The first top plate
+                # leaves to the left, each later one rises and passes over the
+                # ones before it.
+                set number 0
+                foreach capacitor [dict get $band capacitors] {
+                    lassign $capacitor - topNet bottomNet width length x
+                    set plate [olitile::mim_paint $x [expr {$y0 + $capRaise}] $width $length]
+                    lassign [dict get $plate box] px1 py1 px2 py2
+                    lassign [dict get $plate top] tx1 ty1 tx2 ty2
+
+                    set routeY [expr {$y0 + 0.9 - 0.8 * $number}]
+                    set tabX [expr {$px1 + 0.6 + 0.8 * $number}]
+                    olitile::paint metal3 [expr {$tabX - 0.3}] [expr {$routeY - 0.3}] [expr {$tabX + 0.3}] $py1
+                    olitile::via via3 $tabX $routeY 0.32
+                    olitile::leveldet_metal4 $tabX $routeY [dict get $spineX $bottomNet]
+                    dict lappend spineYs $bottomNet $routeY
+
+                    if {$number == 0} {
+                        set routeY [expr {($ty1 + $ty2) / 2}]
+                        olitile::leveldet_metal4 $tx1 $routeY [dict get $spineX $topNet]
+                    } else {
+                        set routeY [expr {$py2 + 0.8 * $number}]
+                        set middle [expr {($tx1 + $tx2) / 2}]
+                        olitile::paint metal4 [expr {$middle - 0.3}] $ty2 [expr {$middle + 0.3}] [expr {$routeY + 0.2}]
+                        olitile::leveldet_metal4 $middle $routeY [dict get $spineX $topNet]
+                    }
+                    dict lappend spineYs $topNet $routeY
+                    set right [expr {max($right, $px2)}]
+                    incr number
+                }
+            }
         }
     }
 
@@ -957,37 +1083,3 @@ proc olitile::mim_paint {x y width length} {
         top [list [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]]
 }
 
-# LEAF DEVICES
-# Fingers of GROUPS that a leaf holds, after checking that its schematic has
-# exactly their models and sizes, and that its ports carry their outer nets.
-
-proc olitile::leaf_fingers {parameters cell pinNets groups} {
-    set subckt [olitile::subckt_read [olitile::cell_schematic $cell] $cell]
-    set want {}
-    set fingers {}
-    foreach name $groups {
-        set group [olitile::leveldet_group $parameters $name]
-        lassign $group - model w l
-        foreach finger [olitile::leveldet_fingers $group] {
-            lappend fingers [lindex $finger 0]
-            lappend want [list sky130_fd_pr__$model [format %g $w] [format %g $l]]
-        }
-    }
-    set have {}
-    foreach device [dict get $subckt devices] {
-        set size [dict create]
-        foreach word [lrange $device 6 end] {
-            if {[regexp -nocase {^([wl])=(.+)$} $word -> key value]} {
-                dict set size [string toupper $key] [format %g $value]
-            }
-        }
-        lappend have [list [lindex $device 5] [dict get $size W] [dict get $size L]]
-    }
-    if {[lsort $have] ne [lsort $want]} {
-        error "olitile::leveldet: leaf $cell does not hold the fingers of [join $groups { and }]"
-    }
-    if {[lsort [dict keys $pinNets]] ne [lsort [dict get $subckt ports]]} {
-        error "olitile::leveldet: leaf $cell has ports [dict get $subckt ports]"
-    }
-    return $fingers
-}
