@@ -17,7 +17,7 @@ $(error no Magic set-up at $(MAGICRC); PDK_ROOT must be the folder that holds sk
 endif
 endif
 
-LEAVES := dcts dcts_n clkinv clkinv_wide mim2p welltap detpnp detbranch
+LEAVES := dcts dcts_n clkinv clkinv_wide mim2p welltap detpnp
 GDS    := $(patsubst %,build/gds/%.gds,$(LEAVES))
 SOURCES := $(wildcard tcl/*.tcl) $(wildcard mag/*.mag) $(wildcard cells/*.spice)
 MAGICRUN = $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)

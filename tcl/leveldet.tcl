@@ -586,7 +586,7 @@ proc olitile::leveldet_plan {parameters} {
     set window {}
     set own {}
     foreach entry [olitile::leveldet_bands $parameters] {
-        set band [dict create kind [lindex $entry 0] points {} taps {} fixed {}]
+        set band [dict create kind [lindex $entry 0] name [lindex $entry 1] points {} taps {} fixed {}]
         switch -- [dict get $band kind] {
             row {
                 set x $x0

@@ -43,9 +43,15 @@ test leveldet-input-3 {a trip just off the characterised one, and garbled trips}
     list [bad -trip 1.21] [lindex [bad -trip 1.19] 3] [lindex [bad -trip 1.2V] 3] [lindex [bad -trip {}] 3]
 } -result {{1 1 0 {olitile::leveldet: -trip 1.21 is not a characterised trip (1.2 V)}} {olitile::leveldet: -trip 1.19 is not a characterised trip (1.2 V)} {olitile::leveldet: -trip 1.2V is not a characterised trip (1.2 V)} {olitile::leveldet: -trip  is not a characterised trip (1.2 V)}}
 
-test leveldet-input-4 {a hysteresis between or past the characterised ones, and a garbled one} -body {
-    list [bad -hyst 0.15] [lindex [bad -hyst 0.075] 3] [lindex [bad -hyst 0.04] 3] [lindex [bad -hyst hundred] 3]
-} -result {{1 1 0 {olitile::leveldet: -hyst 0.15 is not a characterised hysteresis (0.05, 0.1 V)}} {olitile::leveldet: -hyst 0.075 is not a characterised hysteresis (0.05, 0.1 V)} {olitile::leveldet: -hyst 0.04 is not a characterised hysteresis (0.05, 0.1 V)} {olitile::leveldet: -hyst hundred is not a characterised hysteresis (0.05, 0.1 V)}}
+test leveldet-input-4 {the earlier hysteresis, others past the characterised one, and a garbled one} -body {
+    list [bad -hyst 0.05] [lindex [bad -hyst 0.15] 3] [lindex [bad -hyst 0.11] 3] [lindex [bad -hyst hundred] 3]
+} -result {{1 1 0 {olitile::leveldet: -hyst 0.05 is not a characterised hysteresis (0.1 V)}} {olitile::leveldet: -hyst 0.15 is not a characterised hysteresis (0.1 V)} {olitile::leveldet: -hyst 0.11 is not a characterised hysteresis (0.1 V)} {olitile::leveldet: -hyst hundred is not a characterised hysteresis (0.1 V)}}
+
+test leveldet-input-7 {the characterised setting written another way is accepted} -body {
+    lmap arguments {{-trip 1.20 -hyst .1} {-trip 1.2 -hyst 0.100}} {
+        dict get [olitile::leveldet_check $arguments] name
+    }
+} -result {leveldet leveldet}
 
 test leveldet-input-5 {names that are not cell names} -body {
     lmap name {2det det-a {det a}} {
@@ -55,27 +61,28 @@ test leveldet-input-5 {names that are not cell names} -body {
 } -result {{1 {olitile::leveldet: -name 2det is not a cell name} 0} {1 {olitile::leveldet: -name det-a is not a cell name} 0} {1 {olitile::leveldet: -name det a is not a cell name} 0}}
 
 test leveldet-input-6 {names follow the setting} -body {
-    lmap arguments {{} {-trip 1.2 -hyst 0.1} {-hyst 0.05} {-name det_a}} {
+    lmap arguments {{} {-trip 1.2 -hyst 0.1} {-name det_a}} {
         dict get [olitile::leveldet_check $arguments] name
     }
-} -result {leveldet leveldet leveldet_1p2_0p05 det_a}
+} -result {leveldet leveldet det_a}
 
 # NETLIST
 
-test leveldet-netlist-1 {one instance a finger and a part, and no m=} -body {
+test leveldet-netlist-1 {one instance a finger and a part, the pair as its own subcircuit, and no m=} -body {
     set parameters [olitile::leveldet_check {}]
     set fingers 0
     foreach group [olitile::leveldet_groups $parameters] {
         incr fingers [llength [olitile::leveldet_fingers $group]]
     }
     set text [olitile::leveldet_netlist $parameters]
-    list [lindex [split $text \n] 0] $fingers [regexp -all -line {^X} $text] [regexp -nocase {\sm\s*=} $text]
-} -result {{.subckt leveldet VDD VSS OUT OUTB VLOAD} 84 88 0}
+    list [regexp -all -line -inline {^\.subckt .*$} $text] [regexp -inline -line {^Xpair .*$} $text] \
+        $fingers [regexp -all -line {^X} $text] [regexp -nocase {\sm\s*=} $text]
+} -result {{{.subckt leveldet_pair DA GA SA DB GB SB B} {.subckt leveldet VDD VSS OUT OUTB VLOAD}} {{Xpair da r1 tail db s1 tail VSS leveldet_pair}} 92 103 0}
 
-test leveldet-netlist-2 {the smaller hysteresis keeps one leg} -body {
-    set text [olitile::leveldet_netlist [olitile::leveldet_check {-hyst 0.05}]]
-    regexp -all -line {^Xhl} $text
-} -result 2
+test leveldet-netlist-2 {OUT switches three more sense junctions onto the sense emitter} -body {
+    set text [olitile::leveldet_netlist [olitile::leveldet_check {}]]
+    list [regexp -all -inline -line {^Xhs .*$} $text] [regexp -all -line {^Xqh[0-9] VSS VSS eh sky130_fd_pr__pnp_05v5_W0p68L0p68$} $text]
+} -result {{{Xhs es OUT eh VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5}} 3}
 
 # REFERENCE NETLIST
 
@@ -84,9 +91,9 @@ test leveldet-reference-1 {the written netlist matches the reference} -body {
     olitile::netlist_compare $written $reference leveldet [file join $work match]
 } -result 1
 
-test leveldet-reference-2 {a hysteresis leg ending on the sense node is caught} -body {
+test leveldet-reference-2 {a hysteresis switch hanging from the sense node is caught} -body {
     set text [read_file $reference]
-    set moved [regsub -line {^(xhystA_lo hystA OUT) ref } $text {\1 sense } text]
+    set moved [regsub -line {^(xhsw) emit_s (OUT emit_h) } $text {\1 s1 \2 } text]
     set path [write_file [file join $work moved.spice] $text]
     list $moved [olitile::netlist_compare [olitile::netlist leveldet] $path leveldet [file join $work moved]]
 } -result {1 0}
@@ -109,40 +116,70 @@ test leveldet-reference-5 {a garbled netlist never matches} -body {
 } -result 1
 
 # FLOOR PLAN
+# The plan reads the pair's layout, so the pair is drawn once in Magic first.
 
-test leveldet-plan-1 {both settings place every finger once, with the PNP and capacitors left of the leaf} -body {
-    lmap arguments {{} {-hyst 0.05}} {
-        set layout [olitile::leveldet_plan [olitile::leveldet_check $arguments]]
-        set sense [lsearch -inline -index 1 [dict get $layout bands] sense]
-        list [llength [dict get $layout bands]] [llength [dict get $sense capacitors]] \
-            [expr {[lindex [dict get $sense capacitors] end end] < [dict get $sense leafX]}]
+set pairFolder ""
+proc pair_build {} {
+    global root work pairFolder
+    if {$pairFolder eq ""} {
+        set pairFolder [file normalize [file join $work pairbuild]]
+        file delete -force $pairFolder
+        set pair [olitile::leveldet_pair_parameters [olitile::leveldet_check {}]]
+        olitile::magic_run [join [list \
+            "source [file join $root tcl olitile.tcl]" \
+            "set olitile::build [list $pairFolder]" \
+            "olitile::pair -dev [dict get $pair dev] -w [dict get $pair w] -l [dict get $pair l] -m 1 -pattern ABAB -dummies 0 -name [dict get $pair name]"] \n] \
+            [file join $pairFolder magic]
     }
-} -result {{7 2 1} {7 2 1}}
+    return $pairFolder
+}
+
+proc plan {arguments} {
+    set kept $olitile::build
+    set olitile::build [pair_build]
+    olitile::leaf_forget [dict get [olitile::leveldet_check $arguments] pair]
+    set code [catch {olitile::leveldet_plan [olitile::leveldet_check $arguments]} result options]
+    set olitile::build $kept
+    return -options $options $result
+}
+
+proc band_named {layout name} {
+    foreach band [dict get $layout bands] {
+        if {[dict get $band name] eq $name} {
+            return $band
+        }
+    }
+    error "no band $name"
+}
+
+test leveldet-plan-1 {every finger is placed once, with the three capacitors right of the PNPs} -body {
+    set layout [plan {}]
+    set sense [band_named $layout detpnp]
+    set first [lindex [dict get $sense capacitors] 0 end]
+    list [llength [dict get $layout bands]] [lmap capacitor [dict get $sense capacitors] {lindex $capacitor 0}] \
+        [expr {$first > [dict get $layout spineX es]}]
+} -result {9 {cs co cb} 1}
 
 test leveldet-plan-2 {a floor plan that leaves out one string is refused} -body {
     rename olitile::leveldet_bands olitile::leveldet_bands_kept
     proc olitile::leveldet_bands {parameters} {
         set bands [olitile::leveldet_bands_kept $parameters]
-        set band [lindex $bands 2]
-        lset bands 2 [lreplace $band 3 3 [lrange [lindex $band 3] 1 end]]
+        lset bands 2 2 1 [lrange [lindex $bands 2 2 1] 1 end]
         return $bands
     }
-    set code [catch {olitile::leveldet_plan [olitile::leveldet_check {}]} message]
+    set code [catch {plan {}} message]
     rename olitile::leveldet_bands {}
     rename olitile::leveldet_bands_kept olitile::leveldet_bands
     list $code $message
-} -result {1 {olitile::leveldet: the bands draw 82 fingers, the netlist has 84}}
+} -result {1 {olitile::leveldet: the bands draw 91 fingers, the netlist has 92}}
 
-test leveldet-plan-3 {a detbranch schematic that lacks a finger is refused} -body {
-    set folder [file join $work short]
-    set text [read_file [file join $root cells detbranch.spice]]
-    regsub -line {^Xsd22 .*\n} $text {} text
-    write_file [file join $folder netlist detbranch.spice] $text
-    set olitile::build $folder
-    set code [catch {olitile::leveldet_plan [olitile::leveldet_check {}]} message]
-    set olitile::build [file join $root build]
-    list $code $message
-} -result {1 {olitile::leveldet: leaf detbranch does not hold the fingers of st and sd}}
+test leveldet-plan-3 {the spine of Q lands on the tap of its own n-well} -body {
+    set layout [plan {}]
+    set stacks [band_named $layout stacks]
+    set x [dict get $layout spineX Q]
+    lassign [lsearch -inline -index 0 [dict get $stacks taps] Q] - x1 x2
+    list [expr {$x1 + 0.2 <= $x && $x <= $x2 - 0.2}] [llength [lsearch -all -index 0 [dict get $stacks taps] VSS]]
+} -result {1 1}
 
 # LAYOUT
 
@@ -153,7 +190,7 @@ test leveldet-layout-1 {ports are labelled in order on metal at the west edge} -
         "source [file join $root tcl olitile.tcl]" \
         "set olitile::build [list $folder]" \
         "addpath [file join $root mag]" \
-        "olitile::leveldet -hyst 0.05 -name det_small"] \n] [file join $folder magic]
+        "olitile::leveldet -name det_small"] \n] [file join $folder magic]
     set layout [olitile::layout_read [file join $folder mag det_small.mag]]
     set ports {}
     foreach label [dict get $layout labels] {
@@ -163,7 +200,7 @@ test leveldet-layout-1 {ports are labelled in order on metal at the west edge} -
         }
     }
     list [lsort -integer -index 0 $ports] [lsort [lmap use [dict get $layout uses] {dict get $use cell}]]
-} -result {{{1 VDD metal2 1} {2 VSS metal1 1} {3 OUT metal2 1} {4 OUTB metal2 1} {5 VLOAD metal2 1}} {detbranch detpnp}}
+} -result {{{1 VDD metal2 1} {2 VSS metal1 1} {3 OUT metal2 1} {4 OUTB metal2 1} {5 VLOAD metal2 1}} {det_small_pair detpnp}}
 
 # EXTRACTED OPERATING POINT
 # DC operating point at VDD 1.25 V, tt 27 C, with VLOAD open.

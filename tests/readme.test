@@ -71,10 +71,11 @@ test readme-generators-1 {every generator has an example line and a row in the o
 
 test readme-generators-2 {the detector's row gives its defaults and exactly the characterised settings} -body {
     set defaults [olitile::leveldet_defaults]
-    set trips [dict keys $olitile::leveldetTrips]
-    set hysteresis [dict keys $olitile::leveldetHysteresis]
+    set trips $olitile::leveldetTrips
+    set hysteresis $olitile::leveldetHysteresis
     set tripText [expr {[llength $trips] == 1 ? "the only characterised trip" : [join $trips " or "]}]
-    set expected "| `olitile::leveldet` | `-trip [dict get $defaults trip]` (V, $tripText), `-hyst [dict get $defaults hyst]` (V, [join $hysteresis { or }]) |"
+    set hystText [expr {[llength $hysteresis] == 1 ? "the only characterised hysteresis" : [join $hysteresis " or "]}]
+    set expected "| `olitile::leveldet` | `-trip [dict get $defaults trip]` (V, $tripText), `-hyst [dict get $defaults hyst]` (V, $hystText) |"
     expr {[table_row olitile::leveldet] eq $expected ? "" : [table_row olitile::leveldet]}
 } -result {}
 
@@ -98,8 +99,8 @@ test readme-generators-3 {every example line is accepted as written, and the det
         lappend results [list $kind [expr {!$code}]]
     }
     lappend results [catch {olitile::leveldet_check {-trip 1.2 -hyst 0.15}} message] $message \
-        [catch {olitile::leveldet_check {-trip 1.205 -hyst 0.05}} message] $message
-} -result {{dickson 1} {dickson 1} {pair 1} {mirror 1} {mimarray 1} {leveldet 1} {pair 1} {guardring 1} 1 {olitile::leveldet: -hyst 0.15 is not a characterised hysteresis (0.05, 0.1 V)} 1 {olitile::leveldet: -trip 1.205 is not a characterised trip (1.2 V)}}
+        [catch {olitile::leveldet_check {-trip 1.205 -hyst 0.1}} message] $message
+} -result {{dickson 1} {dickson 1} {pair 1} {mirror 1} {mimarray 1} {leveldet 1} {pair 1} {guardring 1} 1 {olitile::leveldet: -hyst 0.15 is not a characterised hysteresis (0.1 V)} 1 {olitile::leveldet: -trip 1.205 is not a characterised trip (1.2 V)}}
 
 # SIGN-OFF
 # The ring around the mirror that make builds is checked with the README's

@@ -1,131 +1,132 @@
-* Supply level detector at the characterised setting of 1.2 V trip and 0.1 V hysteresis.
+* Supply level detector of the third study, 1.2 V trip and 0.1 V hysteresis, with its bias reference flat.
 * Each finger is its own device, and a series string names its inner nodes.
 
 .subckt leveldet VDD VSS OUT OUTB VLOAD
 
-* BIAS
-* The four lvt leakers pull pb down against the PMOS diode, and every limit
-* and tail source copies pb.
-xleak1 pb VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=1
-xleak2 pb VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=1
-xleak3 pb VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=1
-xleak4 pb VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=1
-xbiasdiode pb pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-
-* SENSE LIMIT AND ITS BYPASS DIODES
-xlimsense1 lim_s pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xlimsense2 lim_s pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xlimsense3 lim_s pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xlimsense4 lim_s pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xbypsense_hi lim_s lim_s bypsense_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=1
-xbypsense_lo bypsense_mid bypsense_mid VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
-
-* REFERENCE LIMIT AND ITS BYPASS DIODES
-xlimref1 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xlimref2 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xlimref3 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xlimref4 lim_r pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xbypref_hi lim_r lim_r bypref_mid VDD sky130_fd_pr__pfet_01v8 W=1 L=1
-xbypref_lo bypref_mid bypref_mid VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=1
+* LIMITERS
+xlims1 ts PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xlims2 ts PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xlims3 ts PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xlimr1 tr PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xlimr2 tr PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xlimr3 tr PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 
 * SENSE STACK
-* Two VDD-gated top strings, two diode strings and the small PNP.
-xstopA_hi lim_s VDD stopA VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xstopA_lo stopA VDD sense VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xstopB_hi lim_s VDD stopB VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xstopB_lo stopB VDD sense VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xsdioA_hi sense sense sdioA VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xsdioA_lo sdioA sense emit_s VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xsdioB_hi sense sense sdioB VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xsdioB_lo sdioB sense emit_s VSS sky130_fd_pr__nfet_01v8 W=1 L=2
+xstop ts VDD s1 VSS sky130_fd_pr__nfet_01v8 W=5 L=4
+xsdio s1 s1 emit_s VSS sky130_fd_pr__nfet_01v8 W=1.6 L=0.5
 xqsense VSS VSS emit_s sky130_fd_pr__pnp_05v5_W0p68L0p68
+xcsense s1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
+
+* HYSTERESIS
+xhsw emit_s OUT emit_h VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
+xqhyst1 VSS VSS emit_h sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqhyst2 VSS VSS emit_h sky130_fd_pr__pnp_05v5_W0p68L0p68
+xqhyst3 VSS VSS emit_h sky130_fd_pr__pnp_05v5_W0p68L0p68
 
 * REFERENCE STACK
-* VDD-gated top strings, then three levels of four lvt diode strings, 8/1
-* each, over the large PNP.
-xrtopA_hi lim_r VDD rtopA VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xrtopA_lo rtopA VDD ref VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xrtopB_hi lim_r VDD rtopB VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xrtopB_lo rtopB VDD ref VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-
-xlvl1A_hi ref ref lvl1A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl1A_lo lvl1A ref ref2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl1B_hi ref ref lvl1B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl1B_lo lvl1B ref ref2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl1C_hi ref ref lvl1C VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl1C_lo lvl1C ref ref2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl1D_hi ref ref lvl1D VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl1D_lo lvl1D ref ref2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-
-xlvl2A_hi ref2 ref2 lvl2A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl2A_lo lvl2A ref2 ref3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl2B_hi ref2 ref2 lvl2B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl2B_lo lvl2B ref2 ref3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl2C_hi ref2 ref2 lvl2C VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl2C_lo lvl2C ref2 ref3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl2D_hi ref2 ref2 lvl2D VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl2D_lo lvl2D ref2 ref3 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-
-xlvl3A_hi ref3 ref3 lvl3A VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl3A_lo lvl3A ref3 emit_r VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl3B_hi ref3 ref3 lvl3B VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl3B_lo lvl3B ref3 emit_r VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl3C_hi ref3 ref3 lvl3C VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl3C_lo lvl3C ref3 emit_r VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl3D_hi ref3 ref3 lvl3D VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
-xlvl3D_lo lvl3D ref3 emit_r VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1
+xrtop tr VDD r1 VSS sky130_fd_pr__nfet_01v8 W=5 L=4
+xrdio1 r1 r1 r2 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5
+xrdio2 r2 r2 r3 VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5
+xrdio3 r3 r3 emit_r VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5
 xqref VSS VSS emit_r sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* HYSTERESIS LEGS
-* Two strings beside the reference tops, switched in by OUT.
-xhystA_hi lim_r OUT hystA VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xhystA_lo hystA OUT ref VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xhystB_hi lim_r OUT hystB VSS sky130_fd_pr__nfet_01v8 W=1 L=2
-xhystB_lo hystB OUT ref VSS sky130_fd_pr__nfet_01v8 W=1 L=2
+* PULL-DOWNS
+xpbr PBR PBR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1
+xnbr_hi PBR NB nbr_mid VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xnbr_lo nbr_mid NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xpdr VSS PBR r1 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5
+xpds VSS PBR s1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=4
 
-* COMPARATOR PAIR
-* Gates on the two stack nodes, each side two 2/16 fingers in series.
-xpairA_hi da ref pairA VSS sky130_fd_pr__nfet_01v8 W=2 L=16
-xpairA_lo pairA ref tail VSS sky130_fd_pr__nfet_01v8 W=2 L=16
-xpairB_hi db sense pairB VSS sky130_fd_pr__nfet_01v8 W=2 L=16
-xpairB_lo pairB sense tail VSS sky130_fd_pr__nfet_01v8 W=2 L=16
+* COMPARATOR
+xma da r1 tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+xmb db s1 tail VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+xtail1 tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xtail2 tail NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xpa_hi da da pa_mid VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xpa_lo pa_mid da VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xpw_hi w da pw_mid VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xpw_lo pw_mid da VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xpb_hi db db pb_mid VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xpb_lo pb_mid db VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xpc_hi nc db pc_mid VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xpc_lo pc_mid db VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=16
+xnc nc nc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xnw w nc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
 
-* TAIL
-xtailsrc1 nt pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xtailsrc2 nt pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xtailsrc3 nt pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xtailsrc4 nt pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xtaildiode1 nt nt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-xtaildiode2 nt nt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-xtailsink1 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
-xtailsink2 tail nt VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+* FAIL-SAFE
+xne_hi w NB ne_mid VSS sky130_fd_pr__nfet_01v8 W=1 L=16
+xne_lo ne_mid NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16
+xsk w VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4
 
-* LOAD MIRRORS
-* da is copied to w directly, db is turned round through nc, so w compares
-* the two sides.
-xloadA da da VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4
-xcopyA w da VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4
-xloadB db db VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4
-xcopyB nc db VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4
-xturn nc nc VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8
-xturncopy w nc VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8
-
-* PULL-DOWNS OF W
-* A weak tail copy and an lvt leaker keep w low while the comparator starves.
-xweak_hi w nt weak VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16
-xweak_lo weak nt VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=16
-xwleak w VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4
-
-* OUTPUT LATCH
-xhold OUTB pb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2
-xinv1 OUTB w VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
-xkeep OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20
-xinv2p OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4
-xinv2n OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
+* OUTPUT
+xhd OUTB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xi1n OUTB w o1n VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+xi1t o1n NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+xi2s o2p PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xi2p OUT OUTB o2p VDD sky130_fd_pr__pfet_01v8 W=1 L=1
+xi2n OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
+xsw VLOAD OUTB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5
 xcout OUT VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-xcoutb VDD OUTB sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+xcboot VDD OUTB sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 
-* LOAD SWITCH
-xswitch VLOAD OUTB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5
+* BIAS REFERENCE, PB MIRROR
+xp1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xp2a NB PB p2a VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xp2b p2a PB p2b VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xp2c p2b PB p2c VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xp2d p2c PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xp3a G PB p3a VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xp3b p3a PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 
+* BIAS REFERENCE, NB PAIR
+xm1a NB NB m1a VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm1b m1a NB m1b VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm1c m1b NB m1c VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm1d m1c NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xmc PB G D2 VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2
+xm2u1 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u2 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u3 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u4 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u5 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u6 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u7 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u8 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u9 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u10 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u11 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u12 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u13 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u14 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u15 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xm2u16 D2 NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+
+* BIAS REFERENCE, SELF-CASCODE RESISTOR
+xm3a G G m3a VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm3b m3a G m3b VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm3c m3b G m3c VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm3d m3c G m3d VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm3e m3d G m3e VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm3f m3e G m3f VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm3g m3f G X VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4a X G m4a VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4b m4a G m4b VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4c m4b G m4c VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4d m4c G m4d VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4e m4d G m4e VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4f m4e G m4f VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4g m4f G m4g VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4h m4g G m4h VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4i m4h G m4i VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4j m4i G m4j VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4k m4j G m4k VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4l m4k G m4l VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4m m4l G m4m VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+xm4n m4m G VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=20
+
+* BIAS REFERENCE, START-UP
+* xsd sits in its own n-well, tied to Q.
+xsa Q NB X VSS sky130_fd_pr__nfet_01v8 W=1 L=4
+xsb PB Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
+xsd Q VDD Q Q sky130_fd_pr__pfet_01v8 W=4 L=4
 .ends leveldet

@@ -33,7 +33,7 @@ olitile::netlist dickson -stages 4 -cfly 6p
 olitile::pair -dev pfet_01v8_lvt -pattern ABBA -dummies 2
 olitile::mirror -dev nfet_01v8 -ratio 1:3 -l 1
 olitile::mimarray -unit 2p -n 3
-olitile::leveldet -trip 1.2 -hyst 0.05
+olitile::leveldet -trip 1.2 -hyst 0.1
 olitile::netlist pair -dev pfet_01v8_lvt -pattern ABBA -dummies 2
 olitile::guardring -cell pair_pfet_01v8_lvt_w2_l0p5_m4_abba_d2 -type p+ -width 1.0
 ```
@@ -55,7 +55,7 @@ Every ring is added to the list `build/ringed`, and `tclsh tests/ringcheck.tcl` 
 | `olitile::mirror` | `-dev pfet_01v8`, `-ratio 1:4` (1:1 to 1:16), `-w 2`, `-l 2` (as for the pair) |
 | `olitile::mimarray` | `-unit 2p` (a multiple of the 2p leaf, at most 8p), `-n 5` (1 to 32 units, at most 32 leaves in all) |
 | `olitile::guardring` | `-cell` (required), `-type p+` (or n+), `-width 0.5` (um, 0.29 to 5), `-net` (the cell's substrate port for p+, or a new port VSS where it has none, and NW for n+) |
-| `olitile::leveldet` | `-trip 1.2` (V, the only characterised trip), `-hyst 0.1` (V, 0.05 or 0.1) |
+| `olitile::leveldet` | `-trip 1.2` (V, the only characterised trip), `-hyst 0.1` (V, the only characterised hysteresis) |
 
 Every command also takes `-name`. Lengths are in um on the 5 nm grid, and a capacitance is written `6p`, `6pF` or `6e-12`. Counts and lengths are plain decimal numbers, so `010` is read as ten, and a padded number, a sign or `0x8` is refused. A bad option stops the command with a one-line error that names it, and a command that fails leaves no cell in Magic and no file behind.
 
@@ -83,7 +83,7 @@ layout = "build/mag/dickson4_6p.mag"
 schematic = "build/netlist/dickson4_6p.spice"
 ```
 
-and `signoff run signoff/mine.toml --only drc,lvs,pex` checks it. A pair, mirror or MiM array needs only the leaves it places (`mim2p` for an array, none for a pair or mirror), and the detector needs `detpnp` and `detbranch`. A ring needs the cell inside it as a `[[cell]]` of its own, with that cell's leaves, or LVS stops with `the schematic of mirror_1to4_ring has no .subckt mirror_1to4, which mirror_1to4_ring uses`. For the ring around the mirror, the configuration keeps the `kind`, `kit` and `[library]` lines above, without `cells`, and lists two cells:
+and `signoff run signoff/mine.toml --only drc,lvs,pex` checks it. A pair, mirror or MiM array needs only the leaves it places (`mim2p` for an array, none for a pair or mirror), and the detector needs `detpnp`. The detector's schematic holds the subcircuit of its comparator pair, which `olitile::leveldet` draws as a cell of its own (`leveldet_pair`) beside `build/mag/leveldet.mag`. A ring needs the cell inside it as a `[[cell]]` of its own, with that cell's leaves, or LVS stops with `the schematic of mirror_1to4_ring has no .subckt mirror_1to4, which mirror_1to4_ring uses`. For the ring around the mirror, the configuration keeps the `kind`, `kit` and `[library]` lines above, without `cells`, and lists two cells:
 
 ```
 [[cell]]
