@@ -26,12 +26,16 @@ proc emitter_voltages {netlist folder} {
         ".temp 27" \
         "Is 0 es 1n" \
         "Ir 0 er 1n" \
-        "X1 es er 0 detpnp" \
+        "Ih1 0 eh1 1n" \
+        "Ih2 0 eh2 1n" \
+        "Ih3 0 eh3 1n" \
+        "X1 es er 0 eh1 eh2 eh3 detpnp" \
         ".control" \
         "op" \
         "let ves = v(es)" \
         "let ver = v(er)" \
-        "print ves ver" \
+        "let veh = v(eh3)" \
+        "print ves ver veh" \
         ".endc" \
         ".end"] \n]
     close $handle
@@ -45,7 +49,7 @@ proc emitter_voltages {netlist folder} {
         set first [lsearch -inline -nocase $lines *error*]
         error "ngspice did not run on $netlist: [expr {$first ne "" ? [string trim $first] : [lindex $lines end]}]"
     }
-    olitile::sizing::bench_figures $output {ves ver}
+    olitile::sizing::bench_figures $output {ves ver veh}
 }
 
 proc extract_detpnp {} {
@@ -68,7 +72,7 @@ test detpnp-1 {extracted emitter voltages lie within 1 mV of the schematic's} -b
     set schematic [emitter_voltages [file join $root cells detpnp.spice] [file join $work schematic]]
     set extracted [emitter_voltages [extract_detpnp] [file join $work extracted]]
     set worst 0.0
-    foreach name {ves ver} {
+    foreach name {ves ver veh} {
         set worst [expr {max($worst, abs([dict get $extracted $name] - [dict get $schematic $name]))}]
     }
     puts "emitters at 1 nA: schematic $schematic, extracted $extracted"

@@ -7,9 +7,9 @@ module leveldet(VDD, VSS, OUT, OUTB, VLOAD);
 
     // Defaults are the extracted det_sweep and det_iq figures at tt 27 C
     // (signoff sim BENCH --corner tt --samples 0 --at temp=27).
-    parameter real trip = 1.215 from (0:inf);     // rising trip, V
-    parameter real hyst = 0.155 from [0:inf);     // rising minus falling trip, V
-    parameter real iq = 0.265e-9 from [0:inf);    // supply current at 1.2 V, A
+    parameter real trip = 1.175 from (0:inf);     // rising trip, V
+    parameter real hyst = 0.125 from [0:inf);     // rising minus falling trip, V
+    parameter real iq = 7.25e-9 from [0:inf);     // supply current at 1.2 V, A
     parameter real ron = 11.0e3 from (0:inf);     // load switch on, ohm
     parameter real roff = 1e13 from (0:inf);      // load switch off, ohm
     parameter real rout = 100e3 from (0:inf);     // OUT and OUTB drive, ohm
