@@ -633,7 +633,7 @@ proc olitile::leveldet_plan {parameters} {
                     set x1 [expr {$x0 + $x1 - $left}]
                     set x2 [expr {$x0 + $x2 - $left}]
                     if {[dict get $leaf pins $pin layer] eq "metal1"} {
-                        dict lappend band taps [list $net [expr {$x0}] [expr {$x0 + $right - $left}] $y]
+                        dict lappend band taps [list $net $x1 $x2 $y]
                     } else {
                         dict lappend band fixed [list $net $y $x1 $x2 [expr {($y2 - $y1) / 2}]]
                     }
@@ -752,9 +752,16 @@ proc olitile::leveldet_plan {parameters} {
         }
     }
     set spineX [dict create]
-    set order [concat [lmap entry $wanted {if {[lsearch -index 0 $own [lindex $entry 0]] < 0} continue; set entry}] \
-        [lsort -real -index 1 [lmap entry $wanted {if {[lsearch -index 0 $own [lindex $entry 0]] >= 0} continue; set entry}]]]
-    foreach entry $order {
+    set first {}
+    set rest {}
+    foreach entry $wanted {
+        if {[lsearch -index 0 $own [lindex $entry 0]] >= 0} {
+            lappend first $entry
+        } else {
+            lappend rest $entry
+        }
+    }
+    foreach entry [concat $first [lsort -real -index 1 $rest]] {
         lassign $entry net want
         set best ""
         foreach x $slots {
