@@ -94,7 +94,12 @@ proc olitile::leveldet_groups {parameters} {
     # OUTPUT
     lappend groups {hd pfet_01v8_lvt 1 20 1 1 OUTB PB VDD VDD}
     lappend groups {i1n nfet_01v8 1 1 1 1 OUTB w o1n VSS}
-    lappend groups {i1t nfet_01v8 4 4 1 1 o1n NB VSS VSS}
+    lappend groups {i1t nfet_01v8 4 4 1 1 o1n nbd VSS VSS}
+
+    # dl and the gate of i1t hold OUTB for a few microseconds after NB rises,
+    # because the reference's start-up pulse lifts NB before the pair has
+    # pulled w down after a fast ramp.
+    lappend groups {dl nfet_01v8 0.42 10 1 1 nbd VDD NB VSS}
     lappend groups {i2s pfet_01v8_lvt 1 20 1 1 o2p PB VDD VDD}
     lappend groups {i2p pfet_01v8 1 1 1 1 OUT OUTB o2p VDD}
     lappend groups {i2n nfet_01v8 1 1 1 1 OUT OUTB VSS VSS}
@@ -315,7 +320,8 @@ proc olitile::leveldet_bands {parameters} {
     # STACK TOPS, TAIL AND NB COPIES
     # st and rt side by side, the 16 units of ref_m2 in one run.
     set stacks [list [olitile::leveldet_string $p st 1] [olitile::leveldet_string $p rt 1 1] \
-        [olitile::leveldet_string $p hs 1] [olitile::leveldet_string $p i1t 1 1]]
+        [olitile::leveldet_string $p hs 1] [olitile::leveldet_string $p i1t 1 1] \
+        [olitile::leveldet_string $p dl 1]]
     lappend stacks {*}[olitile::leveldet_strings $p mt] {*}[olitile::leveldet_strings $p ref_m2]
     foreach name {ref_sa ref_sb nbr nw i1n i2n ne} {
         lappend stacks [olitile::leveldet_string $p $name 1]

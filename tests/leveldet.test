@@ -77,7 +77,7 @@ test leveldet-netlist-1 {one instance a finger and a part, the pair as its own s
     set text [olitile::leveldet_netlist $parameters]
     list [regexp -all -line -inline {^\.subckt .*$} $text] [regexp -inline -line {^Xpair .*$} $text] \
         $fingers [regexp -all -line {^X} $text] [regexp -nocase {\sm\s*=} $text]
-} -result {{{.subckt leveldet_pair DA GA SA DB GB SB B} {.subckt leveldet VDD VSS OUT OUTB VLOAD}} {{Xpair da r1 tail db s1 tail VSS leveldet_pair}} 92 103 0}
+} -result {{{.subckt leveldet_pair DA GA SA DB GB SB B} {.subckt leveldet VDD VSS OUT OUTB VLOAD}} {{Xpair da r1 tail db s1 tail VSS leveldet_pair}} 93 104 0}
 
 test leveldet-netlist-2 {OUT switches three more sense junctions onto the sense emitter} -body {
     set text [olitile::leveldet_netlist [olitile::leveldet_check {}]]
@@ -171,7 +171,7 @@ test leveldet-plan-2 {a floor plan that leaves out one string is refused} -body 
     rename olitile::leveldet_bands {}
     rename olitile::leveldet_bands_kept olitile::leveldet_bands
     list $code $message
-} -result {1 {olitile::leveldet: the bands draw 91 fingers, the netlist has 92}}
+} -result {1 {olitile::leveldet: the bands draw 92 fingers, the netlist has 93}}
 
 test leveldet-plan-3 {the spine of Q lands on the tap of its own n-well} -body {
     set layout [plan {}]

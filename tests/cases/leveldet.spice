@@ -61,7 +61,8 @@ xsk w VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=4
 * OUTPUT
 xhd OUTB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 xi1n OUTB w o1n VSS sky130_fd_pr__nfet_01v8 W=1 L=1
-xi1t o1n NB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+xi1t o1n nbd VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
+xdelay nbd VDD NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10
 xi2s o2p PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 xi2p OUT OUTB o2p VDD sky130_fd_pr__pfet_01v8 W=1 L=1
 xi2n OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
