@@ -24,18 +24,17 @@ let tmax = step
 if ramp lt 1e-3
   let tmax = ramp/20
 end
-save v(vdd) v(out) v(half) @m.xdut.xref.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vdd) v(out) v(half) v(xdut.pb)
 tran $&tmax $&tstop 0 $&tmax
 
 * FIGURES
 * vdd_on is VDD when OUT first passes half of VDD by 50 mV, 0 where it
 * never does, and out_peak the highest OUT over that mark, in V. The mark
-* keeps the first picoseconds, in which every node is near 0 V, out of it. unit_end and unit_stop
-* are the reference's unit current at the end of the ramp and of the run, nA.
-let unit = abs(@m.xdut.xref.xp1.msky130_fd_pr__pfet_01v8_lvt[id])*1e9
-meas tran unit_ramp find unit at=$&ramp
-let tlast = tstop - 10e-6
-meas tran unit_last find unit at=$&tlast
+* keeps the first picoseconds, in which every node is near 0 V, out of it.
+* pb_gap is VDD - PB at the end of the ramp less VDD - PB at the end of the
+* run, in mV. PB gates every PB unit, so a reference that is running at the
+* end of the ramp reads a gap near 0 or above it, and one that has not
+* started reads several hundred mV below. PB is a port of every reference.
 let margin = v(out) - v(half) - 0.05
 meas tran margin_max max margin
 let vdd_on = 0
@@ -45,13 +44,13 @@ if margin_max gt 0
   let vdd_on = vdd_cross
 end
 let out_peak = margin_max
-let unit_end = unit_ramp
-let unit_stop = unit_last
-let started = unit_end/unit_stop
+let vsg = v(vdd) - v(xdut.pb)
+meas tran vsg_ramp find vsg at=$&ramp
+let tlast = tstop - 10e-6
+meas tran vsg_last find vsg at=$&tlast
+let pb_gap = (vsg_ramp - vsg_last)*1e3
 echo "vdd_on = $&vdd_on"
 echo "out_peak = $&out_peak"
-echo "unit_end = $&unit_end"
-echo "unit_stop = $&unit_stop"
-echo "started = $&started"
+echo "pb_gap = $&pb_gap"
 .endc
 .end
