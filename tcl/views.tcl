@@ -6,8 +6,9 @@ namespace eval olitile::views {
         hyst {0.020 absolute}
         iq {0.20 relative}
         vdrop_on {0.20 relative}
+        response {0.20 relative}
     }
-    variable detectorParameters {trip hyst iq ron roff rout cout}
+    variable detectorParameters {trip hyst iq ron roff rout tresp}
 }
 
 # XSCHEM SYMBOLS
@@ -185,7 +186,9 @@ proc olitile::views::pump_model_vout {osdi vin load workdir} {
 # Figures of the detector model measured as the benches define them:
 # trip_rise and hyst where OUT crosses VDD/2 + 50 mV with VDD ramped 0 -> 1.5
 # -> 0 V at 1 mV/ms, vdrop_on at the end of a 1.3 V hold on the way down with
-# 12 Mohm on VLOAD (det_sweep), and iq in nA at 1.2 V with VLOAD open (det_iq).
+# 12 Mohm on VLOAD (det_sweep), iq in nA at 1.2 V with VLOAD open (det_iq),
+# and response in ms from a VDD step of 0.8 to 1.4 V to VLOAD crossing half of
+# VDD with 12 Mohm on it (det_step).
 # PARAMETERS overrides the model's defaults.
 proc olitile::views::detector_model_figures {osdi parameters workdir} {
     variable detectorParameters
@@ -214,6 +217,10 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         "Bhalf half 0 V=0.5*v(vdd) + 0.05" \
         "Vq VQ 0 pwl(0 0 1.2 1.2)" \
         "N2 VQ 0 OUTQ OUTBQ VLOADQ det" \
+        "Vs VDDS 0 pwl(0 0.8 5m 0.8 5.001m 1.4)" \
+        "N3 VDDS 0 OUTS OUTBS VLOADS det" \
+        "Rloads VLOADS 0 12meg" \
+        "Bhalfs halfs 0 V=0.5*v(vdds)" \
         ".control" \
         "set num_threads=1" \
         "tran 0.2m 3.2 0 0.2m" \
@@ -230,6 +237,10 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         "echo \"hyst = \$&hyst\"" \
         "echo \"vdrop_on = \$&vdrop_on\"" \
         "echo \"iq = \$&iq\"" \
+        "tran 0.5u 10m 0 0.5u" \
+        "meas tran t_on when v(vloads)=v(halfs) rise=1 from=5m" \
+        "let response = (t_on - 5m)*1e3" \
+        "echo \"response = \$&response\"" \
         ".endc" \
         ".end"] \n]
     close $handle
@@ -238,7 +249,7 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
     if {$failed} {
         error "ngspice could not run the detector model: [lindex [split [string trim $output] \n] end]"
     }
-    if {[catch {olitile::sizing::bench_figures $output {trip_rise hyst vdrop_on iq}} figures]} {
+    if {[catch {olitile::sizing::bench_figures $output {trip_rise hyst vdrop_on iq response}} figures]} {
         error "the detector model run gave no figures: $figures"
     }
     return $figures

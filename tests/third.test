@@ -117,6 +117,13 @@ test third-command-4 {a budget point without a temperature stops} -body {
     runner third.tcl a3 -budget tt
 } -result {1 {bad point tt}}
 
+# The writer's netlist places ma and mb as the pair cell Xpair, whose fifth
+# node is the gate of mb. The runner stopped on it before it knew that form.
+test third-command-6 {the VDD_min runner cuts s1 from mb in the writer's netlist} -body {
+    set code [catch {exec tclsh [file join $root benches study junction.tcl] vddmin -points tt/27 -parallel 1 -tag test_writer 2>@1} output]
+    list $code [regexp {\| tt \| not run \| vdd_up [0-9.]+ vdd_min [0-9.]+ low_excess -?[0-9.]+ \| not run \|} $output]
+} -result {0 1}
+
 test third-command-5 {the VDD_min runner stops on a missing netlist} -body {
     runner junction.tcl vddmin -netlist [file join $root build test none.spice]
 } -result [list 1 "no netlist [file join $root build test none.spice]"]

@@ -131,7 +131,8 @@ proc detector_bench {} {
     if {$detectorBench eq ""} {
         set sweep [olitile::sizing::simulate det_sweep tt 27 {trip_rise hyst vdrop_on}]
         set iq [olitile::sizing::simulate det_iq tt 27 {iq}]
-        set detectorBench [dict merge $sweep $iq]
+        set step [olitile::sizing::simulate det_step tt 27 {response}]
+        set detectorBench [dict merge $sweep $iq $step]
     }
     return $detectorBench
 }
@@ -152,6 +153,7 @@ proc detector_case {changes figure} {
         trip [dict get $bench trip_rise] \
         hyst [dict get $bench hyst] \
         iq [expr {[dict get $bench iq] * 1e-9}] \
+        tresp [expr {[dict get $bench response] * 1e-3}] \
         ron [expr {$drop * 12e6 / (1.3 - $drop)}]]
     set parameters [dict merge $parameters $changes]
     set model [olitile::views::detector_model_figures [detector_osdi] $parameters [file join $work detector]]
@@ -195,6 +197,13 @@ test views-detector-5 {a load switch 21 % stronger or weaker fails, 19 % passes}
     }
 } -result {{0 0} {0 0} {1 1} {1 1}}
 
+test views-detector-8 {a response 21 % slow or fast fails, 19 % passes} -body {
+    set response [dict get [detector_bench] response]
+    lmap factor {1.21 0.79 1.19 0.81} {
+        detector_case [list tresp [expr {$factor * $response * 1e-3}]] response
+    }
+} -result {{0 0} {0 0} {1 1} {1 1}}
+
 test views-detector-6 {a model with the sense of OUT and OUTB swapped fails} -body {
     set handle [open [file join $root views veriloga leveldet.va]]
     set original [read $handle]
@@ -202,8 +211,14 @@ test views-detector-6 {a model with the sense of OUT and OUTB swapped fails} -bo
     set text [string map {"- on * vdd" "- (1.0 - on) * vdd" "- (1.0 - on) * vdd" "- on * vdd"} $original]
     set source [write [file join $work swapped.va] $text]
     set osdi [olitile::views::compile $source [file join $work swapped.osdi]]
-    set model [olitile::views::detector_model_figures $osdi {} [file join $work detector]]
-    list [expr {$text ne $original}] [dict get [olitile::views::detector_compare [detector_bench] $model] pass]
+    # The swapped model never connects the load after the step, so its run
+    # gives no response and stops; either way it must not pass.
+    if {[catch {olitile::views::detector_model_figures $osdi {} [file join $work detector]} model]} {
+        set pass 0
+    } else {
+        set pass [dict get [olitile::views::detector_compare [detector_bench] $model] pass]
+    }
+    list [expr {$text ne $original}] $pass
 } -result {1 0}
 
 test views-detector-7 {a missing and a garbled detector model source do not compile} -body {

@@ -27,9 +27,9 @@ set benches {
 
 # NETLIST
 # Two copies of the detector, with the gates of mb cut from s1 and driven from
-# r1 less (high) or plus (low) DELTA volts. TEXT is the writer's netlist or an
-# assembled candidate of the third study; any other subcircuit in it is kept
-# once.
+# r1 less (high) or plus (low) DELTA volts. TEXT is the writer's netlist, in
+# which mb is the second device of the pair cell Xpair, or an assembled
+# candidate of the third study; any other subcircuit in it is kept once.
 
 proc forced_netlist {delta text} {
     set detector {}
@@ -63,6 +63,9 @@ proc forced_netlist {delta text} {
                 set line ".ends leveldet_$suffix"
             } elseif {[regexp {^(Xmb\S*) (\S+) s1 (.*)$} $line -> name drain rest]} {
                 set line "$name $drain sforce $rest"
+                incr cut
+            } elseif {[regexp {^(Xpair \S+ \S+ \S+ \S+) s1 (.*leveldet_pair)$} $line -> head rest]} {
+                set line "$head sforce $rest"
                 incr cut
             }
             lappend lines $line
