@@ -245,7 +245,8 @@ namespace eval olitile {
     variable detectorLayout [dict create \
         inner 0.3 flavourGap 1.0 segmentGap 1.5 bandGap 0.8 ring 2.0 clearance 1.0 \
         spinePitch 0.8 spineWidth 0.4 spineStart 0.6 trackEnd 0.3 trackSpacing 0.4 \
-        portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8 cellGap 2.0]
+        portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8 cellGap 2.0 \
+        leftSpines {VDD eh es s1 VSS r1 er} rightSpines {OUT OUTB}]
 }
 
 # Strings of one group as they are drawn, each as {role dev w l gate nodes
@@ -308,7 +309,9 @@ proc olitile::leveldet_bands {parameters} {
     set bands {}
 
     # PNPS AND CAPACITORS
-    lappend bands [list sense detpnp {ES es EH1 eh EH2 eh EH3 eh ER er VSS VSS}]
+    # co comes last, because its top plate leaves to the right for the OUT
+    # spine and would cross the riser of any capacitor beyond it.
+    lappend bands [list sense detpnp {ES es EH1 eh EH2 eh EH3 eh ER er VSS VSS} {cs cb co}]
 
     # COMPARATOR PAIR
     # The pair generator draws ma and mb. The mirrors stay with the tiler,
@@ -318,15 +321,17 @@ proc olitile::leveldet_bands {parameters} {
     lappend bands [list cell [dict get $p pair] [list DA $da GA $ga SA $tail DB $db GB $gb SB $tail B $body]]
 
     # STACK TOPS, TAIL AND NB COPIES
-    # st and rt side by side, the 16 units of ref_m2 in one run.
+    # st and rt side by side at the west end, the 16 units of ref_m2 in one
+    # run, and the devices on w, OUTB and OUT at the east end.
     set stacks [list [olitile::leveldet_string $p st 1] [olitile::leveldet_string $p rt 1 1] \
-        [olitile::leveldet_string $p hs 1] [olitile::leveldet_string $p i1t 1 1] \
-        [olitile::leveldet_string $p dl 1]]
+        [olitile::leveldet_string $p hs 1]]
     lappend stacks {*}[olitile::leveldet_strings $p mt] {*}[olitile::leveldet_strings $p ref_m2]
-    foreach name {ref_sa ref_sb nbr nw i1n i2n ne} {
+    foreach name {ref_sa ref_sb nbr ref_mc} {
         lappend stacks [olitile::leveldet_string $p $name 1]
     }
-    lappend stacks [olitile::leveldet_string $p ref_mc 1]
+    foreach {name flip} {ne 1 nw 0 i1n 0 i1t 1 dl 0 i2n 0} {
+        lappend stacks [olitile::leveldet_string $p $name 1 $flip]
+    }
     lappend bands [list row stacks [list VSS $stacks] \
         [list Q [list [olitile::leveldet_string $p ref_sd 1]]]]
 
@@ -334,11 +339,7 @@ proc olitile::leveldet_bands {parameters} {
     # Only diodes and tied gates, so the band has no gate track and the tap of
     # the band above stays within 15 um of the top of rd1 to rd3.
     set diodes {}
-    foreach name {rd1 rd2 rd3} {
-        lappend diodes [olitile::leveldet_string $p $name 1]
-    }
-    lappend diodes [olitile::leveldet_string $p sk 1] [olitile::leveldet_string $p ref_m3 1]
-    foreach name {ref_m1 sd nc} {
+    foreach name {sd rd1 rd2 rd3 ref_m1 ref_m3 sk nc} {
         lappend diodes [olitile::leveldet_string $p $name 1]
     }
     lappend bands [list row diodes [list VSS $diodes]]
@@ -348,17 +349,20 @@ proc olitile::leveldet_bands {parameters} {
     lappend bands [list row resistor [list VSS [list [olitile::leveldet_segment $p ref_m4 1 8 14 1]]]]
 
     # LOADS AND PULL-DOWNS
-    set loads [list [olitile::leveldet_string $p pw 1] [olitile::leveldet_string $p pa 1 1] \
-        [olitile::leveldet_string $p pb 1] [olitile::leveldet_string $p pc 1 1]]
-    foreach name {pbr pdr pds i2p sw} {
-        lappend loads [olitile::leveldet_string $p $name 1]
+    # pds and pdr at the west end over their stacks, pw at the east end
+    # beside the devices of w.
+    set loads {}
+    foreach {name flip} {pds 1 pdr 0 pbr 0 pb 0 pc 1 pa 0 pw 1} {
+        lappend loads [olitile::leveldet_string $p $name 1 $flip]
     }
     lappend bands [list row loads [list VDD $loads]]
 
     # PB MIRROR
+    # The second inverter and the switch sit here, east of hd, so that OUT,
+    # OUTB and VLOAD stay out of the load band.
     set mirror {}
-    foreach name {ref_p2 ref_p1 ref_p3 hd} {
-        lappend mirror [olitile::leveldet_string $p $name 1]
+    foreach {name flip} {ref_p2 0 ref_p1 0 ref_p3 0 hd 1 i2p 0 sw 0} {
+        lappend mirror [olitile::leveldet_string $p $name 1 $flip]
     }
     lappend bands [list row mirror [list VDD $mirror]]
 
@@ -368,7 +372,7 @@ proc olitile::leveldet_bands {parameters} {
     foreach {name index} {ls 1 lr 1 lr 2 ls 2 ls 3 lr 3} {
         lappend limits [olitile::leveldet_string $p $name $index]
     }
-    lappend limits [olitile::leveldet_string $p i2s 1]
+    lappend limits [olitile::leveldet_string $p i2s 1 1]
     lappend bands [list row limits [list VDD $limits]]
     return $bands
 }
@@ -647,7 +651,7 @@ proc olitile::leveldet_plan {parameters} {
                 dict set band right [expr {$x0 + $right - $left}]
             }
             sense {
-                lassign $entry - pnpCell pnpNets
+                lassign $entry - pnpCell pnpNets order
                 set pnp [olitile::leaf $pnpCell]
                 lassign [dict get $pnp box] pnpLeft pnpBottom pnpRight pnpTop
                 dict set band pnpCell $pnpCell
@@ -665,15 +669,27 @@ proc olitile::leveldet_plan {parameters} {
 
                 set x [expr {$x0 + $pnpRight - $pnpLeft + $capClearance + 0.14}]
                 set capacitors {}
-                foreach part [olitile::leveldet_parts $parameters] {
+                set parts [olitile::leveldet_parts $parameters]
+                foreach name $order {
+                    set part [lsearch -inline -index 0 $parts $name]
                     lassign $part part model terminals size
-                    if {![string match *cap_mim* $model]} continue
+                    if {![string match *cap_mim* $model]} {
+                        error "olitile::leveldet: $name is not a capacitor"
+                    }
                     if {![regexp {W=([0-9.]+)\s+L=([0-9.]+)} $size -> width length]} {
                         error "olitile::leveldet: capacitor $part has no W and L"
                     }
                     lappend capacitors [list $part {*}$terminals $width $length $x]
-                    lappend pulled {*}$terminals
+                    foreach net $terminals {
+                        if {$net ni $rightSpines} {
+                            lappend pulled $net
+                        }
+                    }
                     set x [expr {$x + $width + 0.28 + $capGap}]
+                }
+                set count [llength [lsearch -all -glob -index 1 [olitile::leveldet_parts $parameters] *cap_mim*]]
+                if {[llength $capacitors] != $count} {
+                    error "olitile::leveldet: the sense band places [llength $capacitors] of $count capacitors"
                 }
                 set capacitorRight [expr {$x - $capGap - 0.14}]
                 set window [list [expr {$x0 + $pnpRight - $pnpLeft + 0.14}] [expr {$capacitorRight + $capClearance}]]
@@ -737,6 +753,13 @@ proc olitile::leveldet_plan {parameters} {
             if {$net in $pulled} {
                 set want $x0
             }
+            set position [lsearch -exact $leftSpines $net]
+            if {$position >= 0} {
+                set want [expr {$x0 + 0.01 * $position}]
+            }
+            if {$net in $rightSpines} {
+                set want [lindex $values end]
+            }
             foreach tap $own {
                 lassign $tap body x1 x2
                 if {$body eq $net} {
@@ -784,6 +807,11 @@ proc olitile::leveldet_plan {parameters} {
     foreach net $pulled {
         if {$window ne "" && [dict get $spineX $net] > [lindex $window 0]} {
             error "olitile::leveldet: the spine of $net lies right of the PNPs"
+        }
+    }
+    foreach net $rightSpines {
+        if {$window ne "" && [dict get $spineX $net] < [lindex $window 1]} {
+            error "olitile::leveldet: the spine of $net lies left of the capacitors"
         }
     }
     foreach tap $own {

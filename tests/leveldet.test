@@ -152,13 +152,13 @@ proc band_named {layout name} {
     error "no band $name"
 }
 
-test leveldet-plan-1 {every finger is placed once, with the three capacitors right of the PNPs} -body {
+test leveldet-plan-1 {every finger is placed once, with the three capacitors right of the PNPs and co last} -body {
     set layout [plan {}]
     set sense [band_named $layout detpnp]
     set first [lindex [dict get $sense capacitors] 0 end]
     list [llength [dict get $layout bands]] [lmap capacitor [dict get $sense capacitors] {lindex $capacitor 0}] \
         [expr {$first > [dict get $layout spineX es]}]
-} -result {9 {cs co cb} 1}
+} -result {9 {cs cb co} 1}
 
 test leveldet-plan-2 {a floor plan that leaves out one string is refused} -body {
     rename olitile::leveldet_bands olitile::leveldet_bands_kept
