@@ -338,9 +338,11 @@ proc olitile::leveldet_bands {parameters} {
     # DIODES
     # Only diodes and tied gates, so the band has no gate track and the tap of
     # the band above stays within 15 um of the top of rd1 to rd3.
+    # rd1 to rd3 share their inner contacts, because the junctions of r2 and
+    # r3 slow the reference stack after a step of VDD.
     set diodes {}
-    foreach name {sd rd1 rd2 rd3 ref_m1 ref_m3 sk nc} {
-        lappend diodes [olitile::leveldet_string $p $name 1]
+    foreach {name joined} {sd "" rd1 "" rd2 joined rd3 joined ref_m1 "" ref_m3 "" sk "" nc ""} {
+        lappend diodes [concat [olitile::leveldet_string $p $name 1] [list $joined]]
     }
     lappend bands [list row diodes [list VSS $diodes]]
 
@@ -397,7 +399,7 @@ proc olitile::strings_plan {strings body} {
     set wmax 0.0
     set islands {}
     foreach string $strings {
-        lassign $string role dev w l gate nodes
+        lassign $string role dev w l gate nodes - joined
         if {![dict exists $mosDevices $dev]} {
             error "string $role: $dev is not a kit device"
         }
@@ -405,7 +407,18 @@ proc olitile::strings_plan {strings body} {
         if {$series < 1} {
             error "string $role has no finger"
         }
-        if {$previous eq ""} {
+        set shared 0
+        if {$joined eq "joined"} {
+            set last [lindex $islands end]
+            lassign [dict get $last string] - lastDev lastW - - lastNodes
+            if {$last eq "" || $lastDev ne $dev || $lastW != $w || [lindex $lastNodes end] ne [lindex $nodes 0]} {
+                error "string $role cannot share its end with the string before it"
+            }
+            dict set last sharedRight 1
+            lset islands end $last
+            set x [expr {$x - $sd}]
+            set shared 1
+        } elseif {$previous eq ""} {
             set well [dict get $mosDevices $dev well]
         } elseif {[dict get $mosDevices $dev well] ne $well} {
             error "string $role is not of its row's polarity"
@@ -413,7 +426,7 @@ proc olitile::strings_plan {strings body} {
             set x [expr {$x + ($dev eq $previous ? $gap : [dict get $detectorLayout flavourGap])}]
         }
         set width [expr {2 * $sd + $series * $l + ($series - 1) * $inner}]
-        lappend islands [dict create x $x width $width string $string]
+        lappend islands [dict create x $x width $width string $string sharedLeft $shared sharedRight 0]
         set x [expr {$x + $width}]
         set previous $dev
         set wmax [expr {max($wmax, $w)}]
@@ -437,8 +450,9 @@ proc olitile::strings_plan {strings body} {
             }
         }
         foreach net [list [lindex $nodes 0] [lindex $nodes end]] \
-            middle [list [expr {$x + 0.145}] [expr {$x + [dict get $island width] - 0.145}]] {
-            if {$net eq $body || ($net eq $gate && $gate in $top)} continue
+            middle [list [expr {$x + 0.145}] [expr {$x + [dict get $island width] - 0.145}]] \
+            shared [list [dict get $island sharedLeft] [dict get $island sharedRight]] {
+            if {$shared || $net eq $body || ($net eq $gate && $gate in $top)} continue
             lappend points [list $net $middle bottom]
         }
     }
@@ -495,7 +509,8 @@ proc olitile::strings_paint {plan x0 y0 topY bottomY tapY} {
         # end contacts
         foreach net [list [lindex $nodes 0] [lindex $nodes end]] \
             contactLeft [list [expr {$x + 0.06}] [expr {$right - 0.06 - $contact}]] \
-            nearest [list [lindex $centers 0] [lindex $centers end]] {
+            nearest [list [lindex $centers 0] [lindex $centers end]] \
+            shared [list [dict get $island sharedLeft] [dict get $island sharedRight]] {
             set middle [expr {$contactLeft + $contact / 2}]
             olitile::paint [dict get $layers contact] $contactLeft [expr {$y0 + 0.06}] [expr {$contactLeft + $contact}] [expr {$y0 + $w - 0.06}]
             olitile::paint locali $contactLeft [expr {$y0 - 0.02}] [expr {$contactLeft + $contact}] [expr {$y0 + $w + 0.02}]
@@ -507,6 +522,8 @@ proc olitile::strings_paint {plan x0 y0 topY bottomY tapY} {
             }
             if {$net eq $body} {
                 set stripBottom [expr {$tapY - 0.145}]
+            } elseif {$shared} {
+                set stripBottom $y0
             } elseif {[dict exists $bottomY $net]} {
                 set stripBottom [dict get $bottomY $net]
             } elseif {$net eq $gate} {
