@@ -239,7 +239,11 @@ proc olitile::leaf_forget {cell} {
 # strings in segments of one body each, a cell band one generated cell, and
 # the sense band the PNP leaf and the capacitors, whose plates reach their
 # spines on metal4. Each band carries its own metal2 tracks, and a net that
-# leaves its band runs on a metal3 spine over the rows.
+# leaves its band runs on a metal3 spine over the rows. The spines of
+# leftSpines take the first slots in that order, so that s1 and r1 lie between
+# the emitters and VSS. Those of rightSpines stand at the east end of their
+# nets, well away from s1, r1 and w, since coupling from the output back onto
+# the stack nodes slows the answer at -10 C.
 
 namespace eval olitile {
     variable detectorLayout [dict create \
@@ -250,7 +254,9 @@ namespace eval olitile {
 }
 
 # Strings of one group as they are drawn, each as {role dev w l gate nodes
-# fingers}. NODES runs from left to right and FLIP turns the island round.
+# fingers ?joined?}. NODES runs from left to right and FLIP turns the island
+# round. A string marked joined shares its first contact with the last one
+# of the string before it.
 
 proc olitile::leveldet_group {parameters name} {
     foreach group [olitile::leveldet_groups $parameters] {
@@ -409,9 +415,12 @@ proc olitile::strings_plan {strings body} {
         }
         set shared 0
         if {$joined eq "joined"} {
+            if {[llength $islands] == 0} {
+                error "string $role cannot share its end with the string before it"
+            }
             set last [lindex $islands end]
             lassign [dict get $last string] - lastDev lastW - - lastNodes
-            if {$last eq "" || $lastDev ne $dev || $lastW != $w || [lindex $lastNodes end] ne [lindex $nodes 0]} {
+            if {$lastDev ne $dev || $lastW != $w || [lindex $lastNodes end] ne [lindex $nodes 0]} {
                 error "string $role cannot share its end with the string before it"
             }
             dict set last sharedRight 1
@@ -704,9 +713,14 @@ proc olitile::leveldet_plan {parameters} {
                     }
                     set x [expr {$x + $width + 0.28 + $capGap}]
                 }
-                set count [llength [lsearch -all -glob -index 1 [olitile::leveldet_parts $parameters] *cap_mim*]]
+                set count [llength [lsearch -all -glob -index 1 $parts *cap_mim*]]
                 if {[llength $capacitors] != $count} {
                     error "olitile::leveldet: the sense band places [llength $capacitors] of $count capacitors"
+                }
+                foreach capacitor [lrange $capacitors 0 end-1] {
+                    if {[lindex $capacitor 1] in $rightSpines} {
+                        error "olitile::leveldet: capacitor [lindex $capacitor 0] leaves to the right and must come last"
+                    }
                 }
                 set capacitorRight [expr {$x - $capGap - 0.14}]
                 set window [list [expr {$x0 + $pnpRight - $pnpLeft + 0.14}] [expr {$capacitorRight + $capClearance}]]
@@ -731,7 +745,8 @@ proc olitile::leveldet_plan {parameters} {
     # SPINES
     # A net gets a spine when it is a port, reaches the PNPs or capacitors, or
     # has tracks in more than one band or on both sides of one. Spines of the
-    # sense band's parts stay left of the capacitors, and none crosses them.
+    # sense band's parts stay left of the capacitors, except those of
+    # rightSpines, which stay right of them, and none crosses them.
     # The body of a segment other than a row's first gets its spine over its
     # own tap, which no other tap strip may reach.
     set places [dict create]

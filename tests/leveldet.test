@@ -181,6 +181,36 @@ test leveldet-plan-3 {the spine of Q lands on the tap of its own n-well} -body {
     list [expr {$x1 + 0.2 <= $x && $x <= $x2 - 0.2}] [llength [lsearch -all -index 0 [dict get $stacks taps] VSS]]
 } -result {1 1}
 
+test leveldet-plan-4 {the output spines stand east of w, and VSS lies between s1 and r1} -body {
+    set spines [dict get [plan {}] spineX]
+    list [expr {min([dict get $spines OUT], [dict get $spines OUTB]) > [dict get $spines w]}] \
+        [expr {[dict get $spines s1] < [dict get $spines VSS] && [dict get $spines VSS] < [dict get $spines r1]}]
+} -result {1 1}
+
+test leveldet-plan-5 {a joined string shares its first contact and needs no track there} -body {
+    set plan [olitile::strings_plan [list {a nfet_01v8_lvt 2 0.5 a {a b} {a}} {b nfet_01v8_lvt 2 0.5 b {b c} {b} joined}] VSS]
+    lassign [dict get $plan islands] first second
+    list [expr {abs([dict get $second x] - [dict get $first x] - [dict get $first width] + 0.29) < 1e-9}] \
+        [lsort -unique [lmap point [dict get $plan points] {lindex $point 0}]]
+} -result {1 {a c}}
+
+test leveldet-plan-6 {a string of another width cannot be joined} -body {
+    olitile::strings_plan [list {a nfet_01v8_lvt 2 0.5 a {a b} {a}} {b nfet_01v8_lvt 4 0.5 b {b c} {b} joined}] VSS
+} -returnCodes error -result {string b cannot share its end with the string before it}
+
+test leveldet-plan-7 {co ahead of cb is refused, since its top plate leaves to the right} -body {
+    rename olitile::leveldet_bands olitile::leveldet_bands_kept
+    proc olitile::leveldet_bands {parameters} {
+        set bands [olitile::leveldet_bands_kept $parameters]
+        lset bands 0 3 {cs co cb}
+        return $bands
+    }
+    set code [catch {plan {}} message]
+    rename olitile::leveldet_bands {}
+    rename olitile::leveldet_bands_kept olitile::leveldet_bands
+    list $code $message
+} -result {1 {olitile::leveldet: capacitor co leaves to the right and must come last}}
+
 # LAYOUT
 
 test leveldet-layout-1 {ports are labelled in order on metal at the west edge} -body {
