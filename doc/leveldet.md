@@ -12,7 +12,24 @@
 | OUTB | out | metal2, west edge | complement of OUT, gate of the load switch |
 | VLOAD | out | metal2, west edge | VDD through the load switch while OUT is high |
 
-The block measures 63.66 × 83.73 µm with its substrate ring (`views/lef/leveldet.lef`). OUT and OUTB are weak outputs (a 1/4 pull-up on OUT and a single bias unit on OUTB) and should drive gates only.
+The block measures 193.16 × 108.47 µm with its substrate ring (`views/lef/leveldet.lef`). OUT and OUTB are weak outputs (a 1/4 pull-up on OUT and a single bias unit on OUTB) and should drive gates only.
+
+## Layout
+
+The generator stacks its bands from the south: the PNPs with the three MIM capacitors, the comparator pair, the stack tops with the tail and the first inverter, the diodes, the two halves of the self-cascode resistor, the loads with the pull-downs, the PB mirror with the second inverter and the load switch, and the limiters. Nets that leave their band run north on metal3 spines.
+
+The two stacks (st, rt, sd, rd1 to rd3, pds, pdr) are placed at the west end under the spines of s1 and r1, which lie side by side with the VSS spine between them. The devices on w (pw, ne, nw, sk) and the output stages (i1n, i1t, i2n, i2p, sw, hd) are placed at the east end, and the OUT and OUTB spines stand east of w. The gate track of hs is the only OUT wire that comes west. It runs over the stack tops and crosses the spines of w, da and db at right angles on metal2. rd1 to rd3 share their inner contacts, which halves the junctions of r2 and r3.
+
+We keep the outputs away from the stack nodes because at −10 °C the answer to a supply step is set by them. A rising OUT coupled onto s1 and r1 pushes the comparator against its own decision, and the junctions of r2 and r3 slow the reference stack. Before this floor plan (commit 3b5d98c) s1 and r1 each saw about 10 fF to OUT, and r1 another 5.9 fF to OUTB. Both couplings are now below 0.01 fF.
+
+| det_step response (ms) | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| −10 °C, commit 3b5d98c | 0.883 | 1.381 | 0.607 | 0.419 | 1.814 |
+| −10 °C | 0.364 | 0.549 | 0.238 | 0.166 | 0.747 |
+| 27 °C | 0.044 | 0.062 | 0.032 | 0.027 | 0.156 |
+| 85 °C | 0.169 | 0.219 | 0.136 | 0.136 | 0.222 |
+
+The rows without a commit are on the extracted layout of commit 152c59b (`signoff sim signoff/olitile.toml det_step --samples 0 --at temp=-10,27,85 -j 3`). The row det_response allows 1 ms. At fs −10 °C the extracted netlist gives 0.623 ms with every parasitic capacitor removed, 0.601 ms with the junctions of r1, r2 and r3 set to zero instead, and the schematic's 0.471 ms with both. Those junctions belong to rd1 to rd3, rt and pdr, so the floor plan cannot take them away.
 
 ## Operating conditions
 
