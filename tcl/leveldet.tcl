@@ -239,17 +239,24 @@ proc olitile::leaf_forget {cell} {
 # strings in segments of one body each, a cell band one generated cell, and
 # the sense band the PNP leaf and the capacitors, whose plates reach their
 # spines on metal4. Each band carries its own metal2 tracks, and a net that
-# leaves its band runs on a metal3 spine over the rows.
+# leaves its band runs on a metal3 spine over the rows. The spines of
+# leftSpines take the first slots in that order, so that s1 and r1 lie between
+# the emitters and VSS. Those of rightSpines stand at the east end of their
+# nets, well away from s1, r1 and w, since coupling from the output back onto
+# the stack nodes slows the answer at -10 C.
 
 namespace eval olitile {
     variable detectorLayout [dict create \
         inner 0.3 flavourGap 1.0 segmentGap 1.5 bandGap 0.8 ring 2.0 clearance 1.0 \
         spinePitch 0.8 spineWidth 0.4 spineStart 0.6 trackEnd 0.3 trackSpacing 0.4 \
-        portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8 cellGap 2.0]
+        portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8 cellGap 2.0 \
+        leftSpines {VDD eh es s1 VSS r1 er} rightSpines {OUT OUTB}]
 }
 
 # Strings of one group as they are drawn, each as {role dev w l gate nodes
-# fingers}. NODES runs from left to right and FLIP turns the island round.
+# fingers ?joined?}. NODES runs from left to right and FLIP turns the island
+# round. A string marked joined shares its first contact with the last one
+# of the string before it.
 
 proc olitile::leveldet_group {parameters name} {
     foreach group [olitile::leveldet_groups $parameters] {
@@ -308,7 +315,9 @@ proc olitile::leveldet_bands {parameters} {
     set bands {}
 
     # PNPS AND CAPACITORS
-    lappend bands [list sense detpnp {ES es EH1 eh EH2 eh EH3 eh ER er VSS VSS}]
+    # co comes last, because its top plate leaves to the right for the OUT
+    # spine and would cross the riser of any capacitor beyond it.
+    lappend bands [list sense detpnp {ES es EH1 eh EH2 eh EH3 eh ER er VSS VSS} {cs cb co}]
 
     # COMPARATOR PAIR
     # The pair generator draws ma and mb. The mirrors stay with the tiler,
@@ -318,28 +327,28 @@ proc olitile::leveldet_bands {parameters} {
     lappend bands [list cell [dict get $p pair] [list DA $da GA $ga SA $tail DB $db GB $gb SB $tail B $body]]
 
     # STACK TOPS, TAIL AND NB COPIES
-    # st and rt side by side, the 16 units of ref_m2 in one run.
+    # st and rt side by side at the west end, the 16 units of ref_m2 in one
+    # run, and the devices on w, OUTB and OUT at the east end.
     set stacks [list [olitile::leveldet_string $p st 1] [olitile::leveldet_string $p rt 1 1] \
-        [olitile::leveldet_string $p hs 1] [olitile::leveldet_string $p i1t 1 1] \
-        [olitile::leveldet_string $p dl 1]]
+        [olitile::leveldet_string $p hs 1]]
     lappend stacks {*}[olitile::leveldet_strings $p mt] {*}[olitile::leveldet_strings $p ref_m2]
-    foreach name {ref_sa ref_sb nbr nw i1n i2n ne} {
+    foreach name {ref_sa ref_sb nbr ref_mc} {
         lappend stacks [olitile::leveldet_string $p $name 1]
     }
-    lappend stacks [olitile::leveldet_string $p ref_mc 1]
+    foreach {name flip} {ne 1 nw 0 i1n 0 i1t 1 dl 0 i2n 0} {
+        lappend stacks [olitile::leveldet_string $p $name 1 $flip]
+    }
     lappend bands [list row stacks [list VSS $stacks] \
         [list Q [list [olitile::leveldet_string $p ref_sd 1]]]]
 
     # DIODES
     # Only diodes and tied gates, so the band has no gate track and the tap of
     # the band above stays within 15 um of the top of rd1 to rd3.
+    # rd1 to rd3 share their inner contacts, because the junctions of r2 and
+    # r3 slow the reference stack after a step of VDD.
     set diodes {}
-    foreach name {rd1 rd2 rd3} {
-        lappend diodes [olitile::leveldet_string $p $name 1]
-    }
-    lappend diodes [olitile::leveldet_string $p sk 1] [olitile::leveldet_string $p ref_m3 1]
-    foreach name {ref_m1 sd nc} {
-        lappend diodes [olitile::leveldet_string $p $name 1]
+    foreach {name joined} {sd "" rd1 "" rd2 joined rd3 joined ref_m1 "" ref_m3 "" sk "" nc ""} {
+        lappend diodes [concat [olitile::leveldet_string $p $name 1] [list $joined]]
     }
     lappend bands [list row diodes [list VSS $diodes]]
 
@@ -348,17 +357,20 @@ proc olitile::leveldet_bands {parameters} {
     lappend bands [list row resistor [list VSS [list [olitile::leveldet_segment $p ref_m4 1 8 14 1]]]]
 
     # LOADS AND PULL-DOWNS
-    set loads [list [olitile::leveldet_string $p pw 1] [olitile::leveldet_string $p pa 1 1] \
-        [olitile::leveldet_string $p pb 1] [olitile::leveldet_string $p pc 1 1]]
-    foreach name {pbr pdr pds i2p sw} {
-        lappend loads [olitile::leveldet_string $p $name 1]
+    # pds and pdr at the west end over their stacks, pw at the east end
+    # beside the devices of w.
+    set loads {}
+    foreach {name flip} {pds 1 pdr 0 pbr 0 pb 0 pc 1 pa 0 pw 1} {
+        lappend loads [olitile::leveldet_string $p $name 1 $flip]
     }
     lappend bands [list row loads [list VDD $loads]]
 
     # PB MIRROR
+    # The second inverter and the switch sit here, east of hd, so that OUT,
+    # OUTB and VLOAD stay out of the load band.
     set mirror {}
-    foreach name {ref_p2 ref_p1 ref_p3 hd} {
-        lappend mirror [olitile::leveldet_string $p $name 1]
+    foreach {name flip} {ref_p2 0 ref_p1 0 ref_p3 0 hd 1 i2p 0 sw 0} {
+        lappend mirror [olitile::leveldet_string $p $name 1 $flip]
     }
     lappend bands [list row mirror [list VDD $mirror]]
 
@@ -368,7 +380,7 @@ proc olitile::leveldet_bands {parameters} {
     foreach {name index} {ls 1 lr 1 lr 2 ls 2 ls 3 lr 3} {
         lappend limits [olitile::leveldet_string $p $name $index]
     }
-    lappend limits [olitile::leveldet_string $p i2s 1]
+    lappend limits [olitile::leveldet_string $p i2s 1 1]
     lappend bands [list row limits [list VDD $limits]]
     return $bands
 }
@@ -393,7 +405,7 @@ proc olitile::strings_plan {strings body} {
     set wmax 0.0
     set islands {}
     foreach string $strings {
-        lassign $string role dev w l gate nodes
+        lassign $string role dev w l gate nodes - joined
         if {![dict exists $mosDevices $dev]} {
             error "string $role: $dev is not a kit device"
         }
@@ -401,7 +413,21 @@ proc olitile::strings_plan {strings body} {
         if {$series < 1} {
             error "string $role has no finger"
         }
-        if {$previous eq ""} {
+        set shared 0
+        if {$joined eq "joined"} {
+            if {[llength $islands] == 0} {
+                error "string $role cannot share its end with the string before it"
+            }
+            set last [lindex $islands end]
+            lassign [dict get $last string] - lastDev lastW - - lastNodes
+            if {$lastDev ne $dev || $lastW != $w || [lindex $lastNodes end] ne [lindex $nodes 0]} {
+                error "string $role cannot share its end with the string before it"
+            }
+            dict set last sharedRight 1
+            lset islands end $last
+            set x [expr {$x - $sd}]
+            set shared 1
+        } elseif {$previous eq ""} {
             set well [dict get $mosDevices $dev well]
         } elseif {[dict get $mosDevices $dev well] ne $well} {
             error "string $role is not of its row's polarity"
@@ -409,7 +435,7 @@ proc olitile::strings_plan {strings body} {
             set x [expr {$x + ($dev eq $previous ? $gap : [dict get $detectorLayout flavourGap])}]
         }
         set width [expr {2 * $sd + $series * $l + ($series - 1) * $inner}]
-        lappend islands [dict create x $x width $width string $string]
+        lappend islands [dict create x $x width $width string $string sharedLeft $shared sharedRight 0]
         set x [expr {$x + $width}]
         set previous $dev
         set wmax [expr {max($wmax, $w)}]
@@ -433,8 +459,9 @@ proc olitile::strings_plan {strings body} {
             }
         }
         foreach net [list [lindex $nodes 0] [lindex $nodes end]] \
-            middle [list [expr {$x + 0.145}] [expr {$x + [dict get $island width] - 0.145}]] {
-            if {$net eq $body || ($net eq $gate && $gate in $top)} continue
+            middle [list [expr {$x + 0.145}] [expr {$x + [dict get $island width] - 0.145}]] \
+            shared [list [dict get $island sharedLeft] [dict get $island sharedRight]] {
+            if {$shared || $net eq $body || ($net eq $gate && $gate in $top)} continue
             lappend points [list $net $middle bottom]
         }
     }
@@ -491,7 +518,8 @@ proc olitile::strings_paint {plan x0 y0 topY bottomY tapY} {
         # end contacts
         foreach net [list [lindex $nodes 0] [lindex $nodes end]] \
             contactLeft [list [expr {$x + 0.06}] [expr {$right - 0.06 - $contact}]] \
-            nearest [list [lindex $centers 0] [lindex $centers end]] {
+            nearest [list [lindex $centers 0] [lindex $centers end]] \
+            shared [list [dict get $island sharedLeft] [dict get $island sharedRight]] {
             set middle [expr {$contactLeft + $contact / 2}]
             olitile::paint [dict get $layers contact] $contactLeft [expr {$y0 + 0.06}] [expr {$contactLeft + $contact}] [expr {$y0 + $w - 0.06}]
             olitile::paint locali $contactLeft [expr {$y0 - 0.02}] [expr {$contactLeft + $contact}] [expr {$y0 + $w + 0.02}]
@@ -503,6 +531,8 @@ proc olitile::strings_paint {plan x0 y0 topY bottomY tapY} {
             }
             if {$net eq $body} {
                 set stripBottom [expr {$tapY - 0.145}]
+            } elseif {$shared} {
+                set stripBottom $y0
             } elseif {[dict exists $bottomY $net]} {
                 set stripBottom [dict get $bottomY $net]
             } elseif {$net eq $gate} {
@@ -647,7 +677,7 @@ proc olitile::leveldet_plan {parameters} {
                 dict set band right [expr {$x0 + $right - $left}]
             }
             sense {
-                lassign $entry - pnpCell pnpNets
+                lassign $entry - pnpCell pnpNets order
                 set pnp [olitile::leaf $pnpCell]
                 lassign [dict get $pnp box] pnpLeft pnpBottom pnpRight pnpTop
                 dict set band pnpCell $pnpCell
@@ -665,15 +695,32 @@ proc olitile::leveldet_plan {parameters} {
 
                 set x [expr {$x0 + $pnpRight - $pnpLeft + $capClearance + 0.14}]
                 set capacitors {}
-                foreach part [olitile::leveldet_parts $parameters] {
+                set parts [olitile::leveldet_parts $parameters]
+                foreach name $order {
+                    set part [lsearch -inline -index 0 $parts $name]
                     lassign $part part model terminals size
-                    if {![string match *cap_mim* $model]} continue
+                    if {![string match *cap_mim* $model]} {
+                        error "olitile::leveldet: $name is not a capacitor"
+                    }
                     if {![regexp {W=([0-9.]+)\s+L=([0-9.]+)} $size -> width length]} {
                         error "olitile::leveldet: capacitor $part has no W and L"
                     }
                     lappend capacitors [list $part {*}$terminals $width $length $x]
-                    lappend pulled {*}$terminals
+                    foreach net $terminals {
+                        if {$net ni $rightSpines} {
+                            lappend pulled $net
+                        }
+                    }
                     set x [expr {$x + $width + 0.28 + $capGap}]
+                }
+                set count [llength [lsearch -all -glob -index 1 $parts *cap_mim*]]
+                if {[llength $capacitors] != $count} {
+                    error "olitile::leveldet: the sense band places [llength $capacitors] of $count capacitors"
+                }
+                foreach capacitor [lrange $capacitors 0 end-1] {
+                    if {[lindex $capacitor 1] in $rightSpines} {
+                        error "olitile::leveldet: capacitor [lindex $capacitor 0] leaves to the right and must come last"
+                    }
                 }
                 set capacitorRight [expr {$x - $capGap - 0.14}]
                 set window [list [expr {$x0 + $pnpRight - $pnpLeft + 0.14}] [expr {$capacitorRight + $capClearance}]]
@@ -698,7 +745,8 @@ proc olitile::leveldet_plan {parameters} {
     # SPINES
     # A net gets a spine when it is a port, reaches the PNPs or capacitors, or
     # has tracks in more than one band or on both sides of one. Spines of the
-    # sense band's parts stay left of the capacitors, and none crosses them.
+    # sense band's parts stay left of the capacitors, except those of
+    # rightSpines, which stay right of them, and none crosses them.
     # The body of a segment other than a row's first gets its spine over its
     # own tap, which no other tap strip may reach.
     set places [dict create]
@@ -736,6 +784,13 @@ proc olitile::leveldet_plan {parameters} {
             set want [lindex $values [expr {[llength $values] / 2}]]
             if {$net in $pulled} {
                 set want $x0
+            }
+            set position [lsearch -exact $leftSpines $net]
+            if {$position >= 0} {
+                set want [expr {$x0 + 0.01 * $position}]
+            }
+            if {$net in $rightSpines} {
+                set want [lindex $values end]
             }
             foreach tap $own {
                 lassign $tap body x1 x2
@@ -784,6 +839,11 @@ proc olitile::leveldet_plan {parameters} {
     foreach net $pulled {
         if {$window ne "" && [dict get $spineX $net] > [lindex $window 0]} {
             error "olitile::leveldet: the spine of $net lies right of the PNPs"
+        }
+    }
+    foreach net $rightSpines {
+        if {$window ne "" && [dict get $spineX $net] < [lindex $window 1]} {
+            error "olitile::leveldet: the spine of $net lies left of the capacitors"
         }
     }
     foreach tap $own {
