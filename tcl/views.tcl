@@ -187,8 +187,8 @@ proc olitile::views::pump_model_vout {osdi vin load workdir} {
 # trip_rise and hyst where OUT crosses VDD/2 + 50 mV with VDD ramped 0 -> 1.5
 # -> 0 V at 1 mV/ms, vdrop_on at the end of a 1.3 V hold on the way down with
 # 12 Mohm on VLOAD (det_sweep), iq in nA at 1.2 V with VLOAD open (det_iq),
-# and response in ms from a VDD step of 0.8 to 1.4 V to VLOAD crossing half of
-# VDD with 12 Mohm on it (det_step).
+# and response in ms from a VDD step of 0.8 to 1.4 V in 1 ns (det_step takes
+# 1 us) to VLOAD crossing half of VDD with 12 Mohm on it (det_step).
 # PARAMETERS overrides the model's defaults.
 proc olitile::views::detector_model_figures {osdi parameters workdir} {
     variable detectorParameters
@@ -217,7 +217,7 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         "Bhalf half 0 V=0.5*v(vdd) + 0.05" \
         "Vq VQ 0 pwl(0 0 1.2 1.2)" \
         "N2 VQ 0 OUTQ OUTBQ VLOADQ det" \
-        "Vs VDDS 0 pwl(0 0.8 5m 0.8 5.001m 1.4)" \
+        "Vs VDDS 0 pwl(0 0.8 5m 0.8 5.000001m 1.4)" \
         "N3 VDDS 0 OUTS OUTBS VLOADS det" \
         "Rloads VLOADS 0 12meg" \
         "Bhalfs halfs 0 V=0.5*v(vdds)" \

@@ -7,13 +7,13 @@ module leveldet(VDD, VSS, OUT, OUTB, VLOAD);
 
     // Defaults are the extracted det_sweep, det_iq and det_step figures at tt 27 C
     // (signoff sim BENCH --corner tt --samples 0 --at temp=27).
-    parameter real trip = 1.175 from (0:inf);     // rising trip, V
-    parameter real hyst = 0.125 from [0:inf);     // rising minus falling trip, V
+    parameter real trip = 1.174 from (0:inf);     // rising trip, V
+    parameter real hyst = 0.122 from [0:inf);     // rising minus falling trip, V
     parameter real iq = 7.25e-9 from [0:inf);     // supply current at 1.2 V, A
     parameter real ron = 11.0e3 from (0:inf);     // load switch on, ohm
     parameter real roff = 1e13 from (0:inf);      // load switch off, ohm
     parameter real rout = 100e3 from (0:inf);     // OUT and OUTB drive, ohm
-    parameter real tresp = 0.085e-3 from (0:inf); // answer to a VDD step (det_step response), s
+    parameter real tresp = 0.0444e-3 from (0:inf); // answer to a VDD step (det_step response), s
 
     real vdd, high, threshold, on, cout, closed;
 
