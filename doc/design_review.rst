@@ -130,3 +130,33 @@ After the NMOS-only detector proved out of reach, the plan was revised around a 
      - medium
      - Every branch is budgeted at 1.2 V in both directions with 1 nA stacks, and the study shows the copies still beat leakage at fs 27 °C and −10 °C.
      - The branch budget of the detector study (section Finding 14) adds up to 0.252 nA at 1.2 V and tt 27 °C, and row ``det_iq`` reads 0.265 nA from below and 0.251 nA from above, met. At fs 27 °C and the five −10 °C points the copies onto w carry 0.78 to 11.9 pA against 0.001 to 0.024 pA of leakage in sk.
+
+Fourth review: a bias that holds over temperature, the clamp and the front end from 0 V
+----------------------------------------------------------------------------------------
+
+The landed detector was slow when cold and left the storage node above 1.95 V from 0 V. The plan was revised with a self-biased reference for the speed currents, the row ``det_response``, an over-voltage clamp and front-end benches from 0 V, and one reader worked cases through it with single-point ngspice runs. Findings 15, 18 and 19 concern the detector's bias and budget and are answered by the third detector study (``doc/detector_study.md``, section Third study) on the schematic of its kept design a5 with reference a. Findings 16 and 17 concern the clamp, which is not built yet (``plan:block:clamp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A flat 1 nA bias does not track the stacks, whose current at the trip grows about 30 times to 85 °C and falls about 20 times to −10 °C. A hysteresis copy sized for 100 mV at 27 °C gives about 15 mV at 85 °C and no falling trip at −10 °C, and a limit set by the flat bias clips the sense stack below the balance at 85 °C.
+     - high
+     - The hysteresis is a ratio switched by OUT and each limit is ratioed to a replica stack. The flat reference feeds only the comparator tail, the output stage and the OUTB pull-up.
+     - The hysteresis is the sense junction area switched from one to four units by OUT, and reads 115 to 137 mV at the 15 points on the schematic (``tclsh benches/study/third.tcl a5 -tag a5``, det_sweep) and 118 to 136 mV on the extracted layout (row ``hysteresis``). The limits are three flat units each. At 1.2 V they carry 0.07 and 0.03 nA at tt 27 °C and 1.4 nA at ff 85 °C, far below their cap, so the trip lies at 1.125 to 1.252 V on the schematic and 1.120 to 1.254 V extracted and is not clipped at 85 °C. Replica limits (attempt a2) drew 101 to 262 nA at 1.8 V and 85 °C, so the study departs from the plan for the limits, as its section Attempts records.
+   * - 18
+     - The quiescent budget left out the new reference and the clamp. At 1.8 V and tt 27 °C the detector, the reference, the clamp's comparator, its sensing stacks and the shunt come to 20.4 nA against ``det_iq_high``.
+     - medium
+     - Budget rows for the reference and the clamp at 1.2 and 1.8 V, at 27 °C and the hottest point. The clamp's sensing hangs from the reference.
+     - The study's branch budget (``tclsh benches/study/third.tcl a5 -budget tt/27,ff/85``) lists every device on VDD, the reference included: 7.25 and 9.44 nA at tt 27 °C, 11.27 and 15.92 nA at ff 85 °C (1.2 and 1.8 V). Extracted, ``det_iq`` reads 7.25 nA and ``det_iq_high`` at most 16.41 nA (ff 85 °C). The reference takes 1.80 and 1.84 nA at tt 27 °C and 2.39 and 2.44 nA at ff 85 °C, within the plan's 2 and 4 nA. The clamp's part is planned with the clamp (``plan:study:clamp``).
+   * - 19
+     - The CI caps add up to 69 minutes on two cores, and a 30 ms front-end run from 0 V took 200 to 220 s.
+     - medium
+     - Budget on measured times, at most 55 s for each front-end run on one core, cycle counts from the slowest ``det_step`` figure, and ``.ci/run`` timed on two cores whenever a bench is added.
+     - ``det_step`` reads at most 0.747 ms on the extracted layout (fs −10 °C). ``frontend_load`` now starts from 0 V and runs 375 cycles, the slowest first connection (1.09 ms) plus twice that answer plus the 100-cycle window. Its slowest run took 52.4 s on one core (ss −10 °C). ``.ci/run`` is timed on a fresh clone with two cores (``taskset -c 6,7``) whenever a bench is added, and the README gives the last time.

@@ -22,18 +22,18 @@ Commands: `signoff sim signoff/crossings.toml pump_load -j 3` and `signoff sim s
 
 ## leveldet
 
-The detector's benches sweep their own supply, so the VIN of a crossing does not reach them and ff 85 °C is run once. `det_sweep` steps VDD 0 → 1.95 → 0 V with a 100 nA-class load, and `det_iq` reads the supply current at 1.2 V from both sides and at 1.8 V with OUT high. The crossings are the corners of `signoff/crossings_leveldet.toml`, whose rows carry the limits of the specification.
+The detector's benches sweep their own supply, so the VIN of a crossing does not reach them and ff 85 °C is run once. `det_sweep` steps VDD 0 → 1.95 → 0 V with a 100 nA-class load, `det_iq` reads the supply current at 1.2 V from both sides and at 1.8 V with OUT high, and `det_step` steps VDD from 0.80 V to 1.40 V and back. The crossings are the corners of `signoff/crossings_leveldet.toml`, whose rows carry the limits of the specification.
 
-| Crossing | Process | Temperature | MiM | trip_rise (V) | hyst (mV) | i_load_off (nA) | vdrop_on (mV) | iq (nA) | iq_high (nA) |
-|---|---|---|---|---|---|---|---|---|---|
-| reference | tt | 27 °C | typical | 1.215 | 155 | 0.00003 | 1.20 | 0.265 | 0.353 |
-| ss cold, low MiM | ss | −10 °C | low | 1.210 | 165 | 0.00003 | 1.45 | 0.0087 | 0.0124 |
-| ff hot | ff | 85 °C | typical | 1.277 | 150 | 0.0059 | 0.99 | 9.85 | 13.23 |
-| fs hot, high MiM | fs | 85 °C | high | 1.265 | 153 | 0.0014 | 0.96 | 3.03 | 4.04 |
-| fs hot, low MiM | fs | 85 °C | low | 1.253 | 148 | 0.0014 | 0.96 | 3.07 | 4.08 |
-| sf hot, high MiM | sf | 85 °C | high | 1.277 | 167 | 0.0065 | 1.24 | 11.88 | 15.98 |
-| sf hot, low MiM | sf | 85 °C | low | 1.267 | 164 | 0.0065 | 1.23 | 12.01 | 16.01 |
+| Crossing | Process | Temperature | MiM | trip_rise (V) | hyst (mV) | i_load_off (nA) | vdrop_on (mV) | iq (nA) | iq_high (nA) | response (ms) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| reference | tt | 27 °C | typical | 1.174 | 122 | 0.00011 | 1.21 | 7.25 | 9.43 | 0.044 |
+| ss cold, low MiM | ss | −10 °C | low | 1.115 | 130 | 0.00012 | 1.47 | 5.52 | 6.23 | 0.522 |
+| ff hot | ff | 85 °C | typical | 1.254 | 136 | 0.00083 | 1.01 | 13.57 | 16.41 | 0.136 |
+| fs hot, high MiM | fs | 85 °C | high | 1.186 | 133 | 0.00085 | 0.97 | 10.44 | 15.33 | 0.224 |
+| fs hot, low MiM | fs | 85 °C | low | 1.173 | 132 | 0.00085 | 0.97 | 10.54 | 15.33 | 0.219 |
+| sf hot, high MiM | sf | 85 °C | high | 1.253 | 136 | 0.00082 | 1.26 | 13.47 | 15.07 | 0.136 |
+| sf hot, low MiM | sf | 85 °C | low | 1.242 | 135 | 0.00082 | 1.26 | 13.84 | 15.08 | 0.136 |
 
-Every crossing holds the trip window (1.05 to 1.35 V), the hysteresis (at least 50 mV), the load rows and `det_iq_high` (at most 20 nA). The highest trip is 73 mV under the upper limit, at ff and sf 85 °C, and the largest current at 1.8 V is 16.0 nA at sf 85 °C, 4.0 nA under its limit. The high and low MiM crossings differ by at most 12 mV in trip and 5 mV in hysteresis at the same process and temperature.
+Every crossing holds the trip window (1.05 to 1.35 V), the hysteresis (at least 50 mV), the load rows, `det_iq_high` (at most 20 nA) and `det_response` (at most 1 ms). The lowest trip is 1.115 V at ss −10 °C with low MiM capacitance, 65 mV above the lower limit, and the largest current at 1.8 V is 16.4 nA at ff 85 °C. The high and low MiM crossings differ by at most 13 mV in trip and 2 mV in hysteresis at the same process and temperature.
 
-Commands: `signoff sim signoff/crossings_leveldet.toml det_sweep -j 2` and `signoff sim signoff/crossings_leveldet.toml det_iq -j 2`, on the detector of commit 31767b2.
+Commands: `signoff sim signoff/crossings_leveldet.toml det_sweep -j 2`, and likewise `det_iq` and `det_step`, on the layout of commit 152c59b.

@@ -1,6 +1,283 @@
 # leveldet detector studies
 
-## Design
+## Third study: a reference bias and an answer within 1 ms
+
+The second study's detector takes every current from the leakage of four lvt devices held off, so it needs milliseconds to answer a supply step at 27 °C and tens of milliseconds at −10 °C. The third study keeps its sensing (two stacks over `detpnp` junctions, compared as node voltages by a subthreshold pair) and gives the speed currents a self-biased reference. Every figure below is from the schematic with reference a, through `signoff sim benches/study/third.toml` with `--schematic`, at commits 87cd4d9 to 22125ab, between which det_sweep, det_iq and det_step did not change. The layout of the kept design and its extracted figures are in the datasheet (`doc/leveldet.md`).
+
+### Design
+
+Both stacks hang from VDD behind nfet_01v8 followers (st, rt) whose gates are VDD. The sense stack is st, one nfet_01v8 diode sd and the small PNP qs. The reference stack is rt, three nfet_01v8_lvt diodes rd1 to rd3 and the large PNP qr. The pair ma, mb compares r1 and s1 as before, and its pfet_01v8_lvt loads turn the two drain currents round onto w. A fail-safe leg ne and the leakage sink sk keep w low while the pair is starved. From w the first inverter (i1n over i1t, against the pull-up hd) drives OUTB and the second (i2p over i2s, and i2n) drives OUT. OUTB drives the gate of the load switch sw.
+
+The hysteresis is a ratio. While OUT is high, the switch hs joins three more small PNPs (qh1 to qh3) to the sense emitter es, so the sense junction area grows four times and es falls by Vt·ln 4 at the stack current. That lowers s1, and the falling trip follows, by 115 to 139 mV over the 15 points. It tracks the stacks because both sides are junctions at the same current.
+
+The kept design is attempt a5 (`benches/study/leveldet3_a5.spice`). The reference (detref_a below) sets a PB unit of about 1 nA in a pfet_01v8_lvt W=1 L=20 and an NB unit in an nfet_01v8 W=1 L=4. Flat copies feed:
+
+- the limiters ls and lr, three PB units each, which cap each stack above the trip,
+- the comparator tail mt, two NB units,
+- the OUTB pull-up hd, one PB unit, against i1t, four NB units, whose gate follows NB through the long device dl,
+- the starved OUT pull-up i2s, one PB unit,
+- the pull-down branch pbr, a pfet_01v8 diode fed by half an NB unit, whose gate voltage drives pdr on r1 and pds on s1.
+
+i1t puts the NB unit in series with i1n, so OUTB stays high at power-up until the reference runs. dl and the gate of i1t delay that by a few microseconds, because after a fast ramp the reference's start-up pulse lifts NB before the pair has pulled w down (section Ramps from 0 V). pdr and pds are pfet_01v8 sourced on the stack nodes with their drains on VSS. They conduct only when a node sits far above its stack's balance, which happens after a fast fall of VDD, and pull it back within the 1 ms answer.
+
+| Group | Model | W/L (µm) | Count | Drain, gate, source | Role |
+|---|---|---|---|---|---|
+| ls, lr | pfet_01v8_lvt | 1/20 | 3 each | ts or tr, PB, VDD | stack limits |
+| st, rt | nfet_01v8 | 5/4 | 1 each | ts or tr, VDD, s1 or r1 | followers |
+| sd | nfet_01v8 | 1.6/0.5 | 1 | s1, s1, es | sense diode |
+| rd1 to rd3 | nfet_01v8_lvt | 20/0.5 | 1 each | r1 to er | reference diodes |
+| qs, qh1 to qh3, qr | PNP | 0.68 µm square (qs, qh), 3.40 µm square (qr) | 1 each | es, eh, er | junctions |
+| hs | nfet_01v8 | 1/0.5 | 1 | es, OUT, eh | hysteresis switch |
+| cs | MiM | 2.2 × 2.2 µm | 1 | s1 to VSS | sense node hold |
+| pbr, nbr | pfet_01v8 2/1, nfet_01v8 1/4 | | 1, 2 in series | PBR | pull-down bias |
+| pdr, pds | pfet_01v8 | 8/0.5, 0.42/4 | 1 each | VSS, PBR, r1 or s1 | stack pull-downs |
+| ma, mb | nfet_01v8 | 4/4 | 1 each | da or db, r1 or s1, tail | comparator pair |
+| mt | nfet_01v8 | 1/4 | 2 | tail, NB, VSS | tail |
+| pa, pw, pb, pc | pfet_01v8_lvt | 0.84/16 | 2 in series each | da, w, db, nc | pair loads and copies |
+| nc, nw | nfet_01v8 | 1/4 | 1 each | nc, w | mb copy onto w |
+| ne | nfet_01v8 | 1/16 | 2 in series | w, NB, VSS | fail-safe leg |
+| sk | nfet_01v8_lvt | 0.42/4 | 1 | w, VSS, VSS | leakage sink on w |
+| hd | pfet_01v8_lvt | 1/20 | 1 | OUTB, PB, VDD | OUTB pull-up |
+| i1n, i1t | nfet_01v8 | 1/1, 4/4 | 1 each, in series | OUTB, w and nbd | first inverter |
+| dl | nfet_01v8 | 0.42/10 | 1 | nbd, VDD, NB | gate delay of i1t |
+| i2s, i2p, i2n | pfet_01v8_lvt 1/20, pfet_01v8 1/1, nfet_01v8 1/1 | | 1 each | OUT | second inverter |
+| sw | pfet_01v8 | 2/0.5 | 1 | VLOAD, OUTB, VDD | load switch |
+| co, cb | MiM | 5 × 5 µm | 1 each | OUT to VSS, VDD to OUTB | edge hold |
+
+### Bias reference
+
+Both candidates are beta multipliers whose resistor is a self-cascode of long lvt devices. Candidate a (`benches/study/detref_a.spice`, 52 devices, 426 µm² of gate) has an nfet_01v8 pair with a 16:1 ratio, a cascode mc on the large side and a pfet_01v8_lvt mirror. Candidate b (`detref_b.spice`, 44 devices, 276 µm²) is its complement, with the pair in pfet_01v8_lvt and the mirror in nfet_01v8 W=1 L=8. Each has a start-up branch in which an accumulation capacitor sd (a pfet_01v8 4/4 in its own n-well on node Q) couples Q to VDD as the supply rises, and sb pulls PB down until the loop has closed. In a, sa returns Q to X rather than to VSS, because at 85 °C leakage lifts NB before the loop has closed and a return to VSS ended the pulse too early on a slow ramp.
+
+Unit current in nA at 1.2 V and, after the slash, at 1.8 V (`tclsh benches/study/reference.tcl a -bench dc`, and likewise b):
+
+| Corner | a, −10 °C | a, 27 °C | a, 85 °C | b, −10 °C | b, 27 °C | b, 85 °C |
+|---|---|---|---|---|---|---|
+| tt | 0.846 / 0.878 | 0.970 / 1.002 | 1.152 / 1.184 | 0.985 / 1.090 | 0.923 / 1.011 | 1.007 / 1.083 |
+| ss | 0.750 / 0.779 | 0.858 / 0.886 | 1.009 / 1.037 | 1.090 / 1.210 | 1.023 / 1.123 | 1.109 / 1.196 |
+| ff | 0.937 / 0.973 | 1.082 / 1.117 | 1.316 / 1.353 | 0.875 / 0.965 | 0.824 / 0.900 | 0.944 / 1.009 |
+| sf | 0.846 / 0.879 | 0.974 / 1.008 | 1.187 / 1.224 | 1.268 / 1.407 | 1.167 / 1.281 | 1.253 / 1.349 |
+| fs | 0.840 / 0.871 | 0.969 / 0.999 | 1.228 / 1.258 | 0.737 / 0.812 | 0.716 / 0.782 | 1.027 / 1.080 |
+
+| Figure | a | b |
+|---|---|---|
+| unit change from −10 to 85 °C, larger over smaller | at most 1.46 (fs) | at most 1.43 (fs) |
+| 1.8 V over 1.2 V | 1.024 to 1.040 | 1.051 to 1.110 |
+| lowest VDD at which it runs (`vdd_run`) | 0.453 to 0.639 V (sf −10 °C) | 0.415 to 0.782 V (sf −10 °C) |
+| supply current | 1.84 nA at tt 27 °C, at most 2.44 nA (ff 85 °C) | 1.74 nA at tt 27 °C, at most 2.49 nA (sf −10 °C) |
+| unit at tt 27 °C over 40 mismatch samples | mean 1.007 nA, σ 0.161 nA, 0.607 to 1.394 nA | mean 0.926 nA, σ 0.259 nA, 0.513 to 1.633 nA |
+
+Both run below 0.9 V at every point and meet the plan's 2 nA at tt 27 °C and 4 nA at 85 °C for the reference. Alone, each started from 0 V at all 15 points on ramps to 1.4 V and to 0.8 V in 10 µs and in 10 ms, and after a 1 ms dip to 0 V (`-bench start`). On the 10 ms ramps the unit stood at 0.83 to 1.00 of its final value at the end of the ramp. On the 10 µs ramps the start-up pulse was still on at the end of the ramp, with 7 to 1660 times the final unit, and the unit settled within 10 % of its final value in 0.39 to 1.39 ms (a) and 0.30 to 0.68 ms (b). We keep a, which holds its unit closer over the process corners, has the smaller mismatch spread (σ 16 % of the mean against 28 %) and a 1.8 V over 1.2 V ratio nearer one.
+
+With the detector on it, `det_ramp` (`benches/study/det_ramp.sp`) ramps VDD from 0 V to 1.0 V, below every rising trip, and to 1.4 V in 10 µs and in 10 ms, and holds it for 3 ms. `out_peak` is the highest OUT above half of VDD plus 50 mV, negative where OUT never got there, and `vdd_on` the VDD at which it first did. `pb_gap` is VDD − PB at the end of the ramp less its value at the end of the run. It is near 0 where the reference runs at its final current when the ramp ends and several hundred mV above where the start-up pulse is still on. A reference that had not started would read hundreds of mV below. The kept design a5 reads, at all 15 points:
+
+| Ramp | out_peak (V) | vdd_on (V) | pb_gap (mV) |
+|---|---|---|---|
+| 0 to 1.0 V in 10 µs | at most −0.050 | never | 391 to 724 |
+| 0 to 1.0 V in 10 ms | at most −0.050 | never | −1.1 to 0.2 |
+| 0 to 1.4 V in 10 µs | 0.652 to 0.656 | 1.400 | 759 to 1121 |
+| 0 to 1.4 V in 10 ms | 0.650 | 1.182 to 1.400 | −0.4 to 0.4 |
+
+No ramp trips OUT below the trip, and the reference runs at the end of every ramp. With reference b in place of a, the same 60 runs gave the same picture: OUT never within the mark on the ramps to 1.0 V, OUT first at 1.179 to 1.400 V on the ramps to 1.4 V, and pb_gap of −0.8 to 1.4 mV after the 10 ms ramps and 369 to 1253 mV after the 10 µs ramps. Its det_step response was at most 0.529 ms (fs −10 °C). On the 10 ms ramp to 1.4 V OUT rises late at −10 °C (1.298 to 1.386 V, and only at the end of the ramp at fs −10 °C), which is a lag and not a false trip. a4 pulsed OUT for 0.25 µs at fs 85 °C on the 10 µs ramp to 1.0 V, and VLOAD reached 0.997 V. There w was at 0.57 V when the start-up pulse lifted NB, and i1t let i1n pull OUTB down before the tail had pulled w low. a5 delays the gate of i1t through dl, and `tests/third.test` keeps that case for both.
+
+### Attempts
+
+| Attempt | Change | Outcome |
+|---|---|---|
+| a1 | Reference a on the second study's circuit: flat three-unit limits, lvt pull-downs on PB, the hysteresis as a follower leg hl on r1, the latch lat | trip 1.210 to 1.370 V, over 1.3 V at five points, hysteresis 135 to 190 mV, iq_high at most 18.6 nA, response at most 0.65 ms. `det_vddmin` failed at every point, because the comparator's offset is larger than the forced 10 % imbalance, so no VDD_min could be read |
+| a2 | a3 with each limiter a copy of a quarter-size replica of its own stack, as the plan's split asks | iq_high 101 to 262 nA at 85 °C and 15 to 38 nA at 27 °C, and no answer to the step within 5 ms at four of the five −10 °C points (1.16 ms at tt 27 °C) |
+| a3 | The hysteresis as three PNPs switched onto es by OUT, pull-downs pdr and pds from the pbr branch, i1t in series with i1n, no latch, each load two lvt 0.42/8 in series | meets the exit at the 15 points, but the rising trip has σ 47.1 mV over 40 samples at tt 27 °C |
+| a4 | a3 with the pair at 4/4 and each load finger at 0.84/16, twice the area of each | meets the exit at the 15 points with σ 29.0 mV, but OUT pulsed for 0.25 µs at fs 85 °C after a 10 µs ramp to 1.0 V, below the trip, and VLOAD reached 0.997 V |
+| a5 | a4 with the gate of i1t fed from NB through dl | kept: meets the exit at the 15 points, no pulse on any ramp, σ 29.0 mV |
+
+The plan asks for each limit to be ratioed to a replica stack. Attempt a2 did that and failed for the reason the plan gives for the limits, the other way round: a replica follows its stack up with VDD and temperature, so it caps nothing at 1.8 V and 85 °C, where the stacks draw most. The kept design caps each stack with three flat units instead. At 1.2 V the stack currents lie far below three units at every point (0.07 and 0.03 nA at tt 27 °C against about 2.9 nA, 1.4 nA at ff 85 °C against about 3.9 nA), so each limiter sits in its linear region and cannot clip the balance at 85 °C. At 1.8 V ls carries its whole three units and holds the 20 nA row. This departs from the plan's split, which we record here and in the closing note of the study.
+
+### The attempts at the 15 points
+
+`trip_shift` is the larger move of either trip when det_sweep's hold is doubled. VDD_min is from `det_vddmin` (`tclsh benches/study/junction.tcl vddmin -netlist FILE`), and the margin is the falling trip less VDD_min. `iq` is the supply current at 1.2 V reached from below and from above, `iq_high` at 1.8 V with OUT high. A cell reads none where the bench gave no figure.
+
+#### a5, kept
+
+| Point | trip_rise (V) | trip_fall (V) | hyst (mV) | VDD_min (V) | margin (mV) | trip_shift (mV) | response (ms) | iq from below (nA) | iq from above (nA) | iq_high (nA) | i_load_off (pA) | vdrop_on (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt −10 °C | 1.161 | 1.040 | 121 | 0.580 | 460 | 0.4 | 0.214 | 6.32 | 6.32 | 7.40 | 0.014 | 1.3 |
+| tt 27 °C | 1.174 | 1.054 | 120 | 0.250 | 804 | 1.0 | 0.031 | 7.25 | 7.25 | 9.44 | 0.014 | 1.2 |
+| tt 85 °C | 1.208 | 1.072 | 137 | 0.250 | 822 | 0.9 | 0.081 | 9.51 | 10.91 | 13.89 | 0.020 | 1.1 |
+| ss −10 °C | 1.125 | 1.000 | 125 | 0.613 | 387 | 0.7 | 0.326 | 5.55 | 5.55 | 6.18 | 0.014 | 1.5 |
+| ss 27 °C | 1.133 | 1.011 | 122 | 0.402 | 609 | 0.3 | 0.041 | 6.32 | 6.32 | 8.24 | 0.014 | 1.3 |
+| ss 85 °C | 1.165 | 1.030 | 135 | 0.259 | 771 | 2.3 | 0.111 | 9.08 | 9.08 | 12.20 | 0.018 | 1.2 |
+| ff −10 °C | 1.200 | 1.081 | 119 | 0.555 | 526 | 1.4 | 0.169 | 7.09 | 7.09 | 8.88 | 0.014 | 1.2 |
+| ff 27 °C | 1.215 | 1.096 | 119 | 0.310 | 786 | 0.7 | 0.028 | 7.33 | 8.21 | 10.76 | 0.014 | 1.1 |
+| ff 85 °C | 1.252 | 1.115 | 137 | 0.300 | 815 | 0.2 | 0.062 | 11.27 | 13.24 | 15.91 | 0.024 | 1.0 |
+| sf −10 °C | 1.190 | 1.075 | 115 | 0.790 | 285 | 0.0 | 0.347 | 6.49 | 6.49 | 8.22 | 0.014 | 1.7 |
+| sf 27 °C | 1.208 | 1.089 | 118 | 0.695 | 394 | 0.6 | 0.356 | 6.80 | 7.55 | 10.12 | 0.014 | 1.5 |
+| sf 85 °C | 1.247 | 1.110 | 137 | 0.545 | 565 | 0.9 | 0.060 | 11.25 | 13.29 | 14.58 | 0.019 | 1.3 |
+| fs −10 °C | 1.135 | 1.010 | 125 | 0.652 | 358 | 0.0 | 0.471 | 6.12 | 6.12 | 6.33 | 0.014 | 1.1 |
+| fs 27 °C | 1.140 | 1.018 | 122 | 0.540 | 478 | 0.8 | 0.051 | 7.01 | 7.01 | 9.12 | 0.014 | 1.0 |
+| fs 85 °C | 1.171 | 1.034 | 137 | 0.398 | 636 | 0.6 | 0.111 | 10.16 | 10.16 | 14.87 | 0.041 | 1.0 |
+
+#### a4
+
+| Point | trip_rise (V) | trip_fall (V) | hyst (mV) | VDD_min (V) | margin (mV) | trip_shift (mV) | response (ms) | iq from below (nA) | iq from above (nA) | iq_high (nA) | i_load_off (pA) | vdrop_on (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt −10 °C | 1.160 | 1.040 | 120 | 0.580 | 460 | 1.2 | 0.214 | 6.32 | 6.33 | 7.40 | 0.014 | 1.3 |
+| tt 27 °C | 1.174 | 1.054 | 120 | 0.250 | 804 | 0.5 | 0.032 | 7.25 | 7.25 | 9.44 | 0.014 | 1.2 |
+| tt 85 °C | 1.207 | 1.071 | 136 | 0.250 | 821 | 1.0 | 0.070 | 9.51 | 10.91 | 13.89 | 0.020 | 1.1 |
+| ss −10 °C | 1.125 | 1.000 | 125 | 0.612 | 388 | 0.0 | 0.325 | 5.55 | 5.55 | 6.18 | 0.014 | 1.5 |
+| ss 27 °C | 1.133 | 1.010 | 123 | 0.402 | 608 | 0.3 | 0.042 | 6.32 | 6.32 | 8.24 | 0.014 | 1.3 |
+| ss 85 °C | 1.165 | 1.026 | 139 | 0.259 | 767 | 0.6 | 0.099 | 9.08 | 9.08 | 12.20 | 0.018 | 1.2 |
+| ff −10 °C | 1.200 | 1.081 | 119 | 0.552 | 529 | 2.3 | 0.169 | 7.09 | 7.09 | 8.88 | 0.014 | 1.2 |
+| ff 27 °C | 1.213 | 1.097 | 117 | 0.310 | 787 | 1.6 | 0.028 | 7.33 | 8.21 | 10.76 | 0.014 | 1.1 |
+| ff 85 °C | 1.252 | 1.114 | 138 | 0.300 | 814 | 0.6 | 0.052 | 11.27 | 13.24 | 15.92 | 0.024 | 1.0 |
+| sf −10 °C | 1.190 | 1.075 | 115 | 0.790 | 285 | 0.3 | 0.352 | 6.49 | 6.49 | 8.22 | 0.014 | 1.7 |
+| sf 27 °C | 1.208 | 1.090 | 118 | 0.695 | 395 | 0.4 | 0.359 | 6.80 | 7.55 | 10.12 | 0.014 | 1.5 |
+| sf 85 °C | 1.246 | 1.110 | 137 | 0.545 | 565 | 0.3 | 0.048 | 11.25 | 13.29 | 14.58 | 0.019 | 1.3 |
+| fs −10 °C | 1.135 | 1.010 | 125 | 0.652 | 358 | 0.0 | 0.470 | 6.12 | 6.12 | 6.34 | 0.014 | 1.1 |
+| fs 27 °C | 1.140 | 1.016 | 124 | 0.430 | 586 | 0.7 | 0.051 | 7.01 | 7.01 | 9.12 | 0.014 | 1.0 |
+| fs 85 °C | 1.172 | 1.033 | 139 | 0.398 | 635 | 1.5 | 0.099 | 10.16 | 10.16 | 14.87 | 0.041 | 1.0 |
+
+#### a3
+
+| Point | trip_rise (V) | trip_fall (V) | hyst (mV) | VDD_min (V) | margin (mV) | trip_shift (mV) | response (ms) | iq from below (nA) | iq from above (nA) | iq_high (nA) | i_load_off (pA) | vdrop_on (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt −10 °C | 1.162 | 1.040 | 122 | 0.615 | 425 | 0.9 | 0.186 | 6.32 | 6.32 | 7.40 | 0.014 | 1.3 |
+| tt 27 °C | 1.174 | 1.054 | 120 | 0.410 | 644 | 1.5 | 0.022 | 7.25 | 7.25 | 9.44 | 0.014 | 1.2 |
+| tt 85 °C | 1.208 | 1.072 | 136 | 0.250 | 822 | 1.4 | 0.045 | 9.51 | 10.92 | 13.89 | 0.020 | 1.1 |
+| ss −10 °C | 1.125 | 1.000 | 125 | 0.648 | 352 | 0.0 | 0.285 | 5.55 | 5.55 | 6.18 | 0.014 | 1.5 |
+| ss 27 °C | 1.132 | 1.011 | 121 | 0.540 | 471 | 1.3 | 0.030 | 6.33 | 6.33 | 8.24 | 0.014 | 1.3 |
+| ss 85 °C | 1.166 | 1.027 | 139 | 0.278 | 749 | 0.6 | 0.066 | 9.09 | 9.09 | 12.20 | 0.018 | 1.2 |
+| ff −10 °C | 1.200 | 1.083 | 117 | 0.585 | 498 | 1.6 | 0.134 | 7.09 | 7.09 | 8.88 | 0.014 | 1.2 |
+| ff 27 °C | 1.216 | 1.096 | 119 | 0.440 | 656 | 0.6 | 0.019 | 7.32 | 8.20 | 10.75 | 0.014 | 1.1 |
+| ff 85 °C | 1.252 | 1.115 | 137 | 0.310 | 805 | 0.0 | 0.033 | 11.27 | 13.24 | 15.94 | 0.026 | 1.0 |
+| sf −10 °C | 1.191 | 1.075 | 116 | 0.775 | 300 | 2.5 | 0.320 | 6.49 | 6.49 | 8.22 | 0.014 | 1.7 |
+| sf 27 °C | 1.208 | 1.090 | 118 | 0.685 | 405 | 1.0 | 0.351 | 6.79 | 7.55 | 10.11 | 0.014 | 1.5 |
+| sf 85 °C | 1.247 | 1.109 | 138 | 0.542 | 567 | 0.7 | 0.028 | 11.25 | 13.29 | 14.58 | 0.019 | 1.3 |
+| fs −10 °C | 1.135 | 1.010 | 125 | 0.685 | 325 | 0.0 | 0.401 | 6.12 | 6.12 | 6.33 | 0.014 | 1.1 |
+| fs 27 °C | 1.140 | 1.017 | 123 | 0.600 | 417 | 0.4 | 0.039 | 7.01 | 7.01 | 9.13 | 0.014 | 1.0 |
+| fs 85 °C | 1.172 | 1.034 | 138 | 0.446 | 588 | 0.2 | 0.073 | 10.23 | 10.23 | 14.93 | 0.044 | 1.0 |
+
+#### a2
+
+| Point | trip_rise (V) | trip_fall (V) | hyst (mV) | VDD_min (V) | margin (mV) | trip_shift (mV) | response (ms) | iq from below (nA) | iq from above (nA) | iq_high (nA) | i_load_off (pA) | vdrop_on (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt −10 °C | 1.162 | 1.040 | 122 | 0.615 | 425 | 0.6 | none | 6.33 | 6.33 | 7.93 | 0.014 | 1.3 |
+| tt 27 °C | 1.174 | 1.054 | 120 | 0.410 | 644 | 0.8 | 1.160 | 7.28 | 7.28 | 22.95 | 0.014 | 1.2 |
+| tt 85 °C | 1.209 | 1.071 | 138 | 0.250 | 821 | 0.1 | 0.042 | 10.27 | 11.69 | 164.30 | 0.020 | 1.1 |
+| ss −10 °C | 1.125 | 1.000 | 125 | 0.648 | 352 | 0.0 | none | 5.55 | 5.55 | 6.49 | 0.014 | 1.5 |
+| ss 27 °C | 1.133 | 1.010 | 123 | 0.540 | 470 | 0.3 | 0.284 | 6.34 | 6.34 | 17.01 | 0.014 | 1.3 |
+| ss 85 °C | 1.166 | 1.029 | 137 | 0.277 | 752 | 0.7 | 0.063 | 9.60 | 9.60 | 121.50 | 0.018 | 1.2 |
+| ff −10 °C | 1.200 | 1.081 | 119 | 0.585 | 496 | 1.1 | none | 7.09 | 7.09 | 9.82 | 0.014 | 1.2 |
+| ff 27 °C | 1.216 | 1.096 | 120 | 0.440 | 656 | 0.2 | 0.574 | 7.37 | 8.25 | 31.32 | 0.014 | 1.1 |
+| ff 85 °C | 1.252 | 1.115 | 137 | 0.310 | 805 | 0.5 | 0.029 | 12.43 | 14.41 | 222.80 | 0.026 | 1.0 |
+| sf −10 °C | 1.191 | 1.075 | 116 | 0.775 | 300 | 0.3 | none | 6.49 | 6.49 | 10.71 | 0.014 | 1.7 |
+| sf 27 °C | 1.209 | 1.090 | 119 | 0.685 | 405 | 0.9 | 0.570 | 7.62 | 7.62 | 38.04 | 0.014 | 1.5 |
+| sf 85 °C | 1.247 | 1.110 | 137 | 0.542 | 568 | 0.9 | 0.024 | 12.72 | 14.77 | 261.50 | 0.019 | 1.3 |
+| fs −10 °C | 1.135 | 1.010 | 125 | 0.685 | 325 | 0.0 | 1.690 | 6.12 | 6.12 | 6.55 | 0.014 | 1.1 |
+| fs 27 °C | 1.141 | 1.017 | 123 | 0.600 | 417 | 0.0 | 0.130 | 7.03 | 7.03 | 14.88 | 0.014 | 1.0 |
+| fs 85 °C | 1.172 | 1.034 | 138 | 0.446 | 588 | 0.6 | 0.071 | 10.62 | 10.62 | 100.90 | 0.044 | 1.0 |
+
+#### a1
+
+| Point | trip_rise (V) | trip_fall (V) | hyst (mV) | VDD_min (V) | margin (mV) | trip_shift (mV) | response (ms) | iq from below (nA) | iq from above (nA) | iq_high (nA) | i_load_off (pA) | vdrop_on (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt −10 °C | 1.252 | 1.116 | 137 | failed | none | 1.3 | 0.307 | 5.38 | 6.08 | 6.50 | 0.014 | 1.3 |
+| tt 27 °C | 1.268 | 1.116 | 152 | failed | none | 0.5 | 0.099 | 6.09 | 6.92 | 10.27 | 0.014 | 1.2 |
+| tt 85 °C | 1.311 | 1.129 | 182 | failed | none | 1.4 | 0.036 | 9.10 | 10.28 | 15.88 | 0.029 | 1.1 |
+| ss −10 °C | 1.210 | 1.075 | 135 | failed | none | 0.6 | 0.474 | 5.98 | 5.31 | 5.52 | 0.014 | 1.4 |
+| ss 27 °C | 1.220 | 1.070 | 151 | failed | none | 0.5 | 0.050 | 5.42 | 6.00 | 8.93 | 0.014 | 1.3 |
+| ss 85 °C | 1.261 | 1.080 | 181 | failed | none | 0.5 | 0.050 | 7.64 | 8.51 | 13.86 | 0.019 | 1.2 |
+| ff −10 °C | 1.297 | 1.160 | 137 | failed | none | 0.6 | 0.250 | 5.92 | 6.83 | 7.64 | 0.014 | 1.2 |
+| ff 27 °C | 1.318 | 1.164 | 154 | failed | none | 2.8 | 0.215 | 6.77 | 7.84 | 11.79 | 0.014 | 1.1 |
+| ff 85 °C | 1.370 | 1.180 | 190 | failed | none | 3.1 | 0.140 | 10.98 | 12.50 | 18.56 | 0.583 | 1.0 |
+| sf −10 °C | 1.293 | 1.158 | 135 | failed | none | 0.1 | 0.380 | 5.44 | 6.25 | 7.77 | 0.014 | 1.6 |
+| sf 27 °C | 1.316 | 1.164 | 152 | failed | none | 0.4 | 0.297 | 6.24 | 7.20 | 11.14 | 0.014 | 1.4 |
+| sf 85 °C | 1.344 | 1.181 | 163 | failed | none | 2.6 | 0.149 | 11.01 | 12.44 | 17.22 | 0.028 | 1.2 |
+| fs −10 °C | 1.215 | 1.080 | 135 | failed | none | 0.5 | 0.646 | 5.51 | 5.85 | 5.77 | 0.014 | 1.1 |
+| fs 27 °C | 1.222 | 1.071 | 151 | failed | none | 0.2 | 0.061 | 5.99 | 6.66 | 9.95 | 0.030 | 1.0 |
+| fs 85 °C | 1.275 | 1.091 | 184 | failed | none | 0.5 | 0.055 | 8.80 | 9.93 | 17.64 | 51.420 | 1.0 |
+
+### Branch budget
+
+Currents of every device on VDD at 1.2 V reached from below (OUT low) and at 1.8 V with OUT high, in nA, grouped by branch, from single operating points of a5 (`tclsh benches/study/third.tcl a5 -budget tt/27,ff/85`). ff 85 °C is the hottest point with the largest supply current.
+
+| Branch | tt 27 °C, 1.2 V | tt 27 °C, 1.8 V | ff 85 °C, 1.2 V | ff 85 °C, 1.8 V |
+|---|---|---|---|---|
+| sense limit ls | 0.069 | 2.989 | 1.417 | 4.068 |
+| reference limit lr | 0.030 | 0.490 | 1.355 | 4.047 |
+| pull-down bias pbr | 0.568 | 0.606 | 0.739 | 0.782 |
+| pair load pa | 1.365 | 2.223 | 1.353 | 2.719 |
+| copy pw onto w | 1.003 | 0.236 | 1.378 | 0.349 |
+| pair load pb | 0.710 | 0.008 | 1.305 | 0.048 |
+| copy pc | 0.716 | 0.008 | 1.325 | 0.072 |
+| OUTB pull-up hd | 0.992 | 1.036 | 0.007 | 1.390 |
+| OUT pull-up i2s | 0.039 | 0.000 | 0.000 | 0.002 |
+| load switch sw (leakage) | 0.006 | 0.000 | 0.000 | 0.000 |
+| reference, diode p1 | 0.961 | 0.981 | 1.285 | 1.309 |
+| reference, p2 string | 0.294 | 0.302 | 0.382 | 0.391 |
+| reference, p3 string | 0.541 | 0.560 | 0.717 | 0.738 |
+| supply | 7.248 | 9.438 | 11.266 | 15.915 |
+
+The comparator's four load branches take 3.8 nA of the 7.25 nA at tt 27 °C, and the reference 1.8 nA. At 1.8 V the limiters carry the stacks (3.5 nA at tt 27 °C, 8.1 nA at ff 85 °C), and `det_iq_high` stays at most 15.91 nA.
+
+### Answer to a step
+
+`det_step` (`benches/det_step.sp`) holds VDD at 0.80 V for 5 ms, steps it to 1.40 V in 1 µs, and back after 5 ms, with 12 MΩ on VLOAD (117 nA at 1.40 V). `response` is the longer of the times from each edge to VLOAD crossing half of VDD. It reads 0.028 to 0.471 ms for a5 (fs −10 °C), so every point answers within 1 ms.
+
+The answer to the rising step is slowest where the reference's start-up pulse fires again. The step couples Q up through sd, and for a few hundred microseconds the unit current is tens to hundreds of times its final value (245 nA at sf 27 °C, 25 nA at fs −10 °C, single runs of the bench). The pair's load gates then take that long to settle. The answer to the falling step is 1 to 2 µs at −10 °C, where the switch sw cannot carry the load at 0.80 V any longer, so the figure there is the switch and not the detector's decision.
+
+The bench integrates with Gear's method at a maximum step of 2 µs. With a 10 µs step the response of a3 at fs 27 °C moved by 11.8 % when the step was halved, so the step was cut. At 2 µs against 1 µs `response` of a5 moves by at most 4.2 % (tt 27 °C) at the 15 points (`--at step=1u`), by 0.1 % at fs −10 °C, the slowest point, and by 0.1 % at tt 85 °C. `tests/third.test` keeps the a3 case at fs 27 °C.
+
+The hand estimate was made on a4, which differs from a5 only in the gate of i1t. At tt 27 °C the rising answer of a4 (31.9 µs, 31.2 µs for a5) is the 1 µs edge, 17.6 µs for r1 to catch up with s1 and 12.8 µs for w to reach the threshold of i1n. By hand, r1 carries the whole channel of the follower rt (5 × 4 µm² at 8.4 fF/µm²) and a quarter of the gate of ma in weak inversion, 199 fF. It rises 68 mV on a net 0.75 nA (follower current less stack current, averaged over the run), which takes 18.0 µs. w carries the gate of i1n and four drain junctions, about 10 fF, and rises 0.48 V on a net 0.70 nA, 7.1 µs. The estimate of 26.1 µs lies 18 % under the bench's 31.9 µs, and `tests/third.test` fails it outside ±30 %.
+
+After extraction the first layout of a5 answered in up to 1.81 ms (fs −10 °C). On the schematic, capacitors from s1 and r1 to OUT and OUTB of the extracted size (10.7, 10.0 and 5.9 fF) slowed fs −10 °C from 0.47 to 0.70 ms, because a rising OUT pushes the comparator's inputs against its decision, while the same capacitance to VSS did not slow it. Smaller followers (2.5/2 and 1.25/1 in place of 5/4) made the schematic slightly slower (0.54 and 0.60 ms at fs −10 °C), so the follower channel is not what sets the answer. The floor plan of commit 152c59b keeps OUT and OUTB away from s1 and r1 and brings the extracted answer to at most 0.747 ms (datasheet, section Layout).
+
+### Limiter fault
+
+We predicted, from the branch budget, that widening ls ten times changes neither the trip nor the current at 1.2 V at any point, because ls carries 0.07 nA at tt 27 °C and at most 1.4 nA at ff 85 °C against its three-unit limit and sits in its linear region. At 1.8 V ls caps the sense stack, so widening it raises `det_iq_high` by most of the sense stack's unlimited current, and where the sense stack outgrows the reference stack above the trip s1 can rise above r1 again and OUT falls at high VDD.
+
+On a copy of a5 with ls at W=10 (schematic, same benches), the rising trip moved by at most 1.0 mV (fs 85 °C) and `det_iq` read 7.251 nA at tt 27 °C as without the fault. `det_iq_high` rose to 6.2 to 32.5 nA (19.3 nA at tt 27 °C), over 20 nA at six points, and at sf 85 °C OUT fell again at 1.46 V on the way up (hysteresis −218 mV, 121 nA through the switch in det_sweep's off window, no OUT at 1.8 V). Rows `trip_rise` and `det_iq` cannot fail from this fault, as in the second study (section Finding 12, where `det_iq_high` rose to 20.55 nA), while `det_iq_high`, `hysteresis` and `load_off` now do. On the patched layout, in signoff's fault run, the extracted rising trip read 1.120 to 1.255 V against 1.120 to 1.254 V (the largest move, 5 mV at fs −10 °C, is one step of det_sweep), `det_iq` 7.245 nA as without the patch, and at sf 85 °C the hysteresis −213 mV and the current through the open switch 121 nA. The faults `limit_trip` and `limit_iq` therefore stay listed misses, because the rows they name cannot fail, while `hysteresis`, `load_off` and `det_iq_high` would catch the patch.
+
+### Mismatch
+
+Over 40 samples of tt 27 °C (`signoff sim benches/study/third.toml det_sweep --schematic --corner tt --at temp=27 --samples 40`), a3's rising trip had σ 47.1 mV, from 1.097 to 1.282 V. a4 doubles the areas of the pair and its loads, and σ falls to 29.0 mV (1.119 to 1.233 V). a5 reads the same, σ 29.0 mV from 1.119 to 1.233 V, with hysteresis 115 to 125 mV. The second study's extracted detector had 25.1 mV over 500 samples. Every a5 sample lies within the 1.05 to 1.35 V of the trip budget, but the spread is wider than the second study's.
+
+### Exit criterion
+
+| Criterion | a5 on the schematic |
+|---|---|
+| rising trip within 1.2 V ± 0.10 V at 15 points | met, 1.125 to 1.252 V |
+| no false trip from 0 V | met, in det_sweep and in det_ramp at 15 points |
+| VDD_min at least 50 mV below the falling trip | met, 285 mV or more (sf −10 °C) |
+| hysteresis at least 75 mV | met, 115 to 139 mV |
+| doubled hold moves neither trip by more than 5 mV | met, at most 2.3 mV (ss 85 °C) |
+| response at most 1 ms | met, at most 0.471 ms (fs −10 °C) |
+| at most 15 nA at 1.2 V and tt 27 °C | met, 7.25 nA |
+| at most 20 nA at 1.8 V at every point | met, at most 15.91 nA (ff 85 °C) |
+| load switch off below the trip and on above it | met, i_load_off at most 0.041 pA, vdrop_on at most 1.7 mV |
+
+### Weaknesses
+
+- The start-up pulse of the reference fires again on every fast rise of VDD. After the 0.6 V step in 1 µs the unit current is 25 to 245 nA for a few hundred microseconds, and it sets the slowest answers. A supply that steps often would raise the mean current well above the budget's figures.
+- On a 10 ms ramp OUT rises 108 mV (sf) to more than 265 mV (fs) above the trip at −10 °C, because without the start-up pulse the comparator answers a slow ramp with its 1 nA units. From 0 V in the front end the node rises faster and the load connects at 1.27 to 1.75 V (datasheet, section Front end).
+- The falling answer at −10 °C reads the switch's weakness at 0.80 V rather than the detector's decision.
+- The limits are flat copies rather than replica ratios (section Attempts).
+
+### Commands
+
+| Figures | Command |
+|---|---|
+| 15-point tables | `tclsh benches/study/third.tcl a5 -tag a5` (likewise a1 to a4) |
+| VDD_min | `tclsh benches/study/junction.tcl vddmin -netlist build/study/third/a5/leveldet.spice -parallel 4 -tag vddmin_a5` |
+| branch budget | `tclsh benches/study/third.tcl a5 -budget tt/27,ff/85 -tag a5_budget` |
+| step halving | `signoff sim benches/study/third.toml det_step --schematic --samples 0 --at step=1u --at temp=-10,27,85 -D netlist=build/study/third/a5/leveldet.spice` |
+| ramps from 0 V | `signoff sim benches/study/third.toml det_ramp --schematic --samples 0 --at temp=-10,27,85 --at level=1.0,1.4 --at ramp=10u,10m -D netlist=build/study/third/a5/leveldet.spice`, and with the netlist of `tclsh benches/study/third.tcl a5 -reference b -tag a5b -benches det_step` for reference b, commit 22125ab |
+| limiter fault | the det_sweep and det_iq commands on a copy of that netlist with Xls1 to Xls3 at W=10 |
+| mismatch | `signoff sim benches/study/third.toml det_sweep --schematic --corner tt --at temp=27 --samples 40 -D netlist=build/study/third/a5/leveldet.spice` |
+| references | `tclsh benches/study/reference.tcl a -bench dc,start,mc -parallel 3` (and b), commit e1e2a09 |
+| step probes and hand estimate | single ngspice runs of the det_step run folders at tt 27 °C, sf 27 °C and fs −10 °C with extra measures of node voltages and device currents; these scratch decks are not kept |
+
+## Second study: the junction-referenced trip
+
+### Design
 
 `leveldet` watches its own supply VDD, the storage node, and sets OUT high once VDD passes 1.2 V. Two diode stacks hang from VDD, each behind an nfet_01v8 follower whose gate is VDD, so the top of each stack sits one gate-source drop below VDD. The sense stack holds one nfet_01v8 diode over a small vertical PNP (sky130_fd_pr__pnp_05v5_W0p68L0p68, base and collector on VSS), the reference stack three nfet_01v8_lvt diodes over a large one (W3p40L3p40). The junction gives both stacks the steep negative slope that an NMOS stack alone lacks (first study, section Why no threshold sets the trip). Below the trip the sense node s1 sits above the reference node r1, and above the trip r1 sits above s1. The trip is that crossing, the junction-referenced balance of the detectors of Chen et al. and Dezyani et al. in *Energy harvesting on the human body: hybrid charge pump design for cold start compatibility and high efficiency harvesting with minimal footprint*, sections 3.5.3 and 3.5.4.
 
@@ -15,7 +292,7 @@ Every current comes from one bias, the leakage of four nfet_01v8_lvt 9/1 held of
 | OUT, OUTB | out | high (low) above the trip |
 | VLOAD | out | switched load supply, VDD through the load switch while OUT is high |
 
-The netlist writer `olitile::netlist leveldet` holds the sizes. A group of S in series and P in parallel is P strings of S fingers with a common gate.
+The netlist writer `olitile::netlist leveldet` held these sizes up to commit 87cd4d9. A group of S in series and P in parallel is P strings of S fingers with a common gate.
 
 | Group | Model | W/L (µm) | S × P | Drain, gate, source | Role |
 |---|---|---|---|---|---|
@@ -40,9 +317,7 @@ The netlist writer `olitile::netlist leveldet` holds the sizes. A group of S in 
 | sw | pfet_01v8 | 2/0.5 | 1 × 1 | VLOAD, OUTB, VDD | load switch |
 | co, cb | MiM | 5 × 5 µm | | OUT to VSS, VDD to OUTB | edge hold |
 
-`detbranch` holds the sense follower, the sense diode and their taps as a leaf, and `detpnp` the two PNPs.
-
-## Second study: the junction-referenced trip
+The leaf `detbranch` held the sense follower, the sense diode and their taps, and `detpnp` the two PNPs. The third study's layout draws the followers with the tiler and removed `detbranch`.
 
 ### Attempts
 

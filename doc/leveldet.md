@@ -1,6 +1,6 @@
 # leveldet supply monitor
 
-`leveldet` watches the storage node that `dickson6` charges and connects the sensor load once the node passes 1.2 V. It compares two diode stacks that end in vertical PNPs, one diode and a small PNP against three nfet_01v8_lvt diodes and a large PNP, with a subthreshold pair. OUT goes high above the rising trip and low again below the falling trip, and OUTB drives a pfet_01v8 switch from VDD to VLOAD. The whole detector runs on a leakage bias of a few pA to a few nA, so it draws 0.265 nA at 1.2 V and tt 27 °C. The design and its study are in `doc/detector_study.md`.
+`leveldet` watches the storage node that `dickson6` charges and connects the sensor load once the node passes 1.2 V. It compares two diode stacks that end in vertical PNPs, one diode and a small PNP against three nfet_01v8_lvt diodes and a large PNP, with a subthreshold pair. OUT goes high above the rising trip and low again below the falling trip, and OUTB drives a pfet_01v8 switch from VDD to VLOAD. A self-biased reference of about 1 nA a unit feeds the comparator tail, the output stage and the stack limits, so the detector draws 7.2 nA at 1.2 V and tt 27 °C and answers a supply step within 0.75 ms at every point. While OUT is high three more sense junctions give the hysteresis. The design and its study are in `doc/detector_study.md` (Third study).
 
 ## Ports
 
@@ -12,7 +12,7 @@
 | OUTB | out | metal2, west edge | complement of OUT, gate of the load switch |
 | VLOAD | out | metal2, west edge | VDD through the load switch while OUT is high |
 
-The block measures 193.16 × 108.47 µm with its substrate ring (`views/lef/leveldet.lef`). OUT and OUTB are weak outputs (a 1/4 pull-up on OUT and a single bias unit on OUTB) and should drive gates only.
+The block measures 193.16 × 108.47 µm with its substrate ring (`views/lef/leveldet.lef`). OUT and OUTB are weak outputs (a pull-up of one bias unit on OUT and on OUTB) and should drive gates only.
 
 ## Layout
 
@@ -40,79 +40,85 @@ The rows without a commit are on the extracted layout of commit 152c59b (`signof
 | Load on VLOAD | up to 100 nA for the front-end rows |
 | Pump input VIN (front end) | 0.40 to 0.70 V, clocks of 100 kHz |
 
-VDD may rise from 0 V at any rate the pump gives. At −10 °C the detector answers a step above the trip only after 20 to 73 ms, because its bias is a few pA there.
+VDD may rise from 0 V at any rate. Ramps from 0 V in 10 µs and in 10 ms, to 1.0 V and to 1.4 V, set OUT only above the trip, and the reference runs at the end of each ramp (detector study, section Bias reference). On a slow rise at −10 °C OUT may come up to 265 mV above the trip, and on a slow fall it may drop late in the same way (section Front end).
 
 ## Specification
 
-The table is signoff's `spec/table.md` from `signoff run signoff/olitile.toml`, run by `.ci/run` on a fresh clone of commit ea4791a with two cores, on the extracted layouts at the five process corners. The pump rows of the same table are in the dickson6 datasheet. The front-end rows start the storage node at 1.9 V (section Front end).
+The table is the detector's part of signoff's `spec/table.md` from `signoff run signoff/olitile.toml -j 3` at commit e93e28a, on the extracted layout (floor plan of commit 152c59b) at the five process corners. The pump rows of the same table are in the dickson6 datasheet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| rising trip point, 1.2 V +/- 0.15 V | at least 1.05, at most 1.35 | 1.2771 | V | ff temp=85 | 1.195 | 1.2771 | met |
-| rising trip minus falling trip | at least 0.05 | 0.105 | V | sf temp=-10 | 0.105 | 0.18 | met |
-| supply current at VDD 1.2 V, load switch output open | at most 20 | 0.26515 | nA | tt | 0.26515 | 0.26515 | met |
-| load current through the load switch below the falling trip, VDD rising from 0 V, 100 nA-class load on VLOAD | at most 10 | 0.0064587 | nA | sf temp=85 | 2.3519e-05 | 0.0064587 | met |
-| drop from VDD to VLOAD with the load switch on, 100 nA-class load, VDD 1.3 V | at most 0.05 | 0.001622 | V | sf temp=-10 | 0.000958 | 0.001622 | met |
-| detector supply current at VDD 1.8 V with the output high, VLOAD open; more would pull the pumped node below the row-1 level | at most 20 | 15.996 | nA | sf temp=85 | 0.009809 | 15.996 | met |
-| storage node with the pump, the detector and a 100 nA load behind the load switch, VIN 0.45 V, from 0 V, settled | at least 1.8 | 2.0946 | V | fs temp=85 vdd=0.45 | 2.0946 | 2.2723 | met |
+| rising trip point, 1.2 V +/- 0.15 V | at least 1.05, at most 1.35 | 1.12 | V | ss temp=-10 | 1.12 | 1.2542 | met |
+| rising trip minus falling trip | at least 0.05 | 0.1183 | V | sf temp=27 | 0.1183 | 0.13601 | met |
+| supply current at VDD 1.2 V, load switch output open | at most 20 | 7.2451 | nA | tt | 7.2451 | 7.2451 | met |
+| load current through the load switch below the falling trip, VDD rising from 0 V, 100 nA-class load on VLOAD | at most 10 | 0.00085495 | nA | fs temp=85 | 0.00010729 | 0.00085495 | met |
+| drop from VDD to VLOAD with the load switch on, 100 nA-class load, VDD 1.3 V | at most 0.05 | 0.001664 | V | sf temp=-10 | 0.000968 | 0.001664 | met |
+| detector supply current at VDD 1.8 V with the output high, VLOAD open; more would pull the pumped node below the row-1 level | at most 20 | 16.409 | nA | ff temp=85 | 6.1697 | 16.409 | met |
+| longer of the times from a VDD step 0.80 to 1.40 V and back to VLOAD crossing half of VDD, 100 nA-class load; a slower detector lets the storage node overshoot or drain | at most 1 | 0.74747 | ms | fs temp=-10 | 0.027283 | 0.74747 | met |
+| storage node with the pump, the detector and a 100 nA load behind the load switch, VIN 0.45 V, from 0 V, settled | at least 1.8 | 1.9951 | V | sf temp=-10 vdd=0.45 | 1.9951 | 2.2354 | met |
 | output transitions of the detector over the settled window of the same run; the load must not cycle | at most 0 | 0 |  | tt temp=-10 vdd=0.45 | 0 | 0 | met |
-| standard deviation of the rising trip over 40 mismatch samples at tt | no limit | 0.024702 | V | tt, sigma of 40 samples | 0.024702 | 0.024702 | measured (stretch) |
-| storage node with the pump at VIN 0.70 V, no load, detector and its shunt attached; 1.95 V is the device limit | no limit | 3.4063 | V | tt temp=-10 vdd=0.7 | 3.0869 | 3.4337 | measured (stretch) |
+| highest storage node over the whole run, pump at VIN 0.70 V from 0 V, 100 pF of storage, no load, detector and its over-voltage clamp attached; 1.95 V is the most a 1.8 V device may see | at most 1.95 | 3.5663 | V | sf temp=85 vdd=0.7 | 3.045 | 3.5663 | missed |
+| standard deviation of the rising trip over 40 mismatch samples at tt | no limit | 0.036065 | V | tt, sigma of 40 samples | 0.036065 | 0.036065 | measured (stretch) |
+| storage node with the pump at VIN 0.70 V, no load, detector and its shunt attached; 1.95 V is the device limit | no limit | 3.4488 | V | tt temp=-10 vdd=0.7 | 3.045 | 3.5663 | measured (stretch) |
+| highest storage node before the load switch first connects, same run as front_vout | no limit | 1.614 | V | tt temp=-10 vdd=0.45 | 1.2319 | 1.7003 | measured (stretch) |
+| time from VIN rising to the load switch first connecting, same run | no limit | 0.76308 | ms | tt temp=-10 vdd=0.45 | 0.31466 | 1.0904 | measured (stretch) |
+
+Every detector row is met. `front_clamp` is missed and stays open in `signoff/pending` until the over-voltage clamp is built.
 
 ## Stretch figures
 
-- Trip spread over 40 samples of tt at 27 °C: 24.7 mV (the same run).
-- Storage node at VIN 0.70 V with no load: 3.087 to 3.434 V (`front_vout_max`, the same run), far above the 1.95 V device limit, because the shunt is not built.
-- Over 500 fixed-seed samples at the same point (seeds 1 to 500) the rising trip has a mean of 1.216 V and a standard deviation of 25.1 mV, from 1.145 to 1.307 V, and every sample stays within 1.05 to 1.35 V. The hysteresis lies from 125 to 174 mV (`signoff sim signoff/olitile.toml det_sweep --corner tt --at temp=27 --samples 500 -j 3`, the command of `make mc-long-detector` with three cores, on the detector of commit 31767b2).
+- Trip spread over 40 samples of tt at 27 °C: 36.1 mV (the same run). The schematic of the same design reads 29.0 mV (detector study, section Mismatch).
+- Storage node at VIN 0.70 V with no load: 3.045 to 3.566 V (`front_vout_max`, the same run), far above the 1.95 V device limit, because the over-voltage clamp is not built.
+- Over 500 fixed-seed samples at the same point (seeds 1 to 500) the rising trip has a standard deviation of 33.2 mV, from 1.057 to 1.274 V, so every sample stays within 1.05 to 1.35 V, the lowest by 7 mV. The hysteresis lies from 116 to 132 mV (`signoff sim signoff/olitile.toml det_sweep --corner tt --at temp=27 --samples 500 -j 3`, the command of `make mc-long-detector` with three cores, on the layout of commit 152c59b). The second study's detector had 25.1 mV.
 
 ## Margins
 
-- The rising trip lies from 1.195 V (fs 27 °C) to 1.277 V (ff 85 °C), 145 mV above the lower limit and 73 mV below the upper one.
-- The smallest hysteresis is 105 mV at sf −10 °C, 55 mV above its limit.
-- The load switch leaks at most 0.0065 nA below the falling trip (sf 85 °C) against 10 nA, and drops at most 1.6 mV at 1.3 V (sf −10 °C) against 50 mV.
-- The supply current at 1.2 V and tt 27 °C is 0.265 nA against 20 nA. At 1.8 V with OUT high it reaches 16.0 nA at sf 85 °C, 4.0 nA under its limit.
-- With the pump, the storage node holds at least 2.095 V (fs 85 °C) with the 100 nA load connected, 295 mV above 1.8 V, and OUT makes no transition once settled.
-- At the plan's crossings of process, temperature and MiM capacitance every detector row holds, with the trip at most 1.277 V and at most 16.0 nA at 1.8 V (Corner crossings, section leveldet).
+- The rising trip lies from 1.120 V (ss −10 °C) to 1.254 V (ff 85 °C), 70 mV above the lower limit and 96 mV below the upper one.
+- The smallest hysteresis is 118 mV at ff and sf 27 °C, 68 mV above its limit.
+- The load switch leaks at most 0.00085 nA below the falling trip (fs 85 °C) against 10 nA, and drops at most 1.7 mV at 1.3 V (sf −10 °C) against 50 mV.
+- The supply current at 1.2 V and tt 27 °C is 7.25 nA against 20 nA. At 1.8 V with OUT high it reaches 16.4 nA at ff 85 °C, 3.6 nA under its limit.
+- The answer to a supply step takes at most 0.747 ms (fs −10 °C) against 1 ms.
+- With the pump, the storage node holds at least 1.995 V (sf −10 °C, still rising at the end of the run) with the 100 nA load connected, and OUT makes no transition in the last 100 cycles.
+- At the plan's crossings of process, temperature and MiM capacitance every detector row holds, with the trip from 1.115 to 1.254 V, at most 16.4 nA at 1.8 V and an answer within 0.522 ms (Corner crossings, section leveldet).
 
 ## Front end
 
-`frontend_load` runs `dickson6`, `leveldet`, 20 pF of storage and a 100 nA sink on VLOAD together, with the storage node started at 1.9 V and 300 clock cycles, and reads the average of the last 0.1 ms.
+`frontend_load` runs `dickson6`, `leveldet`, 20 pF of storage and a 100 nA sink on VLOAD together from 0 V for 375 clock cycles and reads the average of the last 100. The count is the slowest first connection (1.09 ms at ss −10 °C), twice the slowest `det_step` answer (0.747 ms at fs −10 °C) and the window (comment in the bench). One run at ss −10 °C took 52.4 s on one core and one at sf −10 °C 48.3 s, against the 55 s that the CI budget allows.
 
-| Condition | Storage node (V) | Transitions | Command |
-|---|---|---|---|
-| VIN 0.45 V, 100 kHz (the row) | 2.095 to 2.272 | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 -j 3` |
-| VIN 0.40 V, 100 kHz | 0.971 to 2.009, below 1.8 V at ss −10 °C (1.688) and sf −10 °C (0.971) | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 --at vdd=0.40 -j 3` |
-| VIN 0.70 V, 100 kHz | 2.920 to 3.266 | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 --at vdd=0.70 -j 3` |
-| VIN 0.45 V, 50 kHz | 0.973 to 1.848, below 1.8 V at 8 of 15 points | 0 | `signoff sim signoff/olitile.toml frontend_load --samples 0 --at period=20u -j 3` |
+| Point | Load connects (ms) | Storage node before (V) | Lowest after (V) | Settled (V) |
+|---|---|---|---|---|
+| tt −10 °C | 0.763 | 1.614 | 1.493 | 2.199 |
+| tt 27 °C | 0.517 | 1.405 | 1.296 | 2.216 |
+| tt 85 °C | 0.361 | 1.270 | 1.150 | 2.173 |
+| ss −10 °C | 1.090 | 1.644 | 1.530 | 2.198 |
+| ss 27 °C | 0.708 | 1.397 | 1.272 | 2.235 |
+| ss 85 °C | 0.395 | 1.232 | 1.128 | 2.219 |
+| ff −10 °C | 0.617 | 1.605 | 1.493 | 2.201 |
+| ff 27 °C | 0.438 | 1.389 | 1.273 | 2.174 |
+| ff 85 °C | 0.346 | 1.307 | 1.176 | 2.112 |
+| sf −10 °C | 1.017 | 1.535 | 1.415 | 1.995 |
+| sf 27 °C | 0.650 | 1.339 | 1.231 | 2.219 |
+| sf 85 °C | 0.493 | 1.286 | 1.163 | 2.204 |
+| fs −10 °C | 0.699 | 1.700 | 1.582 | 2.200 |
+| fs 27 °C | 0.491 | 1.458 | 1.337 | 2.169 |
+| fs 85 °C | 0.315 | 1.252 | 1.133 | 2.059 |
 
-All four runs are on the extracted layout of commit edd9423, with the bench of that commit. The pump cannot hold 100 nA above 1.8 V at VIN 0.40 V at the two slow-NMOS cold corners, nor at 50 kHz, where its output resistance N/(f·C) doubles. Where the node ends below the falling trip at −10 °C (0.97 V at sf −10 °C), OUT is still high, because within the 3 ms of the run the detector has not answered. The row itself holds VIN 0.45 V and 100 kHz.
+From 0 V the node never passes 1.70 V before the load connects, so it stays below the 1.95 V device limit on the way up at VIN 0.45 V. Once settled it lies at 2.06 to 2.24 V, above 1.95 V, until the over-voltage clamp is built (`plan:block:clamp`). At sf −10 °C the node is still rising at the end of the run (50 mV over the last 50 cycles), and a 600-cycle run reads 2.080 V there. The figure is a lower bound of the settled node at that point. Every other point moved by at most 1.9 mV between 375 and 600 cycles.
 
-The storage node settles above 1.95 V at VIN 0.45 V at every point, because the over-voltage shunt of the plan is not built. From 0 V the detector must first see the node above its trip, and at −10 °C it takes tens of milliseconds to do so. In a 100 ms run at sf −10 °C from 0 V the node rose unloaded to 2.577 V at 9.5 ms, above the 1.95 V device limit, before the load switch took the load. It then settled at 2.171 V by 40 ms, within 2 mV of the row's 2.173 V, and OUT made no transition over the last 10 ms. That run is signoff's deck of the row at sf −10 °C with the initial condition removed and 100 ms of simulation, run once with ngspice in its run folder; it is not kept.
+Halving the maximum step from 0.25 to 0.125 µs moved the settled node by at most 8.0 mV (sf −10 °C, which is still rising), the connection time by at most 0.2 % and the peak before it by at most 2.7 mV, at tt 27 °C, ss −10 °C and sf −10 °C (`--at tmax=0.125u`). The peak was computed a second way at tt 27 °C, as the largest sample before the connection in signoff's run folder, and read the same 1.4048 V. The node at the moment of connection is 11 mV lower, because the switch starts to conduct before VLOAD passes the mark.
+
+Outside CI the bench ran from 0 V at VIN 0.40 V for 2000 cycles (20 ms) at ss and sf −10 °C, where the pump cannot hold the load above 1.8 V (`signoff sim signoff/olitile.toml frontend_load --samples 0 --corner sf --at temp=-10 --at vdd=0.40 --at cycles=2000 --at window=2000 -j 1`, and likewise at ss, on the layout above). The detector must take the load off before the node falls 50 mV below its falling trip.
+
+| Point | Load connects | Lowest node with the load on | Falling trip less 50 mV | Load cycles in 20 ms | Result |
+|---|---|---|---|---|---|
+| ss −10 °C | 1.64 ms at 1.642 V | 1.480 V | 0.940 V | 1, on to the end at about 1.62 V | met |
+| sf −10 °C | 1.85 ms at 1.520 V | 0.953 V at 7.3 ms | 1.020 V | 2 | missed |
+
+At sf −10 °C the node falls slowly under the load, and the detector answers a slow fall late there, as it answers a slow rise late. The load current stopped only at 0.953 V, 67 mV below the mark, and OUT itself fell at 9.6 ms. The load connected again at 9.8 ms at 1.47 V and came off near 17.7 ms. This case is a known miss. A ramp of the node is slower than the step of `det_step`, which does not reach it.
 
 ## Notes
 
-- The bench load matters at sf −10 °C. A 12 MΩ resistor in place of the 100 nA sink draws 119 nA there, and the pump then settles at 1.43 V from every start tried (1.3, 1.8 and 1.95 V, and from 0 V over 100 ms), while the sink gives 2.17 V. The pump has little current margin at that corner once its output is pulled below about 2 V.
-- At −10 °C the doubled hold of `det_sweep` moves a trip by up to 13.8 mV (fs −10 °C, 11.0 mV at ss and 0 at sf −10 °C), because the detector lags the staircase (detector study, section Speed at −10 °C). Over the 20 samples of seed 4711 at ss −10 °C it moves a trip by 9.5 to 27.2 mV. These are the runs with Gear integration below. The trapezoidal bench read 10 mV at ss and sf −10 °C and 6.7 mV at fs −10 °C.
-- VDD_min, the lowest VDD at which the comparator resolves a forced 10 % imbalance, lies only 10 mV below the falling trip at sf −10 °C (detector study, section Finding 10).
-- The behavioural model `views/veriloga/leveldet.va` takes its trip, hysteresis, supply current and switch resistance from the extracted benches at tt 27 °C. It switches at once and must not be used for timing at −10 °C.
-- `det_sweep` integrates with Gear's method (issue 21). With the trapezoidal rule and the 5 ms step the latch flips within one step, and the rule then rings on OUT and OUTB. Mismatch sample 47110019 at ss −10 °C rose at 1.235 V and fell 3 ms later at the same level, so its hysteresis read 0 mV. The detector cannot do this, since OUTB rose by 0.61 V in 96 µs while its only pull-up carries a few pA. With trapezoidal steps from 1 ms down to 0.1 ms the sample falls once, at 1.060 to 1.063 V. The trapezoidal bench also moved nominal points when its step was halved, the falling trip by up to 83 mV (fs −10 °C). With Gear's method, halving the step moves no trip or hysteresis by more than 1.7 mV at the 15 points and 1.5 mV over the 20 samples, and the load current below the falling trip by at most 6 % of its few fA. A run takes 5.3 to 6.5 s against 5.5 to 8.5 s before, and the 15 points take 56 s on two cores.
-
-| Point | Integration | Step (ms) | Rising trip (V) | Falling trip (V) | Hysteresis (mV) |
-|---|---|---|---|---|---|
-| ss −10 °C, sample 47110019 | trapezoidal | 5 | 1.235 | 1.235 | 0 |
-| | trapezoidal | 2.5 | 1.235 | 1.080 | 155.0 |
-| | Gear | 5 | 1.235 | 1.0608 | 174.2 |
-| | Gear | 2.5 | 1.235 | 1.0614 | 173.6 |
-| fs −10 °C | trapezoidal | 5 | 1.210 | 1.0328 | 177.2 |
-| | trapezoidal | 2.5 | 1.210 | 0.950 | 260.0 |
-| | Gear | 5 | 1.210 | 1.015 | 195.0 |
-| | Gear | 2.5 | 1.210 | 1.015 | 195.0 |
-| sf −10 °C | trapezoidal | 5 | 1.235 | 1.130 | 105.0 |
-| | trapezoidal | 2.5 | 1.235 | 1.120 | 115.0 |
-| | Gear | 5 | 1.235 | 1.120 | 115.0 |
-| | Gear | 2.5 | 1.235 | 1.120 | 115.0 |
-
-The Gear rows are `signoff sim signoff/olitile.toml det_sweep --samples 0 -j 2` and, for the sample, `signoff sim signoff/olitile.toml det_sweep --corner ss --at temp=-10 --samples 20 --seed 4711 -j 2`, each also run with `--at step=2.5m`. The trapezoidal sample at 5 ms is the same command on the bench of commit 4a9d1c4. The other trapezoidal rows are signoff's run folders rerun with ngspice without the Gear option, with HOME set to signoff's own spice folder. At 5 ms they give the figures of the CI run at ea4791a in the table above. All are on the extracted layout of commit 4a9d1c4. The own test `benches-sweep-1` runs the sample in about 13 s.
-
-- With Gear integration the hysteresis lies from 115 mV (sf −10 °C) to 195 mV (fs −10 °C), against 105 and 180 mV in the table above, and the highest rising trip is 1.2754 V (ff 85 °C) against 1.2771 V. The trip spread over 40 samples at tt is 24.70 mV as before (`signoff sim signoff/olitile.toml det_sweep --corner tt --samples 40 -j 2`). The table and the margins follow at the next CI run. The 500-sample figures under Stretch figures were made with the trapezoidal bench and have not been run again.
-- The 100 nA sink of `frontend_load` is a 2 MΩ resistor to VSS below 0.2 V (issue 21). Its earlier form cut the current to zero at and below 0 V, so a disconnected VLOAD floated. Started from 0 V at tt 27 °C, the storage node rose to 2.56 V with the switch off and fell back to 1.64 V by 3 ms, and the coupling through the switch took VLOAD to −89 mV (−7 mV at sf −10 °C) while the sink carried exactly 0 A. The fall is the detector's own current, 235 nA on average from 2 to 3 ms with OUT low and OUTB at 1.36 V, and it is the same with Gear integration and with half the step. In the same runs the resistive form holds VLOAD within 0.7 mV of 0 V. These runs are signoff's run folders of `frontend_load` with the initial condition removed, rerun with ngspice for 3 ms, and are not kept. The switch is on throughout the row's own runs, with VLOAD above 1.4 V, so the row figures moved by at most 1.8 mV (sf 85 °C, 2.1904 to 2.1922 V) and the transitions stay at 0 (`signoff sim signoff/olitile.toml frontend_load --samples 0 -j 2`, before and after). The own tests `benches-sink-1` and `benches-sink-2` run the bench's sink line on a coupled node and at 1.2 V.
+- `det_sweep` and `det_step` integrate with Gear's method. With the trapezoidal rule `det_sweep` rang after the latch of the second study flipped (issue 21), and `det_step` with a 10 µs step moved by 11.8 % at fs 27 °C on a candidate of the third study.
+- The 100 nA sink of `frontend_load` is a 2 MΩ resistor to VSS below 0.2 V, so that a disconnected VLOAD rests at 0 V (issue 21).
+- The behavioural model `views/veriloga/leveldet.va` takes its trip, hysteresis, supply current, switch resistance and answer time (`tresp`, 0.0444 ms) from the extracted benches at tt 27 °C, and `tests/views.test` holds it to them. It answers a step after `tresp` at any temperature, so it is not a model of the slower answer at −10 °C.
+- The pins of OUT, OUTB and VLOAD run about 180 µm along the south edge, so the LEF blocks metal2 there, and OUTB couples 13 fF to VLOAD.
