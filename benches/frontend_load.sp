@@ -62,8 +62,8 @@ echo "toggles = $&toggles"
 * BEFORE THE LOAD
 * t_connect is the first time VLOAD passes half of the storage node by
 * 50 mV, in ms, vout_peak the highest storage node before it and vout_low
-* the lowest after it. The mark
-* keeps the first picoseconds, in which every node is near 0 V, out of it.
+* the lowest after it. The mark keeps the first picoseconds, in which every
+* node is near 0 V, out of it.
 let connect = v(vload) - 0.5*v(vout) - 0.05
 meas tran t_load when connect=0 rise=1
 let t_connect = t_load*1e3

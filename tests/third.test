@@ -26,6 +26,13 @@ test third-assemble-4 {a reference with other ports is refused} -body {
     third::assemble $core [string map {"VDD VSS PB NB" "VDD VSS PB"} $reference]
 } -returnCodes error -result {the reference has no .subckt detref_NAME VDD VSS PB NB}
 
+test third-assemble-5 {a missing candidate file is an error, and nothing is written} -body {
+    set path [file join $root build test third_none.spice]
+    file delete -force $path
+    list [catch {third::write_netlist [file join $root benches study leveldet3_none.spice] \
+        [file join $root benches study detref_a.spice] $path} message] $message [file exists $path]
+} -result [list 1 "no file [file join $root benches study leveldet3_none.spice]" 0]
+
 # VALUES
 
 test third-values-1 {signoff's values table gives point, row and value} -body {
@@ -136,12 +143,8 @@ proc step_response {attempt corner temperature args} {
     global root
     set folder [file join $root build test third $attempt]
     file mkdir $folder
-    set netlist [file join $folder leveldet.spice]
-    set channel [open $netlist w]
-    puts -nonewline $channel [third::assemble \
-        [third::read_text [file join $root benches study leveldet3_$attempt.spice]] \
-        [third::read_text [file join $root benches study detref_a.spice]]]
-    close $channel
+    set netlist [third::write_netlist [file join $root benches study leveldet3_$attempt.spice] \
+        [file join $root benches study detref_a.spice] [file join $folder leveldet.spice]]
 
     set out [file join $folder [join [list step $corner $temperature {*}$args] _]]
     file delete -force $out
@@ -171,9 +174,9 @@ test third-step-1 {det_step response of a3 at fs 27 C moves less than 5 % when t
 # s1 and w rising to the threshold of i1n. Capacitances are from drawn areas
 # (Cox 8.4 fF/um2, 0.5 fF for each drain junction on w). r1 carries the
 # whole channel of the follower rt and a quarter of the pair gate ma, which
-# is in weak inversion. The currents are the
-# averages that the run showed over each part, net of the stack and of nw:
-# 0.754 nA into r1 and 0.70 nA into w.
+# is in weak inversion. The currents are the averages that the run showed
+# over each part, net of the stack and of nw: 0.754 nA into r1 and 0.70 nA
+# into w.
 proc step_estimate {} {
     set cox 8.4e-15
     set rail [expr {$cox * 5 * 4 + $cox * 4 * 4 * 0.23}]
@@ -197,12 +200,8 @@ proc ramp_figures {attempt corner temperature level ramp} {
     global root
     set folder [file join $root build test third $attempt]
     file mkdir $folder
-    set netlist [file join $folder leveldet.spice]
-    set channel [open $netlist w]
-    puts -nonewline $channel [third::assemble \
-        [third::read_text [file join $root benches study leveldet3_$attempt.spice]] \
-        [third::read_text [file join $root benches study detref_a.spice]]]
-    close $channel
+    set netlist [third::write_netlist [file join $root benches study leveldet3_$attempt.spice] \
+        [file join $root benches study detref_a.spice] [file join $folder leveldet.spice]]
 
     set out [file join $folder [join [list ramp $corner $temperature $level $ramp] _]]
     file delete -force $out

@@ -212,8 +212,12 @@ test views-detector-6 {a model with the sense of OUT and OUTB swapped fails} -bo
     set source [write [file join $work swapped.va] $text]
     set osdi [olitile::views::compile $source [file join $work swapped.osdi]]
     # The swapped model never connects the load after the step, so its run
-    # gives no response and stops; either way it must not pass.
+    # gives no response. Only that stop counts as a fail here; any other
+    # error is the test's own and shows as one.
     if {[catch {olitile::views::detector_model_figures $osdi {} [file join $work detector]} model]} {
+        if {$model ne "the detector model run gave no figures: no figure response in the bench output"} {
+            error $model
+        }
         set pass 0
     } else {
         set pass [dict get [olitile::views::detector_compare [detector_bench] $model] pass]

@@ -46,6 +46,16 @@ proc third::assemble {core reference} {
     return "$core\n$renamed\n"
 }
 
+# The candidate CORE with the reference REFERENCE, both files, written to
+# PATH as one netlist. Returns PATH.
+proc third::write_netlist {core reference path} {
+    set text [third::assemble [third::read_text $core] [third::read_text $reference]]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # FIGURES
 # spec/values.csv of a signoff sim run has a line row,where,value,unit,netlist
 # for each run; where reads "tt temp=-10.0", or "tt level=1.4 ramp=10u
@@ -292,12 +302,8 @@ proc third::main {arguments} {
 
     set folder [file join $root build study third [dict get $options -tag]]
     file mkdir $folder
-    set netlist [file join $folder leveldet.spice]
-    set text [third::assemble [third::read_text [dict get $known $attempt]] \
-        [third::read_text [file join $here detref_[dict get $options -reference].spice]]]
-    set channel [open $netlist w]
-    puts -nonewline $channel $text
-    close $channel
+    set netlist [third::write_netlist [dict get $known $attempt] \
+        [file join $here detref_[dict get $options -reference].spice] [file join $folder leveldet.spice]]
 
     if {[llength [dict get $options -budget]] > 0} {
         set result [third::budget_run $netlist [dict get $options -budget] $jobs $folder]
