@@ -40,7 +40,9 @@ The rows without a commit are on the extracted layout of commit 152c59b (`signof
 | Load on VLOAD | up to 100 nA for the front-end rows |
 | Pump input VIN (front end) | 0.40 to 0.70 V, clocks of 100 kHz |
 
-VDD may rise from 0 V at any rate. Ramps from 0 V in 10 µs and in 10 ms, to 1.0 V and to 1.4 V, set OUT only above the trip, and the reference runs at the end of each ramp (detector study, section Bias reference). On a slow rise at −10 °C OUT may come up to 265 mV above the trip, and on a slow fall it may drop late in the same way (section Front end).
+VDD may rise from 0 V at any rate. Ramps from 0 V in 10 µs and in 10 ms, to 1.0 V and to 1.4 V, set OUT only above the trip, and the reference runs at the end of each ramp (detector study, section Bias reference). At −10 °C OUT comes up late on a rising node, and the faster the node rises the later: in the front end below the node reaches up to 1.70 V before the load connects.
+
+At −10 °C the output oscillates while a falling or held node lies within a few millivolts of the falling trip, so the load switch cycles. At 27 °C, and at sf 85 °C after a step down, the switch can turn on again for a short time after it first opens. `det_fall` (section Falling node) shows both.
 
 ## Specification
 
@@ -115,6 +117,18 @@ Outside CI the bench ran from 0 V at VIN 0.40 V for 2000 cycles (20 ms) at ss an
 | sf −10 °C | 1.85 ms at 1.520 V | 0.953 V at 7.3 ms | 1.020 V | 2 | missed |
 
 At sf −10 °C the node falls slowly under the load, and the detector answers a slow fall late there, as it answers a slow rise late. The load current stopped only at 0.953 V, 67 mV below the mark, and OUT itself fell at 9.6 ms. The load connected again at 9.8 ms at 1.47 V and came off near 17.7 ms. This case is a known miss. A ramp of the node is slower than the step of `det_step`, which does not reach it.
+
+## Falling node
+
+`det_fall` lowers VDD from 1.40 to 0.80 V three times with OUT high, at 10 V/s, at 1 V/s from 1.30 V, and in the 1 µs step of `det_step`, each with the 100 nA sink of `frontend_load` on VLOAD and 5 fF on OUT and OUTB. `toggles` counts, for each fall, how far the OUT transitions and the switch changes (VLOAD across half of VDD) each lie from one. The row `det_fall_toggles` allows none. On the extracted layout of commit 152c59b it fails at 10 of the 15 points (`signoff sim signoff/olitile.toml det_fall --samples 0 --at temp=-10,27,85 -j 8`):
+
+| toggles | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| −10 °C | 46 | 40 | 28 | 18 | 86 |
+| 27 °C | 2 | 2 | 0 | 2 | 8 |
+| 85 °C | 0 | 0 | 0 | 2 | 0 |
+
+At −10 °C most of the count is the 1 V/s fall (43 OUT falls at fs −10 °C). At 27 °C the switch turns on once more on the 1 V/s fall while OUT falls once, but for fs 27 °C, where OUT also rises again on both ramps. At sf 85 °C the switch turns on once more after the step.
 
 ## Notes
 
