@@ -20,8 +20,10 @@ The block measures 42,040 µm² (signoff's bounding box) and has no dummy ring.
 |---|---|
 | VIN | 0.40 to 0.70 V |
 | Clocks PH1, PH2 | complementary, VIN amplitude, 100 kHz, 50 ns edges |
-| Load on VOUT | up to 100 nA for row 1 |
+| Load on VOUT | up to 100 nA from VIN 0.45 V (row 1) |
 | Largest voltage on any 1.8 V device | 1.95 V |
+
+At VIN 0.40 V only the unloaded start is specified (row 2), and with 100 nA on VOUT the pump does not start at sf −10 °C, so a load belongs behind the leveldet switch.
 
 Without a load the output rises above 1.95 V (2.56 V at VIN 0.45 V, tt 27 °C, and more at higher VIN), so the storage node must be clamped by the detector's over-voltage shunt, which is not built yet. Inside the pump no transistor spans more than 1.129 V at VIN 0.70 V with VOUT held at 1.8 V.
 
