@@ -64,7 +64,11 @@ proc olitile::leveldet_groups {parameters} {
     lappend groups {sd nfet_01v8 1.6 0.5 1 1 s1 s1 es VSS}
 
     # HYSTERESIS
-    lappend groups {hs nfet_01v8 1 0.5 1 1 es OUT eh VSS}
+    # hs is a PMOS in its own n-well on es, driven by OUTB. Its gate charge
+    # then moves es with each output edge the way the edge goes, where an
+    # NMOS on OUT moved it against the edge and the output oscillated near the
+    # falling trip at -10 C.
+    lappend groups {hs pfet_01v8_lvt 1 0.5 1 1 eh OUTB es es}
 
     # REFERENCE STACK
     lappend groups {rt nfet_01v8 5 4 1 1 tr VDD r1 VSS}
@@ -100,10 +104,20 @@ proc olitile::leveldet_groups {parameters} {
     # because the reference's start-up pulse lifts NB before the pair has
     # pulled w down after a fast ramp.
     lappend groups {dl nfet_01v8 0.42 10 1 1 nbd VDD NB VSS}
-    lappend groups {i2s pfet_01v8_lvt 1 20 1 1 o2p PB VDD VDD}
+    lappend groups {i2s pfet_01v8_lvt 1 20 1 3 o2p PB VDD VDD}
     lappend groups {i2p pfet_01v8 1 1 1 1 OUT OUTB o2p VDD}
     lappend groups {i2n nfet_01v8 1 1 1 1 OUT OUTB VSS VSS}
-    lappend groups {sw pfet_01v8 2 0.5 1 1 VLOAD OUTB VDD VDD}
+
+    # LOAD SWITCH
+    # gp and gn drive the switch gate SG from OUT, so that it sits at a rail
+    # whatever OUTB does before OUT moves. The switch carries about 400 nA at
+    # VDD 0.80 V at sf -10 C, so a 100 nA load does not brown out while OUT
+    # is still high after a step down. gp is lvt so that SG follows VDD
+    # below 0.5 V at 85 C, where gn's leakage held an ordinary pfet's drain
+    # low enough to open the switch.
+    lappend groups {gp pfet_01v8_lvt 0.42 4 1 1 SG OUT VDD VDD}
+    lappend groups {gn nfet_01v8 0.42 4 1 1 SG OUT VSS VSS}
+    lappend groups {sw pfet_01v8 2 0.25 1 20 VLOAD SG VDD VDD}
 
     # REFERENCE MIRROR
     lappend groups {ref_p1 pfet_01v8_lvt 1 20 1 1 PB PB VDD VDD}
@@ -243,14 +257,17 @@ proc olitile::leaf_forget {cell} {
 # leftSpines take the first slots in that order, so that s1 and r1 lie between
 # the emitters and VSS. Those of rightSpines stand at the east end of their
 # nets, well away from s1, r1 and w, since coupling from the output back onto
-# the stack nodes slows the answer at -10 C.
+# the stack nodes slows the answer at -10 C. The port tracks run from south
+# to north in the order of portTracks, which keeps OUT between OUTB and
+# VLOAD: VLOAD coupled onto OUTB closes a loop through the output stages and
+# the switch that rang while OUT passed mid-rail.
 
 namespace eval olitile {
     variable detectorLayout [dict create \
         inner 0.3 flavourGap 1.0 segmentGap 1.5 bandGap 0.8 ring 2.0 clearance 1.0 \
         spinePitch 0.8 spineWidth 0.4 spineStart 0.6 trackEnd 0.3 trackSpacing 0.4 \
         portPitch 0.8 capClearance 1.8 capGap 1.4 capRaise 1.8 cellGap 2.0 \
-        leftSpines {VDD eh es s1 VSS r1 er} rightSpines {OUT OUTB}]
+        leftSpines {VDD eh es s1 VSS r1 er} rightSpines {OUT OUTB} portTracks {VDD OUTB OUT VLOAD}]
 }
 
 # Strings of one group as they are drawn, each as {role dev w l gate nodes
@@ -319,6 +336,11 @@ proc olitile::leveldet_bands {parameters} {
     # spine and would cross the riser of any capacitor beyond it.
     lappend bands [list sense detpnp {ES es EH1 eh EH2 eh EH3 eh ER er VSS VSS} {cs cb co}]
 
+    # HYSTERESIS SWITCH
+    # A band of its own, because its n-well is on es, whose spine stays at
+    # the west end with the PNPs.
+    lappend bands [list row hysteresis [list es [list [olitile::leveldet_string $p hs 1]]]]
+
     # COMPARATOR PAIR
     # The pair generator draws ma and mb. The mirrors stay with the tiler,
     # because the mirror generator adds two dummies the netlist lacks and
@@ -329,8 +351,7 @@ proc olitile::leveldet_bands {parameters} {
     # STACK TOPS, TAIL AND NB COPIES
     # st and rt side by side at the west end, the 16 units of ref_m2 in one
     # run, and the devices on w, OUTB and OUT at the east end.
-    set stacks [list [olitile::leveldet_string $p st 1] [olitile::leveldet_string $p rt 1 1] \
-        [olitile::leveldet_string $p hs 1]]
+    set stacks [list [olitile::leveldet_string $p st 1] [olitile::leveldet_string $p rt 1 1]]
     lappend stacks {*}[olitile::leveldet_strings $p mt] {*}[olitile::leveldet_strings $p ref_m2]
     foreach name {ref_sa ref_sb nbr ref_mc} {
         lappend stacks [olitile::leveldet_string $p $name 1]
@@ -353,7 +374,8 @@ proc olitile::leveldet_bands {parameters} {
     lappend bands [list row diodes [list VSS $diodes]]
 
     # SELF-CASCODE RESISTOR
-    lappend bands [list row resistor [list VSS [list [olitile::leveldet_segment $p ref_m4 1 1 7]]]]
+    lappend bands [list row resistor [list VSS [list [olitile::leveldet_segment $p ref_m4 1 1 7] \
+        [olitile::leveldet_string $p gn 1]]]]
     lappend bands [list row resistor [list VSS [list [olitile::leveldet_segment $p ref_m4 1 8 14 1]]]]
 
     # LOADS AND PULL-DOWNS
@@ -366,12 +388,13 @@ proc olitile::leveldet_bands {parameters} {
     lappend bands [list row loads [list VDD $loads]]
 
     # PB MIRROR
-    # The second inverter and the switch sit here, east of hd, so that OUT,
-    # OUTB and VLOAD stay out of the load band.
+    # The second inverter, the switch driver and the switch sit here, east
+    # of hd, so that OUT, OUTB, SG and VLOAD stay out of the load band.
     set mirror {}
-    foreach {name flip} {ref_p2 0 ref_p1 0 ref_p3 0 hd 1 i2p 0 sw 0} {
+    foreach {name flip} {ref_p2 0 ref_p1 0 ref_p3 0 hd 1 i2p 0 gp 0} {
         lappend mirror [olitile::leveldet_string $p $name 1 $flip]
     }
+    lappend mirror {*}[olitile::leveldet_strings $p sw]
     lappend bands [list row mirror [list VDD $mirror]]
 
     # LIMITERS
@@ -380,7 +403,7 @@ proc olitile::leveldet_bands {parameters} {
     foreach {name index} {ls 1 lr 1 lr 2 ls 2 ls 3 lr 3} {
         lappend limits [olitile::leveldet_string $p $name $index]
     }
-    lappend limits [olitile::leveldet_string $p i2s 1 1]
+    lappend limits {*}[olitile::leveldet_strings $p i2s 1]
     lappend bands [list row limits [list VDD $limits]]
     return $bands
 }
@@ -887,11 +910,9 @@ proc olitile::leveldet_plan {parameters} {
     set half [expr {[dict get $fingerRow trackHeight] / 2}]
     set portY [dict create]
     set y [expr {$ring + $clearance + $half}]
-    foreach port $ports {
-        if {$port ne "VSS"} {
-            dict set portY $port $y
-            set y [expr {$y + $portPitch}]
-        }
+    foreach port $portTracks {
+        dict set portY $port $y
+        set y [expr {$y + $portPitch}]
     }
     set top [expr {$y - $portPitch + $half}]
     set index 0

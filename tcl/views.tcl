@@ -189,6 +189,9 @@ proc olitile::views::pump_model_vout {osdi vin load workdir} {
 # 12 Mohm on VLOAD (det_sweep), iq in nA at 1.2 V with VLOAD open (det_iq),
 # and response in ms from a VDD step of 0.8 to 1.4 V in 1 ns (det_step takes
 # 1 us) to VLOAD crossing half of VDD with 12 Mohm on it (det_step).
+# The drop is measured across the switch in one measure, because each
+# measure keeps seven digits and the difference of two node voltages near
+# 1.3 V loses the drop of a few tens of uV.
 # PARAMETERS overrides the model's defaults.
 proc olitile::views::detector_model_figures {osdi parameters workdir} {
     variable detectorParameters
@@ -215,6 +218,7 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         "N1 VDD 0 OUT OUTB VLOAD det" \
         "Rload VLOAD 0 12meg" \
         "Bhalf half 0 V=0.5*v(vdd) + 0.05" \
+        "Bdrop drop 0 V=v(vdd) - v(vload)" \
         "Vq VQ 0 pwl(0 0 1.2 1.2)" \
         "N2 VQ 0 OUTQ OUTBQ VLOADQ det" \
         "Vs VDDS 0 pwl(0 0.8 5m 0.8 5.000001m 1.4)" \
@@ -228,11 +232,10 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         "meas tran t_fall when v(out)=v(half) fall=1" \
         "meas tran trip_rise find v(vdd) at=t_rise" \
         "meas tran trip_fall find v(vdd) at=t_fall" \
-        "meas tran vdd_on find v(vdd) at=1.899" \
-        "meas tran vload_on find v(vload) at=1.899" \
+        "meas tran vdrop find v(drop) at=1.899" \
         "meas tran i_q avg i(vq) from=1.5 to=1.9" \
         "let hyst = trip_rise - trip_fall" \
-        "let vdrop_on = vdd_on - vload_on" \
+        "let vdrop_on = vdrop" \
         "let iq = -i_q*1e9" \
         "echo \"hyst = \$&hyst\"" \
         "echo \"vdrop_on = \$&vdrop_on\"" \

@@ -77,12 +77,18 @@ test leveldet-netlist-1 {one instance a finger and a part, the pair as its own s
     set text [olitile::leveldet_netlist $parameters]
     list [regexp -all -line -inline {^\.subckt .*$} $text] [regexp -inline -line {^Xpair .*$} $text] \
         $fingers [regexp -all -line {^X} $text] [regexp -nocase {\sm\s*=} $text]
-} -result {{{.subckt leveldet_pair DA GA SA DB GB SB B} {.subckt leveldet VDD VSS OUT OUTB VLOAD}} {{Xpair da r1 tail db s1 tail VSS leveldet_pair}} 93 104 0}
+} -result {{{.subckt leveldet_pair DA GA SA DB GB SB B} {.subckt leveldet VDD VSS OUT OUTB VLOAD}} {{Xpair da r1 tail db s1 tail VSS leveldet_pair}} 116 127 0}
 
-test leveldet-netlist-2 {OUT switches three more sense junctions onto the sense emitter} -body {
+test leveldet-netlist-2 {OUTB switches three more sense junctions onto the sense emitter through a pfet on its own well} -body {
     set text [olitile::leveldet_netlist [olitile::leveldet_check {}]]
     list [regexp -all -inline -line {^Xhs .*$} $text] [regexp -all -line {^Xqh[0-9] VSS VSS eh sky130_fd_pr__pnp_05v5_W0p68L0p68$} $text]
-} -result {{{Xhs es OUT eh VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5}} 3}
+} -result {{{Xhs eh OUTB es es sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5}} 3}
+
+test leveldet-netlist-3 {the switch gate SG is driven from OUT, and no device but the driver's takes OUT or OUTB to the switch} -body {
+    set text [olitile::leveldet_netlist [olitile::leveldet_check {}]]
+    list [llength [regexp -all -inline -line {^Xsw[0-9]+ VLOAD SG VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25$} $text]] \
+        [regexp -all -inline -line {^X\S+ SG OUT .*$} $text] [regexp -all -line {^X\S+ VLOAD OUTB } $text]
+} -result {20 {{Xgp SG OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4} {Xgn SG OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4}} 0}
 
 # REFERENCE NETLIST
 
@@ -93,7 +99,7 @@ test leveldet-reference-1 {the written netlist matches the reference} -body {
 
 test leveldet-reference-2 {a hysteresis switch hanging from the sense node is caught} -body {
     set text [read_file $reference]
-    set moved [regsub -line {^(xhsw) emit_s (OUT emit_h) } $text {\1 s1 \2 } text]
+    set moved [regsub -line {^(xhsw emit_h OUTB) emit_s } $text {\1 s1 } text]
     set path [write_file [file join $work moved.spice] $text]
     list $moved [olitile::netlist_compare [olitile::netlist leveldet] $path leveldet [file join $work moved]]
 } -result {1 0}
@@ -158,20 +164,20 @@ test leveldet-plan-1 {every finger is placed once, with the three capacitors rig
     set first [lindex [dict get $sense capacitors] 0 end]
     list [llength [dict get $layout bands]] [lmap capacitor [dict get $sense capacitors] {lindex $capacitor 0}] \
         [expr {$first > [dict get $layout spineX es]}]
-} -result {9 {cs cb co} 1}
+} -result {10 {cs cb co} 1}
 
 test leveldet-plan-2 {a floor plan that leaves out one string is refused} -body {
     rename olitile::leveldet_bands olitile::leveldet_bands_kept
     proc olitile::leveldet_bands {parameters} {
         set bands [olitile::leveldet_bands_kept $parameters]
-        lset bands 2 2 1 [lrange [lindex $bands 2 2 1] 1 end]
+        lset bands 3 2 1 [lrange [lindex $bands 3 2 1] 1 end]
         return $bands
     }
     set code [catch {plan {}} message]
     rename olitile::leveldet_bands {}
     rename olitile::leveldet_bands_kept olitile::leveldet_bands
     list $code $message
-} -result {1 {olitile::leveldet: the bands draw 92 fingers, the netlist has 93}}
+} -result {1 {olitile::leveldet: the bands draw 115 fingers, the netlist has 116}}
 
 test leveldet-plan-3 {the spine of Q lands on the tap of its own n-well} -body {
     set layout [plan {}]
@@ -186,6 +192,11 @@ test leveldet-plan-4 {the output spines stand east of w, and VSS lies between s1
     list [expr {min([dict get $spines OUT], [dict get $spines OUTB]) > [dict get $spines w]}] \
         [expr {[dict get $spines s1] < [dict get $spines VSS] && [dict get $spines VSS] < [dict get $spines r1]}]
 } -result {1 1}
+
+test leveldet-plan-7 {the port tracks run VDD, OUTB, OUT and VLOAD from the south, so that OUT lies between OUTB and VLOAD} -body {
+    set ports [dict get [plan {}] portY]
+    lsort -real -stride 2 -index 1 $ports
+} -match glob -result {VDD * OUTB * OUT * VLOAD *}
 
 test leveldet-plan-5 {a joined string shares its first contact and needs no track there} -body {
     set plan [olitile::strings_plan [list {a nfet_01v8_lvt 2 0.5 a {a b} {a}} {b nfet_01v8_lvt 2 0.5 b {b c} {b} joined}] VSS]

@@ -1,4 +1,4 @@
-* Supply level detector of the third study, 1.2 V trip and 0.1 V hysteresis, with its bias reference flat.
+* Supply level detector of the fourth study, 1.2 V trip and 0.1 V hysteresis, with its bias reference flat.
 * Each finger is its own device, and a series string names its inner nodes.
 
 .subckt leveldet VDD VSS OUT OUTB VLOAD
@@ -18,7 +18,8 @@ xqsense VSS VSS emit_s sky130_fd_pr__pnp_05v5_W0p68L0p68
 xcsense s1 VSS sky130_fd_pr__cap_mim_m3_1 W=2.2 L=2.2
 
 * HYSTERESIS
-xhsw emit_s OUT emit_h VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5
+* xhsw sits in its own n-well, tied to emit_s.
+xhsw emit_h OUTB emit_s emit_s sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5
 xqhyst1 VSS VSS emit_h sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqhyst2 VSS VSS emit_h sky130_fd_pr__pnp_05v5_W0p68L0p68
 xqhyst3 VSS VSS emit_h sky130_fd_pr__pnp_05v5_W0p68L0p68
@@ -63,12 +64,37 @@ xhd OUTB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 xi1n OUTB w o1n VSS sky130_fd_pr__nfet_01v8 W=1 L=1
 xi1t o1n nbd VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4
 xdelay nbd VDD NB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10
-xi2s o2p PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xi2s1 o2p PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xi2s2 o2p PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
+xi2s3 o2p PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
 xi2p OUT OUTB o2p VDD sky130_fd_pr__pfet_01v8 W=1 L=1
 xi2n OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1
-xsw VLOAD OUTB VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.5
 xcout OUT VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5
 xcboot VDD OUTB sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* LOAD SWITCH
+xgp sg OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4
+xgn sg OUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4
+xsw1 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw2 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw3 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw4 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw5 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw6 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw7 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw8 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw9 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw10 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw11 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw12 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw13 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw14 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw15 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw16 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw17 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw18 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw19 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
+xsw20 VLOAD sg VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.25
 
 * BIAS REFERENCE, PB MIRROR
 xp1 PB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20
