@@ -30,9 +30,9 @@ set num_threads=1
 
 * Every node starts at 0 V with VIN, as at power-up. The run is counted in
 * clock cycles: about 110 until the load first connects (1.09 ms at ss -10 C,
-* the slowest point, on the layout of commit 152c59b), twice the slowest
-* det_step answer of that layout (0.747 ms at fs -10 C, 75 cycles) for the
-* detector to answer the load's first dip, and the window: 360, rounded up to
+* the slowest point, on the layout of commit a59e591), twice the slowest
+* det_step answer of that layout (0.783 ms at fs -10 C, 79 cycles) for the
+* detector to answer the load's first dip, and the window: 368, rounded up to
 * 375. At sf -10 C the node is still rising at the end of the window, 85 mV
 * below a 600-cycle run, so there the figure is a lower bound of the settled
 * node.

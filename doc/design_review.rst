@@ -160,3 +160,8 @@ The landed detector was slow when cold and left the storage node above 1.95 V fr
      - medium
      - Budget on measured times, at most 55 s for each front-end run on one core, cycle counts from the slowest ``det_step`` figure, and ``.ci/run`` timed on two cores whenever a bench is added.
      - ``det_step`` reads at most 0.747 ms on the extracted layout (fs −10 °C). ``frontend_load`` now starts from 0 V and runs 375 cycles, the slowest first connection (1.09 ms) plus twice that answer plus the 100-cycle window. Its slowest run took 52.4 s on one core (ss −10 °C). ``.ci/run`` is timed on a fresh clone with two cores (``taskset -c 6,7``) whenever a bench is added, and the README gives the last time.
+   * - 20
+     - At −10 °C OUT oscillated near the falling trip, and at 27 °C the switch reconnected after opening.
+     - high
+     - Hysteresis switch made a PMOS on OUTB, switch gate driven from OUT.
+     - Row ``det_fall_toggles``, 0 at 15 points.

@@ -3,16 +3,13 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl olitile.tcl]
-set work [file join $root build test det_fall]
+set work [file join $root build test falling]
 file mkdir $work
 
-# COUNTING OF DET_FALL
-# The bench runs on a stand-in for leveldet whose OUT and switch follow given
+# STAND-IN
+# Each bench runs on a stand-in for leveldet whose OUT and switch follow given
 # states, 1 for high or on. Each list holds the times, in ms, at which a state
-# changes, starting from 0. The bench falls at 3 to 68 ms (10 V/s), 71 to
-# 586 ms (1 V/s) and 589 to 594 ms (the step), each from OUT high.
-
-set clean {0.5 30 68.5 300 586.5 589.02}
+# changes, starting from 0.
 
 proc states {name changes} {
     set points "0 0"
@@ -27,9 +24,9 @@ proc states {name changes} {
     return "V$name $name VSS pwl($points)"
 }
 
-proc fall_figures {tag out switch {cell leveldet}} {
+proc stand_in_figures {bench names tag out switch {cell leveldet}} {
     global root work
-    set handle [open [file join $root benches det_fall.sp]]
+    set handle [open [file join $root $bench]]
     set deck [read $handle]
     close $handle
     set stand_in [join [list \
@@ -53,7 +50,17 @@ proc fall_figures {tag out switch {cell leveldet}} {
     if {$failed} {
         error "ngspice failed: [lindex [split [string trim $output] \n] end]"
     }
-    olitile::sizing::bench_figures $output {toggles out_slow sw_step}
+    olitile::sizing::bench_figures $output $names
+}
+
+# DET_FALL
+# The bench falls at 3 to 68 ms (10 V/s), 71 to 586 ms (1 V/s) and 589 to
+# 594 ms (the step), each from OUT high.
+
+set clean {0.5 30 68.5 300 586.5 589.02}
+
+proc fall_figures {tag out switch {cell leveldet}} {
+    stand_in_figures benches/det_fall.sp {toggles out_slow sw_step} fall_$tag $out $switch $cell
 }
 
 test det-fall-1 {one OUT fall and one switch change a fall count nothing} -body {
@@ -80,6 +87,48 @@ test det-fall-4 {a fall in which OUT never falls counts one, and so does its swi
 
 test det-fall-5 {a run without the cell prints no figure} -body {
     fall_figures missing $clean $clean nocell
+} -returnCodes error -match glob -result {ngspice failed*}
+
+# DET_HOLD
+# At its default level of 1.03 V the bench holds VDD from 40 to 90 ms.
+
+proc hold_figures {tag out switch {cell leveldet}} {
+    stand_in_figures benches/study/det_hold.sp {out_hold sw_hold out_end} hold_$tag $out $switch $cell
+}
+
+test det-hold-1 {one fall during the hold counts one of each and ends low} -body {
+    set figures [hold_figures once {0.5 60} {0.5 60}]
+    list [dict get $figures out_hold] [dict get $figures sw_hold] [dict get $figures out_end]
+} -result {1 1 0}
+
+test det-hold-2 {a rise and a fall again after the first fall count three, and a fall before the hold counts none} -body {
+    set figures [hold_figures again {0.5 60 61 62} {0.5 30}]
+    list [dict get $figures out_hold] [dict get $figures sw_hold] [dict get $figures out_end]
+} -result {3 0 0}
+
+test det-hold-3 {a run without the cell prints no figure} -body {
+    hold_figures missing {0.5 60} {0.5 60} nocell
+} -returnCodes error -match glob -result {ngspice failed*}
+
+# DET_DRAIN
+# The supply goes at 20 ms and the run ends at 140 ms.
+
+proc drain_figures {tag out switch {cell leveldet}} {
+    stand_in_figures benches/study/det_drain.sp {out_drain sw_drain} drain_$tag $out $switch $cell
+}
+
+test det-drain-1 {one fall after the supply goes counts one of each} -body {
+    set figures [drain_figures once {0.5 70} {0.5 69}]
+    list [dict get $figures out_drain] [dict get $figures sw_drain]
+} -result {1 1}
+
+test det-drain-2 {the switch turning on again counts three, and changes before the supply goes count none} -body {
+    set figures [drain_figures again {0.5 10 10.5 70} {0.5 10 10.5 69 80 81}]
+    list [dict get $figures out_drain] [dict get $figures sw_drain]
+} -result {1 3}
+
+test det-drain-3 {a run without the cell prints no figure} -body {
+    drain_figures missing {0.5 70} {0.5 69} nocell
 } -returnCodes error -match glob -result {ngspice failed*}
 
 cleanupTests

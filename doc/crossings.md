@@ -22,18 +22,18 @@ Commands: `signoff sim signoff/crossings.toml pump_load -j 3` and `signoff sim s
 
 ## leveldet
 
-The detector's benches sweep their own supply, so the VIN of a crossing does not reach them and ff 85 °C is run once. `det_sweep` steps VDD 0 → 1.95 → 0 V with a 100 nA-class load, `det_iq` reads the supply current at 1.2 V from both sides and at 1.8 V with OUT high, and `det_step` steps VDD from 0.80 V to 1.40 V and back. The crossings are the corners of `signoff/crossings_leveldet.toml`, whose rows carry the limits of the specification.
+The detector's benches sweep their own supply, so the VIN of a crossing does not reach them and ff 85 °C is run once. `det_sweep` steps VDD 0 → 1.95 → 0 V with a 100 nA-class load, `det_iq` reads the supply current at 1.2 V from both sides and at 1.8 V with OUT high, `det_step` steps VDD from 0.80 V to 1.40 V and back, and `det_fall` lowers VDD through the falling trip at 10 V/s, at 1 V/s and in a 1 µs step. The crossings are the corners of `signoff/crossings_leveldet.toml`, whose rows carry the limits of the specification.
 
-| Crossing | Process | Temperature | MiM | trip_rise (V) | hyst (mV) | i_load_off (nA) | vdrop_on (mV) | iq (nA) | iq_high (nA) | response (ms) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| reference | tt | 27 °C | typical | 1.174 | 122 | 0.00011 | 1.21 | 7.25 | 9.43 | 0.044 |
-| ss cold, low MiM | ss | −10 °C | low | 1.115 | 130 | 0.00012 | 1.47 | 5.52 | 6.23 | 0.522 |
-| ff hot | ff | 85 °C | typical | 1.254 | 136 | 0.00083 | 1.01 | 13.57 | 16.41 | 0.136 |
-| fs hot, high MiM | fs | 85 °C | high | 1.186 | 133 | 0.00085 | 0.97 | 10.44 | 15.33 | 0.224 |
-| fs hot, low MiM | fs | 85 °C | low | 1.173 | 132 | 0.00085 | 0.97 | 10.54 | 15.33 | 0.219 |
-| sf hot, high MiM | sf | 85 °C | high | 1.253 | 136 | 0.00082 | 1.26 | 13.47 | 15.07 | 0.136 |
-| sf hot, low MiM | sf | 85 °C | low | 1.242 | 135 | 0.00082 | 1.26 | 13.84 | 15.08 | 0.136 |
+| Crossing | Process | Temperature | MiM | trip_rise (V) | hyst (mV) | i_load_off (nA) | vdrop_on (mV) | iq (nA) | iq_high (nA) | response (ms) | det_fall toggles |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| reference | tt | 27 °C | typical | 1.174 | 120 | 0.00038 | 0.029 | 7.25 | 9.43 | 0.242 | 0 |
+| ss cold, low MiM | ss | −10 °C | low | 1.115 | 125 | 0.00034 | 0.035 | 5.52 | 6.23 | 0.550 | 0 |
+| ff hot | ff | 85 °C | typical | 1.254 | 135 | 0.040 | 0.024 | 13.79 | 16.64 | 0.168 | 0 |
+| fs hot, high MiM | fs | 85 °C | high | 1.185 | 132 | 0.070 | 0.024 | 11.09 | 16.04 | 0.258 | 0 |
+| fs hot, low MiM | fs | 85 °C | low | 1.174 | 131 | 0.069 | 0.024 | 11.19 | 16.04 | 0.250 | 0 |
+| sf hot, high MiM | sf | 85 °C | high | 1.253 | 133 | 0.016 | 0.031 | 13.46 | 15.08 | 0.189 | 0 |
+| sf hot, low MiM | sf | 85 °C | low | 1.242 | 131 | 0.016 | 0.031 | 13.82 | 15.09 | 0.184 | 0 |
 
-Every crossing holds the trip window (1.05 to 1.35 V), the hysteresis (at least 50 mV), the load rows, `det_iq_high` (at most 20 nA) and `det_response` (at most 1 ms). The lowest trip is 1.115 V at ss −10 °C with low MiM capacitance, 65 mV above the lower limit, and the largest current at 1.8 V is 16.4 nA at ff 85 °C. The high and low MiM crossings differ by at most 13 mV in trip and 2 mV in hysteresis at the same process and temperature.
+Every crossing holds the trip window (1.05 to 1.35 V), the hysteresis (at least 50 mV), the load rows, `det_iq_high` (at most 20 nA), `det_response` (at most 1 ms) and `det_fall_toggles` (none). The lowest trip is 1.115 V at ss −10 °C with low MiM capacitance, 65 mV above the lower limit, and the largest current at 1.8 V is 16.6 nA at ff 85 °C. The high and low MiM crossings differ by at most 12 mV in trip and 2 mV in hysteresis at the same process and temperature.
 
-Commands: `signoff sim signoff/crossings_leveldet.toml det_sweep -j 2`, and likewise `det_iq` and `det_step`, on the layout of commit 152c59b.
+Commands: `signoff sim signoff/crossings_leveldet.toml det_sweep -j 7`, and likewise `det_iq`, `det_step` and `det_fall`, on the layout of the fourth study's kept design (detector study, section Fourth study).

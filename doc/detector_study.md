@@ -1,5 +1,62 @@
 # leveldet detector studies
 
+## Fourth study: one transition a pass through the falling trip
+
+The third study's detector a5 met every row, but at −10 °C its output oscillated while VDD lay within a few millivolts of the falling trip, and at 27 °C its switch turned on again after it first opened. `det_fall` (`benches/det_fall.sp`) lowers VDD from 1.40 to 0.80 V at 10 V/s, at 1 V/s from 1.30 V and in the 1 µs edge of `det_step`, and row `det_fall_toggles` counts the OUT transitions and the switch changes beyond one each. The kept design is b4 with the output changes of its layout, and its figures are on the extracted layout of commit a59e591. The candidate netlists are `benches/study/leveldet4_*.spice`.
+
+### Cause
+
+On the schematic of a5 at tt −10 °C and 1 V/s, OUT first fell at VDD 1.017 V and rose again within 15 µs, every 0.56 ms. At each fall the hysteresis switch hs, an nfet_01v8 whose gate was OUT, gave its channel charge to both sides. es fell from 0.421 to 0.362 V and eh to 0.340 V, s1 followed by 3.4 mV and r1 by 1.2 mV, and w rose from 0.39 to 0.50 V, which pulled OUTB low again. The switch had just removed the three hysteresis junctions, so es should have risen by Vt·ln 4, but at −10 °C the sense stack lifts it by picoamperes and that takes about 0.5 ms. The kick of an NMOS switch works against every edge. On the layout OUT also coupled 11.5 fF onto NB, which sets the tail, the fail-safe leg and i1t. These were scratch runs of the det_fall deck with node dumps.
+
+The weak load switch (pfet_01v8 2/0.5 on OUTB) made the second fault. At VDD 0.80 V it carries 2.4 nA at sf −10 °C and 121 nA at sf 85 °C, so after the step down it browned out while OUT was still high, and VLOAD then followed the few millivolts that OUTB moved as w fell.
+
+### Attempts
+
+Every figure is `toggles` of `det_fall` at the 15 points on the schematic (`signoff sim benches/study/fourth.toml det_fall --schematic --samples 0 --at temp=-10,27,85 -D netlist=benches/study/leveldet4_NAME.spice -j 7`) and, where given, the hysteresis of `det_sweep` by the same command.
+
+| Attempt | Change | det_fall toggles | Outcome |
+|---|---|---|---|
+| a5 | the third study's design | 28 to 2634 at 11 points, at −10 and 27 °C and sf 85 °C | reference |
+| b1 | hs a pfet_01v8 1/0.5 in its own n-well on es, gate OUTB | 2 at sf 85 °C (the switch after the step), 0 elsewhere | the hysteresis falls to −0.4, 1.1 and 3.2 mV at sf 85, 27 and −10 °C, because the pfet_01v8 cannot conduct with only es as its gate drive |
+| b2 | b1 with hs a pfet_01v8_lvt and the switch eight pfet_01v8 8/0.25 on OUTB | 0 at 15 points | with the a5 layout's 11.5 fF from OUT to NB and 5 fF from OUTB to NB (`leveldet4_b2_coupled.spice`), 2 at sf −10 °C: NB recovers after the step, OUTB dips by 16 mV and the switch, at the edge of its strength, turns on again |
+| b3 | b2 with the switch gate SG driven from OUT by gp (pfet_01v8 0.42/4) and gn (nfet_01v8 0.42/4), and twenty pfet_01v8 2/0.25 | 0 at 15 points | `load_off` reads 8.02 nA at ff 85 °C: at VDD 0.30 V gn's leakage holds SG at 45 mV and the wide switch conducts |
+| b4 | b3 with gp a pfet_01v8_lvt | 0 at 15 points, and 0 with the couplings of b2 | kept; hysteresis 113 to 138 mV, `load_off` at most 0.055 nA |
+
+Two more changes came with the layout of b4. Its first extraction answered a step in 0.871 ms at fs −10 °C, because the switch now waits for OUT, which i2s pulled up with one PB unit through co and the gates of gp and gn. i2s has three units in the kept design, which costs no static current, and the answer is 0.783 ms. The same extraction read 2 to 12 toggles at tt 27, tt 85, ss 85, ff 27, ff 85 and fs 85 °C. The port tracks ran OUT, OUTB and VLOAD side by side, and VLOAD coupled 14.7 fF onto OUTB. While OUT passed mid-rail at 85 °C, SG, VLOAD and OUTB rang with a period of about 4 µs: VLOAD falling pulled OUTB down, OUT up and SG down, which turned the switch on again. The port tracks now run VDD, OUTB, OUT and VLOAD from the south, OUTB sees 1.8 fF of VLOAD, and OUT, which VLOAD pushes the way the switch is going, sits between them.
+
+### Kept design
+
+| Group | Model | W/L (µm) | Count | Drain, gate, source, body | Role |
+|---|---|---|---|---|---|
+| hs | pfet_01v8_lvt | 1/0.5 | 1 | eh, OUTB, es, es | hysteresis switch, in its own n-well |
+| gp | pfet_01v8_lvt | 0.42/4 | 1 | SG, OUT, VDD, VDD | switch driver pull-up |
+| gn | nfet_01v8 | 0.42/4 | 1 | SG, OUT, VSS, VSS | switch driver pull-down |
+| sw | pfet_01v8 | 2/0.25 | 20 | VLOAD, SG, VDD, VDD | load switch |
+| i2s | pfet_01v8_lvt | 1/20 | 3 | o2p, PB, VDD, VDD | starved OUT pull-up |
+
+Every other device is that of a5 (section Third study, Design).
+
+On the extracted layout `det_fall` reads no extra transition at the 15 points, with a maximum step of 5 µs (`signoff sim signoff/olitile.toml det_fall --samples 0 --at temp=-10,27,85 -j 8`) and of 2.5 µs (`--at step=2.5u`), in 8 mismatch samples at each of tt −10 °C, fs −10 °C and ff 85 °C (`--corner tt --at temp=-10 --samples 8`, and likewise), and at the seven crossings (Corner crossings, section leveldet). Two study benches test the rest of the range from a held supply to the step.
+
+- `det_hold` (`benches/study/det_hold.sp`) brings VDD down from 1.40 V at 10 V/s and holds it for 50 ms at LEVEL. At 14 levels from 4 mV below to 9 mV above each point's `det_sweep` falling trip, 1 mV apart, the kept design makes at most one OUT transition and one switch change at all 15 points (210 runs, `signoff sim benches/study/fourth.toml det_hold --corner C --at temp=T --at level=L1,...,L14 -j 8` a point). Every window holds both outcomes, OUT high and OUT low at the end. Between the last level that ends low and the first that ends high, nine more levels 0.1 mV apart also made at most one of each (scratch runs of the same deck). a5 on its layout of commit 152c59b, at the same levels at −10 °C, made up to 70 OUT transitions in 50 ms (tt, 1.034 V), and oscillated at 3 or 4 of the 14 levels at tt, ss, ff and sf.
+- `det_drain` (`benches/study/det_drain.sp`) charges 10 nF to 1.50 V, disconnects the supply at 20 ms and lets the 100 nA load drain it, after which only the detector drains it. The kept design makes one OUT fall and one switch change at the 15 points (`signoff sim benches/study/fourth.toml det_drain --samples 0 --at temp=-10,27,85 -j 8`). a5 made 3 to 7 OUT transitions at the five −10 °C points, and its switch turned on again twice at ff −10 °C and once at sf −10 °C.
+
+The a5 figures come from the same commands in a work tree of commit 8d8a8fc with these study files copied in.
+
+| Row or figure | a5, layout of commit 152c59b | kept, layout of commit a59e591 |
+|---|---|---|
+| trip_rise (V) | 1.120 to 1.254 | 1.120 to 1.254 |
+| hysteresis (mV) | 118 to 136 | 113 to 135 |
+| det_iq at tt 27 °C (nA) | 7.25 | 7.25 |
+| det_iq_high (nA) | at most 16.41 | at most 16.64 |
+| load_off (nA) | at most 0.00085 | at most 0.070 |
+| load_drop (mV) | at most 1.7 | at most 0.038 |
+| det_response (ms) | at most 0.747 | at most 0.783 |
+| front_vout (V) | at least 1.995 | at least 1.991 |
+| det_fall_toggles | 2 to 86 at 10 points | 0 at 15 points |
+
+From 0 V the ramps of `det_ramp` to 1.0 V, in 10 µs and in 10 ms, never bring OUT within 50 mV of half of VDD, and those to 1.4 V set OUT at 1.200 to 1.400 V, at the 15 points on the extracted layout (`signoff sim benches/study/fourth.toml det_ramp --samples 0 --at temp=-10,27,85 --at level=1.0,1.4 --at ramp=10u,10m -j 8`). The comparator is that of a5, and so is VDD_min at every point, at most 0.790 V at sf −10 °C (`tclsh benches/study/junction.tcl vddmin -netlist build/netlist/leveldet.spice -parallel 8 -tag vddmin_b4`), 286 mV below b4's falling trip there on the schematic, the smallest margin of the 15 points. The switch now waits for the detector's decision after a step down, so `det_step`'s falling answer is 0.17 to 0.31 ms at every point, where a5's switch browned out within 1.7 to 5 µs at −10 °C. The load therefore stays on as a falling node passes the trip until the detector answers (datasheet, section Front end).
+
 ## Third study: a reference bias and an answer within 1 ms
 
 The second study's detector takes every current from the leakage of four lvt devices held off, so it needs milliseconds to answer a supply step at 27 °C and tens of milliseconds at −10 °C. The third study keeps its sensing (two stacks over `detpnp` junctions, compared as node voltages by a subthreshold pair) and gives the speed currents a self-biased reference. Every figure below is from the schematic with reference a, through `signoff sim benches/study/third.toml` with `--schematic`, at commits 87cd4d9 to 22125ab, between which det_sweep, det_iq and det_step did not change. The layout of the kept design and its extracted figures are in the datasheet (`doc/leveldet.md`).
@@ -234,7 +291,7 @@ After extraction the first layout of a5 answered in up to 1.81 ms (fs −10 °C)
 
 We predicted, from the branch budget, that widening ls ten times changes neither the trip nor the current at 1.2 V at any point, because ls carries 0.07 nA at tt 27 °C and at most 1.4 nA at ff 85 °C against its three-unit limit and sits in its linear region. At 1.8 V ls caps the sense stack, so widening it raises `det_iq_high` by most of the sense stack's unlimited current, and where the sense stack outgrows the reference stack above the trip s1 can rise above r1 again and OUT falls at high VDD.
 
-On a copy of a5 with ls at W=10 (schematic, same benches), the rising trip moved by at most 1.0 mV (fs 85 °C) and `det_iq` read 7.251 nA at tt 27 °C as without the fault. `det_iq_high` rose to 6.2 to 32.5 nA (19.3 nA at tt 27 °C), over 20 nA at six points, and at sf 85 °C OUT fell again at 1.46 V on the way up (hysteresis −218 mV, 121 nA through the switch in det_sweep's off window, no OUT at 1.8 V). Rows `trip_rise` and `det_iq` cannot fail from this fault, as in the second study (section Finding 12, where `det_iq_high` rose to 20.55 nA), while `det_iq_high`, `hysteresis` and `load_off` now do. On the patched layout, in signoff's fault run, the extracted rising trip read 1.120 to 1.255 V against 1.120 to 1.254 V (the largest move, 5 mV at fs −10 °C, is one step of det_sweep), `det_iq` 7.245 nA as without the patch, and at sf 85 °C the hysteresis −213 mV and the current through the open switch 121 nA. The faults `limit_trip` and `limit_iq` therefore stay listed misses, because the rows they name cannot fail, while `hysteresis`, `load_off` and `det_iq_high` would catch the patch.
+On a copy of a5 with ls at W=10 (schematic, same benches), the rising trip moved by at most 1.0 mV (fs 85 °C) and `det_iq` read 7.251 nA at tt 27 °C as without the fault. `det_iq_high` rose to 6.2 to 32.5 nA (19.3 nA at tt 27 °C), over 20 nA at six points, and at sf 85 °C OUT fell again at 1.46 V on the way up (hysteresis −218 mV, 121 nA through the switch in det_sweep's off window, no OUT at 1.8 V). Rows `trip_rise` and `det_iq` cannot fail from this fault, as in the second study (section Finding 12, where `det_iq_high` rose to 20.55 nA), while `det_iq_high`, `hysteresis` and `load_off` now do. On the patched layout, in signoff's fault run, the extracted rising trip read 1.120 to 1.255 V against 1.120 to 1.254 V (the largest move, 5 mV at fs −10 °C, is one step of det_sweep), `det_iq` 7.245 nA as without the patch, and at sf 85 °C the hysteresis −213 mV and the current through the open switch 121 nA. On the layout of the fourth study (commit a59e591) the patched trip reads 1.120 to 1.254 V, as without the patch, `det_iq` 7.246 nA at tt 27 °C, and at sf 85 °C the hysteresis −217 mV and 121 nA through the open switch. The faults `limit_trip` and `limit_iq` therefore stay listed misses, because the rows they name cannot fail, while `hysteresis`, `load_off` and `det_iq_high` would catch the patch.
 
 ### Mismatch
 
