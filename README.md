@@ -12,7 +12,7 @@ make test
 
 `PDK_ROOT` must name the folder that holds `sky130A`, and `make` stops at once when it is unset or holds no Magic set-up. `make` builds every layout, netlist and view under `build/` in about ten seconds. `make test` runs the project's own tests, then `signoff run signoff/olitile.toml`, then prints the open items of `signoff/pending`, and ends with a line `N passed, N failed`.
 
-On this machine the own tests take about four minutes, and the layout checks of the signoff run (drc, lvs and pex) about half a minute on four cores. The benches of the specification take the rest of the run. On two cores `.ci/run` took 33 minutes on a fresh clone, of which the specification's benches took 25 minutes and the faults 3 minutes. `make test JOBS=2` (and likewise `make signoff JOBS=2`) passes `-j 2` to signoff, so that it uses two cores. While working, `signoff run signoff/olitile.toml --only drc,lvs,pex -j 2` runs the layout checks alone. That run ends `SIGNOFF PARTIAL`, because `--only` leaves the other checks out, and its LVS line reads `OPEN` with one failed item, `welltap`. Signoff's LVS cannot compare a cell that holds no device, so the row `olitile:lvs:welltap` of `signoff/pending` keeps that item open and the own tap check stands in for it. Any other open or failed item is a fault.
+On this machine the own tests take about four minutes, and the layout checks of the signoff run (drc, lvs and pex) about half a minute on four cores. The benches of the specification take the rest of the run. On two cores `.ci/run` took 46 minutes on a fresh clone of commit 663df9f, of which the specification's benches took 38 minutes and the faults 3 minutes. `make test JOBS=2` (and likewise `make signoff JOBS=2`) passes `-j 2` to signoff, so that it uses two cores. While working, `signoff run signoff/olitile.toml --only drc,lvs,pex -j 2` runs the layout checks alone. That run ends `SIGNOFF PARTIAL`, because `--only` leaves the other checks out, and its LVS line reads `OPEN` with one failed item, `welltap`. Signoff's LVS cannot compare a cell that holds no device, so the row `olitile:lvs:welltap` of `signoff/pending` keeps that item open and the own tap check stands in for it. Any other open or failed item is a fault.
 
 Runs outside CI have targets of their own: `make mc-long` (500 mismatch samples), `make study` (the pump switch study), `tclsh benches/study/junction.tcl vddmin` (the detector's VDD_min study), and `signoff sim signoff/crossings.toml BENCH` for the pump and `signoff sim signoff/crossings_leveldet.toml BENCH` for the detector (the corner crossings of `doc/crossings.md`). A test that is known to fail is kept and listed with its reason in `tests/misses`; it is reported and does not fail the run.
 
