@@ -64,10 +64,10 @@ proc olitile::leveldet_groups {parameters} {
     lappend groups {sd nfet_01v8 1.6 0.5 1 1 s1 s1 es VSS}
 
     # HYSTERESIS
-    # hs is a PMOS in its own n-well on es, driven by OUTB. Its gate charge
-    # then moves es with each output edge the way the edge goes, where an
-    # NMOS on OUT moved it against the edge and the output oscillated near the
-    # falling trip at -10 C.
+    # hs is a PMOS in its own n-well on es, driven by OUTB, so that its gate
+    # charge moves es with each output edge the way the edge goes. A switch
+    # whose kick works against the edge makes the output oscillate near the
+    # falling trip at -10 C (detector study, section Fourth study).
     lappend groups {hs pfet_01v8_lvt 1 0.5 1 1 eh OUTB es es}
 
     # REFERENCE STACK
@@ -113,8 +113,8 @@ proc olitile::leveldet_groups {parameters} {
     # whatever OUTB does before OUT moves. The switch carries about 400 nA at
     # VDD 0.80 V at sf -10 C, so a 100 nA load does not brown out while OUT
     # is still high after a step down. gp is lvt so that SG follows VDD
-    # below 0.5 V at 85 C, where gn's leakage held an ordinary pfet's drain
-    # low enough to open the switch.
+    # below 0.5 V at 85 C against gn's leakage, which holds an ordinary
+    # pfet's drain low enough to turn the switch on.
     lappend groups {gp pfet_01v8_lvt 0.42 4 1 1 SG OUT VDD VDD}
     lappend groups {gn nfet_01v8 0.42 4 1 1 SG OUT VSS VSS}
     lappend groups {sw pfet_01v8 2 0.25 1 20 VLOAD SG VDD VDD}
@@ -260,7 +260,7 @@ proc olitile::leaf_forget {cell} {
 # the stack nodes slows the answer at -10 C. The port tracks run from south
 # to north in the order of portTracks, which keeps OUT between OUTB and
 # VLOAD: VLOAD coupled onto OUTB closes a loop through the output stages and
-# the switch that rang while OUT passed mid-rail.
+# the switch, which rings while OUT passes mid-rail.
 
 namespace eval olitile {
     variable detectorLayout [dict create \
@@ -763,6 +763,12 @@ proc olitile::leveldet_plan {parameters} {
     }
     if {[lsort $drawn] ne [lsort $expected]} {
         error "olitile::leveldet: the bands draw [llength $drawn] fingers, the netlist has [llength $expected]"
+    }
+
+    # Every port but VSS, which leaves through the ring, has one port track.
+    set tracked [lsort [lsearch -all -inline -not -exact $ports VSS]]
+    if {[lsort $portTracks] ne $tracked} {
+        error "olitile::leveldet: the port tracks are $portTracks, the ports other than VSS are $tracked"
     }
 
     # SPINES

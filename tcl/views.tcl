@@ -232,13 +232,11 @@ proc olitile::views::detector_model_figures {osdi parameters workdir} {
         "meas tran t_fall when v(out)=v(half) fall=1" \
         "meas tran trip_rise find v(vdd) at=t_rise" \
         "meas tran trip_fall find v(vdd) at=t_fall" \
-        "meas tran vdrop find v(drop) at=1.899" \
+        "meas tran vdrop_on find v(drop) at=1.899" \
         "meas tran i_q avg i(vq) from=1.5 to=1.9" \
         "let hyst = trip_rise - trip_fall" \
-        "let vdrop_on = vdrop" \
         "let iq = -i_q*1e9" \
         "echo \"hyst = \$&hyst\"" \
-        "echo \"vdrop_on = \$&vdrop_on\"" \
         "echo \"iq = \$&iq\"" \
         "tran 0.5u 10m 0 0.5u" \
         "meas tran t_on when v(vloads)=v(halfs) rise=1 from=5m" \

@@ -198,6 +198,17 @@ test leveldet-plan-7 {the port tracks run VDD, OUTB, OUT and VLOAD from the sout
     lsort -real -stride 2 -index 1 $ports
 } -match glob -result {VDD * OUTB * OUT * VLOAD *}
 
+test leveldet-plan-8 {port tracks that leave out OUT, or add a net that is no port, are refused} -body {
+    set kept $olitile::detectorLayout
+    set results {}
+    foreach tracks {{VDD OUTB VLOAD} {VDD OUTB OUT VLOAD w}} {
+        dict set olitile::detectorLayout portTracks $tracks
+        lappend results [catch {plan {}} message] $message
+    }
+    set olitile::detectorLayout $kept
+    set results
+} -result {1 {olitile::leveldet: the port tracks are VDD OUTB VLOAD, the ports other than VSS are OUT OUTB VDD VLOAD} 1 {olitile::leveldet: the port tracks are VDD OUTB OUT VLOAD w, the ports other than VSS are OUT OUTB VDD VLOAD}}
+
 test leveldet-plan-5 {a joined string shares its first contact and needs no track there} -body {
     set plan [olitile::strings_plan [list {a nfet_01v8_lvt 2 0.5 a {a b} {a}} {b nfet_01v8_lvt 2 0.5 b {b c} {b} joined}] VSS]
     lassign [dict get $plan islands] first second

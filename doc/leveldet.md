@@ -20,7 +20,7 @@ The generator stacks its bands from the south: the PNPs with the three MIM capac
 
 The two stacks (st, rt, sd, rd1 to rd3, pds, pdr) are placed at the west end under the spines of s1 and r1, which lie side by side with the VSS spine between them. The devices on w (pw, ne, nw, sk) and the output stages are placed at the east end, and the OUT and OUTB spines stand east of w. The gate track of hs, in the band above the PNPs, is the only OUTB wire that comes west. rd1 to rd3 share their inner contacts, which halves the junctions of r2 and r3.
 
-We keep the outputs away from the stack nodes because at −10 °C a rising OUT coupled onto s1 and r1 pushes the comparator against its own decision and slows the answer. s1 and r1 see less than 0.1 fF of OUT, OUTB, SG and VLOAD. The port tracks run VDD, OUTB, OUT and VLOAD from the south, so that VLOAD lies beside OUT and not beside OUTB. With VLOAD beside OUTB (14.7 fF) the output stages and the switch rang while OUT passed mid-rail at 27 and 85 °C (detector study, section Fourth study). OUTB now sees 1.8 fF of VLOAD and 25 fF of OUT.
+We keep the outputs away from the stack nodes because at −10 °C a rising OUT coupled onto s1 and r1 pushes the comparator against its own decision and slows the answer. s1 and r1 see less than 0.1 fF of OUT, OUTB, SG and VLOAD. The port tracks run VDD, OUTB, OUT and VLOAD from the south, so that VLOAD lies beside OUT and not beside OUTB. VLOAD beside OUTB (14.7 fF) makes the output stages and the switch ring while OUT passes mid-rail at 27 and 85 °C (detector study, section Fourth study). OUTB now sees 1.8 fF of VLOAD and 25 fF of OUT.
 
 | det_step answer (ms), rising / falling | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
@@ -115,11 +115,11 @@ Outside CI the bench ran from 0 V at VIN 0.40 V for 2000 cycles (20 ms) at ss an
 | ss −10 °C | 1.65 ms at 1.638 V | 1.495 V | 0.940 V | 1, on to the end at about 1.72 V | met |
 | sf −10 °C | 1.86 ms at 1.513 V | 0.685 V | 1.025 V | 20 | missed |
 
-At sf −10 °C the pump at VIN 0.40 V gives less than the load takes, so the 20 pF node falls by about 1.5 mV/µs once the load is on. The detector answers 0.3 ms after the node passes the falling trip, and by then the node is at 0.69 to 0.71 V. The load comes off there, the node recovers, and the load connects again at 1.46 to 1.51 V, about once a millisecond. This case is a known miss. The weak switch of the third study's layout browned out near 0.95 V at this point and so stopped most of the load current earlier, but it also turned on again at other points after it opened (detector study, section Fourth study). A load at VIN 0.40 V needs a larger store or a faster falling answer.
+At sf −10 °C the pump at VIN 0.40 V gives less than the load takes, so the 20 pF node falls by about 1.5 mV/µs once the load is on. The detector answers 0.3 ms after the node passes the falling trip, and by then the node is at 0.69 to 0.71 V. The load comes off there, the node recovers, and the load connects again at 1.46 to 1.51 V, about once a millisecond. This case is a known miss. A load at VIN 0.40 V needs a larger store or a faster falling answer.
 
 ## Falling node
 
-`det_fall` lowers VDD from 1.40 to 0.80 V three times with OUT high, at 10 V/s, at 1 V/s from 1.30 V, and in the 1 µs step of `det_step`, each with the 100 nA sink of `frontend_load` on VLOAD and 5 fF on OUT and OUTB. `toggles` counts, for each fall, how far the OUT transitions and the switch changes (VLOAD across half of VDD) each lie from one, and the row `det_fall_toggles` allows none. It reads 0 at the 15 points in the signoff run above, and again with the maximum step halved to 2.5 µs (`signoff sim signoff/olitile.toml det_fall --samples 0 --at temp=-10,27,85 --at step=2.5u -j 6`). The third study's layout read 2 to 86 at 10 of the 15 points, most of it on the 1 V/s fall at −10 °C.
+`det_fall` lowers VDD from 1.40 to 0.80 V three times with OUT high, at 10 V/s, at 1 V/s from 1.30 V, and in the 1 µs step of `det_step`, each with the 100 nA sink of `frontend_load` on VLOAD and 5 fF on OUT and OUTB. `toggles` counts, for each fall, how far the OUT transitions and the switch changes (VLOAD across half of VDD) each lie from one, and the row `det_fall_toggles` allows none. It reads 0 at the 15 points in the signoff run above, and again with the maximum step halved to 2.5 µs (`signoff sim signoff/olitile.toml det_fall --samples 0 --at temp=-10,27,85 --at step=2.5u -j 6`).
 
 Held at 14 levels from 4 mV below to 9 mV above each point's falling trip for 50 ms, and on a 10 nF store drained by its load, the detector makes one OUT transition and one switch change at most at every point (detector study, section Fourth study).
 
