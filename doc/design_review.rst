@@ -165,3 +165,8 @@ The landed detector was slow when cold and left the storage node above 1.95 V fr
      - high
      - Hysteresis switch made a PMOS on OUTB, switch gate driven from OUT.
      - Row ``det_fall_toggles``, 0 at 15 points.
+   * - 21
+     - The leveldet datasheet gave det_step's 0.17 to 0.31 ms as the answer on any falling node; one ramping down through the trip answers milliseconds later at −10 °C.
+     - medium
+     - Datasheet sentence and model note corrected.
+     - Documents only; no row.

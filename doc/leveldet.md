@@ -41,7 +41,7 @@ The figures are on the extracted layout of commit a59e591 (`signoff sim signoff/
 
 VDD may rise from 0 V at any rate. Ramps from 0 V in 10 µs and in 10 ms, to 1.0 V and to 1.4 V, set OUT only above the trip, and the reference runs at the end of each ramp (detector study, section Bias reference). At −10 °C OUT comes up late on a rising node, and the faster the node rises the later: in the front end below the node reaches up to 1.70 V before the load connects.
 
-A node that falls through the falling trip, at any rate from a held supply to a 1 µs step, makes one OUT transition and one switch change (section Falling node). The load stays connected until the detector answers, 0.17 to 0.31 ms after the node passes the trip, so a node that the load drains faster falls that much further before the load comes off (section Front end).
+A node that falls through the falling trip, at any rate from a held supply to a 1 µs step, makes one OUT transition and one switch change (section Falling node). The load stays connected until the detector answers: 0.17 to 0.31 ms after a step below the falling trip (det_step table above), and later on a node that ramps down through the trip, by milliseconds at −10 °C, so such a node falls further below the falling trip before the load comes off (section Front end).
 
 ## Specification
 
@@ -127,5 +127,5 @@ Held at 14 levels from 4 mV below to 9 mV above each point's falling trip for 50
 
 - `det_sweep` and `det_step` integrate with Gear's method. With the trapezoidal rule `det_sweep` rang after the latch of the second study flipped (issue 21), and `det_step` with a 10 µs step moved by 11.8 % at fs 27 °C on a candidate of the third study.
 - The 100 nA sink of `frontend_load` is a 2 MΩ resistor to VSS below 0.2 V, so that a disconnected VLOAD rests at 0 V (issue 21).
-- The behavioural model `views/veriloga/leveldet.va` takes its trip, hysteresis, supply current, switch resistance and answer time (`tresp`, 0.242 ms, the falling answer) from the extracted benches at tt 27 °C, and `tests/views.test` holds it to them. It answers a step after `tresp` at any temperature and in both directions, so it is not a model of the slower rising answer at −10 °C.
+- The behavioural model `views/veriloga/leveldet.va` takes its trip, hysteresis, supply current, switch resistance and answer time (`tresp`, 0.242 ms, the falling answer) from the extracted benches at tt 27 °C, and `tests/views.test` holds it to them. It answers a step after `tresp` at any temperature and in both directions, so it models neither the slower rising answer at −10 °C nor the later answer on a node that ramps down through the falling trip.
 - The pins of OUT, OUTB and VLOAD run 180 to 188 µm along the south edge, so the LEF blocks metal2 there.
