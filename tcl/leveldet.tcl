@@ -635,6 +635,12 @@ proc olitile::leveldet_plan {parameters} {
     set x0 [expr {$ring + $clearance}]
     set ports {VDD VSS OUT OUTB VLOAD}
 
+    # Every port but VSS, which leaves through the ring, has one port track.
+    set tracked [lsort [lsearch -all -inline -not -exact $ports VSS]]
+    if {[lsort $portTracks] ne $tracked} {
+        error "olitile::leveldet: the port tracks are $portTracks, the ports other than VSS are $tracked"
+    }
+
     # BANDS
     # Points are {net x side} with x in the cell, taps {net x1 x2 ?y?}, and
     # every y is relative to the band's foot: the foot of the diffusion, or
@@ -763,12 +769,6 @@ proc olitile::leveldet_plan {parameters} {
     }
     if {[lsort $drawn] ne [lsort $expected]} {
         error "olitile::leveldet: the bands draw [llength $drawn] fingers, the netlist has [llength $expected]"
-    }
-
-    # Every port but VSS, which leaves through the ring, has one port track.
-    set tracked [lsort [lsearch -all -inline -not -exact $ports VSS]]
-    if {[lsort $portTracks] ne $tracked} {
-        error "olitile::leveldet: the port tracks are $portTracks, the ports other than VSS are $tracked"
     }
 
     # SPINES

@@ -193,22 +193,6 @@ test leveldet-plan-4 {the output spines stand east of w, and VSS lies between s1
         [expr {[dict get $spines s1] < [dict get $spines VSS] && [dict get $spines VSS] < [dict get $spines r1]}]
 } -result {1 1}
 
-test leveldet-plan-7 {the port tracks run VDD, OUTB, OUT and VLOAD from the south, so that OUT lies between OUTB and VLOAD} -body {
-    set ports [dict get [plan {}] portY]
-    lsort -real -stride 2 -index 1 $ports
-} -match glob -result {VDD * OUTB * OUT * VLOAD *}
-
-test leveldet-plan-8 {port tracks that leave out OUT, or add a net that is no port, are refused} -body {
-    set kept $olitile::detectorLayout
-    set results {}
-    foreach tracks {{VDD OUTB VLOAD} {VDD OUTB OUT VLOAD w}} {
-        dict set olitile::detectorLayout portTracks $tracks
-        lappend results [catch {plan {}} message] $message
-    }
-    set olitile::detectorLayout $kept
-    set results
-} -result {1 {olitile::leveldet: the port tracks are VDD OUTB VLOAD, the ports other than VSS are OUT OUTB VDD VLOAD} 1 {olitile::leveldet: the port tracks are VDD OUTB OUT VLOAD w, the ports other than VSS are OUT OUTB VDD VLOAD}}
-
 test leveldet-plan-5 {a joined string shares its first contact and needs no track there} -body {
     set plan [olitile::strings_plan [list {a nfet_01v8_lvt 2 0.5 a {a b} {a}} {b nfet_01v8_lvt 2 0.5 b {b c} {b} joined}] VSS]
     lassign [dict get $plan islands] first second
@@ -232,6 +216,22 @@ test leveldet-plan-7 {co ahead of cb is refused, since its top plate leaves to t
     rename olitile::leveldet_bands_kept olitile::leveldet_bands
     list $code $message
 } -result {1 {olitile::leveldet: capacitor co leaves to the right and must come last}}
+
+test leveldet-plan-8 {the port tracks run VDD, OUTB, OUT and VLOAD from the south, so that OUT lies between OUTB and VLOAD} -body {
+    set ports [dict get [plan {}] portY]
+    lsort -real -stride 2 -index 1 $ports
+} -match glob -result {VDD * OUTB * OUT * VLOAD *}
+
+test leveldet-plan-9 {port tracks that leave out OUT, or add a net that is no port, are refused} -body {
+    set kept $olitile::detectorLayout
+    set results {}
+    foreach tracks {{VDD OUTB VLOAD} {VDD OUTB OUT VLOAD w}} {
+        dict set olitile::detectorLayout portTracks $tracks
+        lappend results [catch {plan {}} message] $message
+    }
+    set olitile::detectorLayout $kept
+    set results
+} -result {1 {olitile::leveldet: the port tracks are VDD OUTB VLOAD, the ports other than VSS are OUT OUTB VDD VLOAD} 1 {olitile::leveldet: the port tracks are VDD OUTB OUT VLOAD w, the ports other than VSS are OUT OUTB VDD VLOAD}}
 
 # LAYOUT
 
