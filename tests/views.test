@@ -197,7 +197,7 @@ test views-detector-5 {a load switch 21 % stronger or weaker fails, 19 % passes}
     }
 } -result {{0 0} {0 0} {1 1} {1 1}}
 
-test views-detector-8 {a response 21 % slow or fast fails, 19 % passes} -body {
+test views-detector-11 {a response 21 % slow or fast fails, 19 % passes} -body {
     set response [dict get [detector_bench] response]
     lmap factor {1.21 0.79 1.19 0.81} {
         detector_case [list tresp [expr {$factor * $response * 1e-3}]] response
